@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all build netlists generated decoder stimulus test sweep signoff clean
+
+all: build
+
+build: netlists generated decoder stimulus
+
+# LEAF CELLS
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch scripts/netlist_xschem.sh
+	scripts/netlist_xschem.sh $< build/netlist
+
+# GENERATED SOURCES, rebuilt beside the committed copies
+generated:
+	mkdir -p build/array build/xschem build/benches
+	$(PYTHON) scripts/make_segment_map.py build/array/segment_map.txt
+	$(PYTHON) scripts/make_array.py build/array/segment_map.txt build/array/olistep_array.spice
+	$(PYTHON) scripts/make_bias_sch.py build/xschem/olistep_bias.sch
+	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
+
+# DECODER, synthesised to kit cells and written as SPICE
+decoder:
+	synth/build.sh
+
+stimulus:
+	$(PYTHON) -m olistep_measure.measure stimulus build/stimulus
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+sweep: build
+	signoff sim signoff/olistep.toml linearity --corner tt
+
+signoff: build
+	signoff run signoff/olistep.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+Olistep function of olistep_dac, a code pattern across every segment boundary
+.include spice/olistep_array.spice
+.include spice/olistep_source.spice
+.include spice/olistep_steer.spice
+.include spice/olistep_core.spice
+.include spice/olistep_dac.spice
+.include build/decoder/olistep_decoder.spice
+.include benches/include/supplies.inc
+.include benches/include/clock.inc
+.include benches/include/outputs.inc
+vddd vddd 0 {vddd}
+
+* CODES
+.include build/stimulus/function_codes.inc
+xdbuf0 d0 code0_src vbench 0 sg13g2_buf_1
+xdbuf1 d1 code1_src vbench 0 sg13g2_buf_1
+xdbuf2 d2 code2_src vbench 0 sg13g2_buf_1
+xdbuf3 d3 code3_src vbench 0 sg13g2_buf_1
+xdbuf4 d4 code4_src vbench 0 sg13g2_buf_1
+xdbuf5 d5 code5_src vbench 0 sg13g2_buf_1
+xdbuf6 d6 code6_src vbench 0 sg13g2_buf_1
+xdbuf7 d7 code7_src vbench 0 sg13g2_buf_1
+
+* RESET
+* RST_N is released at 5 ns, between clock edges
+vrst rst_src 0 pwl(0 0 5n 0 5.05n {vdd})
+xrst rst_n rst_src vbench 0 sg13g2_buf_1
+
+vpd pd_src 0 dc 0
+xpd pd pd_src vbench 0 sg13g2_buf_1
+
+xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 20p 211n 0 20p
+let vdiff = v(outp) - v(outn)
+wrdata function.dat vdiff
+.endc
+.end

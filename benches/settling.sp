@@ -1,0 +1,52 @@
+Olistep full-scale settling of olistep_core, both directions
+.include spice/olistep_array.spice
+.include spice/olistep_source.spice
+.include spice/olistep_steer.spice
+.include spice/olistep_core.spice
+.include benches/include/supplies.inc
+.include benches/include/clock.inc
+.include benches/include/outputs.inc
+
+* RETIMER INPUTS
+* every line rises with the CLK edge at 6.25 ns and falls with the one at 16.25 ns
+vstep step_src 0 pwl(0 0 6.25n 0 6.30n {vdd} 16.25n {vdd} 16.30n 0)
+xtbuf0 t0 step_src vbench 0 sg13g2_buf_1
+xtbuf1 t1 step_src vbench 0 sg13g2_buf_1
+xtbuf2 t2 step_src vbench 0 sg13g2_buf_1
+xtbuf3 t3 step_src vbench 0 sg13g2_buf_1
+xtbuf4 t4 step_src vbench 0 sg13g2_buf_1
+xtbuf5 t5 step_src vbench 0 sg13g2_buf_1
+xtbuf6 t6 step_src vbench 0 sg13g2_buf_1
+xtbuf7 t7 step_src vbench 0 sg13g2_buf_1
+xtbuf8 t8 step_src vbench 0 sg13g2_buf_1
+xtbuf9 t9 step_src vbench 0 sg13g2_buf_1
+xtbuf10 t10 step_src vbench 0 sg13g2_buf_1
+xtbuf11 t11 step_src vbench 0 sg13g2_buf_1
+xtbuf12 t12 step_src vbench 0 sg13g2_buf_1
+xtbuf13 t13 step_src vbench 0 sg13g2_buf_1
+xtbuf14 t14 step_src vbench 0 sg13g2_buf_1
+xtbuf15 t15 step_src vbench 0 sg13g2_buf_1
+xtbuf16 t16 step_src vbench 0 sg13g2_buf_1
+xtbuf17 t17 step_src vbench 0 sg13g2_buf_1
+xtbuf18 t18 step_src vbench 0 sg13g2_buf_1
+
+vpd pd_src 0 dc 0
+xpd pd pd_src vbench 0 sg13g2_buf_1
+
+xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.vbn)
+tran 5p 30n 0 5p
+let vdiff = v(outp) - v(outn)
+wrdata settling.dat vdiff v(clk)
+meas tran cs_min_v min v(xdut.xsteer.xsource.xarray.xu_1_1.cs) from=7n to=30n
+meas tran vbn_before avg v(xdut.xsteer.xsource.vbn) from=4n to=7n
+meas tran vbn_high max v(xdut.xsteer.xsource.vbn) from=7n to=30n
+meas tran vbn_low min v(xdut.xsteer.xsource.vbn) from=7n to=30n
+let vbn_excursion_mv = 1e3 * max(vbn_high - vbn_before, vbn_before - vbn_low)
+print vbn_excursion_mv
+.endc
+.end

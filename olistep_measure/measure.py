@@ -1,0 +1,343 @@
+"""Figures of the Olistep benches, computed from the tables that the decks write with wrdata."""
+import math
+import os
+import sys
+from pathlib import Path
+
+CODES = 256
+THERMOMETER = 15
+BINARY = 4
+DRIVERS = THERMOMETER + BINARY
+FULL_SCALE_A = 8.0e-3
+SIDE_LOAD_OHM = 25.0  # 50 ohm on chip beside the 50 ohm bench termination
+SIDE_LSB_V = FULL_SCALE_A * SIDE_LOAD_OHM / (CODES - 1)
+GATE_TOLERANCE_V = 0.050
+CLOCK_PERIOD_S = 2.5e-9
+HOLD_CYCLES = 2  # each code of the function pattern is held this many clock periods
+FUNCTION_START_S = 10e-9  # reset is released and the clock runs before the first code
+PIPELINE_S = 2 * CLOCK_PERIOD_S  # D to the switches: two decoder stages, then the retimer half a cycle on
+
+
+class MeasureError(Exception):
+    """A table that is missing, garbled or does not hold the answer asked of it."""
+
+
+# TABLES
+
+def read_table(path, names):
+    """Columns of a wrdata file: (x, {name: values}); wrdata writes an x before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    x, columns = [], {name: [] for name in names}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if any(math.isnan(value) or math.isinf(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        x.append(values[0])
+        for k, name in enumerate(names):
+            columns[name].append(values[2 * k + 1])
+    if not x:
+        raise MeasureError(f"{path}: empty table")
+    return x, columns
+
+
+def crossings(t, v, level, falling):
+    """Interpolated times at which v passes level in the given direction."""
+    found = []
+    for k in range(1, len(t)):
+        before, after = v[k - 1] - level, v[k] - level
+        if (falling and before > 0 >= after) or (not falling and before < 0 <= after):
+            found.append(t[k - 1] + (t[k] - t[k - 1]) * before / (before - after))
+    return found
+
+
+def window_mean(t, v, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    area = 0.0
+    for k in range(1, len(t)):
+        left, right = max(t[k - 1], start), min(t[k], stop)
+        if right <= left:
+            continue
+        slope = (v[k] - v[k - 1]) / (t[k] - t[k - 1])
+        value_left = v[k - 1] + slope * (left - t[k - 1])
+        value_right = v[k - 1] + slope * (right - t[k - 1])
+        area += 0.5 * (value_left + value_right) * (right - left)
+    return area / (stop - start)
+
+
+# LINEARITY
+
+def endpoint_linearity(levels):
+    """Largest |INL| and |DNL| in LSB of a code sweep, against the line through its end points."""
+    if len(levels) < 3:
+        raise MeasureError("a code sweep needs at least three codes")
+    lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if lsb == 0:
+        raise MeasureError("the end points are equal, so there is no LSB")
+    inl = [(level - levels[0]) / lsb - code for code, level in enumerate(levels)]
+    dnl = [(levels[code] - levels[code - 1]) / lsb - 1 for code in range(1, len(levels))]
+    return max(map(abs, inl)), max(map(abs, dnl))
+
+
+def driver_states(code):
+    """Intended state of each of the 19 drivers for a code (thermometer first, then BIN0 to BIN3)."""
+    if not 0 <= code < CODES:
+        raise MeasureError(f"code {code} is out of range")
+    upper, lower = code >> 4, code & 15
+    return [upper > k for k in range(THERMOMETER)] + [bool(lower >> bit & 1) for bit in range(BINARY)]
+
+
+def gate_error(code, swp, swn, vdda):
+    """Largest distance of any switch gate from its intended rail at one code."""
+    worst = 0.0
+    for state, high, low in zip(driver_states(code), swp, swn):
+        worst = max(worst, abs(high - (vdda if state else 0.0)), abs(low - (0.0 if state else vdda)))
+    return worst
+
+
+def gate_names():
+    return [f"swp{k}" for k in range(DRIVERS)] + [f"swn{k}" for k in range(DRIVERS)]
+
+
+def check_gates(codes, columns, vdda, where):
+    """Fail when any switch gate sits more than 50 mV from its intended level."""
+    worst, at = 0.0, None
+    for index, code in enumerate(codes):
+        swp = [columns[f"swp{k}"][index] for k in range(DRIVERS)]
+        swn = [columns[f"swn{k}"][index] for k in range(DRIVERS)]
+        error = gate_error(code, swp, swn, vdda)
+        if error > worst:
+            worst, at = error, code
+    if worst > GATE_TOLERANCE_V:
+        raise MeasureError(f"{where}: a switch gate sits {worst * 1e3:.1f} mV from its level at code {at}")
+    return worst
+
+
+def linearity(path, vdda):
+    x, columns = read_table(path, ["outp", "outn"] + gate_names())
+    codes = [round(value) for value in x]
+    if codes != list(range(CODES)):
+        raise MeasureError(f"{path}: the sweep must hold codes 0 to 255 in order")
+    gate = check_gates(codes, columns, vdda, path)
+    differential = [p - n for p, n in zip(columns["outp"], columns["outn"])]
+    inl, dnl = endpoint_linearity(differential)
+    inl_p, dnl_p = endpoint_linearity(columns["outp"])
+    inl_n, dnl_n = endpoint_linearity(columns["outn"])
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "inl_se_lsb": max(inl_p, inl_n), "dnl_se_lsb": max(dnl_p, dnl_n),
+            "gate_error_mv": gate * 1e3}
+
+
+# SETTLING
+
+def settling_time(t, v, start, stop, band):
+    """Time from start to the last entry into final +- band, final being the mean of the last tenth of [start, stop]."""
+    tail = start + 0.9 * (stop - start)
+    final = window_mean(t, v, tail, stop)
+    inside = [start <= time <= stop for time in t]
+    points = [(time, value) for time, value, keep in zip(t, v, inside) if keep]
+    if not points:
+        raise MeasureError("no samples in the settling window")
+    last_out = None
+    for k, (time, value) in enumerate(points):
+        if abs(value - final) > band:
+            last_out = k
+    if last_out is None:
+        return 0.0, final
+    if points[last_out][0] >= tail:
+        raise MeasureError(f"the signal is still outside the band at {points[last_out][0]:.4g} s, in the final window")
+    (t0, v0), (t1, v1) = points[last_out], points[last_out + 1]
+    edge = final + band if v0 > final else final - band
+    entry = t0 + (t1 - t0) * (v0 - edge) / (v0 - v1)
+    return entry - start, final
+
+
+def capture_edge(t, clk, after, vdda):
+    """The first falling 50 % crossing of CLK after a time: the retimers' capture edge."""
+    edges = [time for time in crossings(t, clk, vdda / 2, falling=True) if time > after]
+    if not edges:
+        raise MeasureError(f"no falling CLK edge after {after:.4g} s")
+    return edges[0]
+
+
+def settling(path, vdda, rise_at, fall_at, stop):
+    """Full-scale steps: the retimer inputs rise at rise_at and fall at fall_at, each timed from its capture edge."""
+    t, columns = read_table(path, ["vdiff", "clk"])
+    v = columns["vdiff"]
+    rise_edge = capture_edge(t, columns["clk"], rise_at, vdda)
+    fall_edge = capture_edge(t, columns["clk"], fall_at, vdda)
+    if not rise_at < rise_edge < fall_at < fall_edge < stop:
+        raise MeasureError("the steps and their capture edges are out of order")
+    low = window_mean(t, v, rise_edge - 1e-9, rise_edge)
+    high = window_mean(t, v, fall_edge - 1e-9, fall_edge)
+    lsb = abs(high - low) / (CODES - 1)
+    if lsb == 0:
+        raise MeasureError("the step has no swing")
+    rise_time, _ = settling_time(t, v, rise_edge, fall_edge, 0.5 * lsb)
+    fall_time, _ = settling_time(t, v, fall_edge, stop, 0.5 * lsb)
+    return {"settle_rise_ns": rise_time * 1e9, "settle_fall_ns": fall_time * 1e9, "step_mv": abs(high - low) * 1e3}
+
+
+# WAKE-UP
+
+def wake(path, vdda, stop, drift_window=50e-9, drift_limit_lsb=0.1):
+    """Power-down released: time from the PD fall to the later output's last entry into 0.5 LSB of its final value."""
+    t, columns = read_table(path, ["outp", "outn", "pd"])
+    releases = crossings(t, columns["pd"], vdda / 2, falling=True)
+    if not releases:
+        raise MeasureError("PD never falls")
+    release = releases[0]
+    if stop - release < 2 * drift_window:
+        raise MeasureError("the record after release is too short to judge the final value")
+    times = []
+    for side in ("outp", "outn"):
+        v = columns[side]
+        early = window_mean(t, v, stop - drift_window, stop - drift_window + 5e-9)
+        late = window_mean(t, v, stop - 5e-9, stop)
+        if abs(late - early) > drift_limit_lsb * SIDE_LSB_V:
+            raise MeasureError(f"{side} still drifts {abs(late - early) / SIDE_LSB_V:.2f} LSB over the last "
+                               f"{drift_window * 1e9:.0f} ns, so its final value is not reached")
+        time, _ = settling_time(t, v, release, stop, 0.5 * SIDE_LSB_V)
+        times.append(time)
+    return {"wake_ns": max(times) * 1e9, "wake_p_ns": times[0] * 1e9, "wake_n_ns": times[1] * 1e9}
+
+
+# SUPPLY
+
+def supply_current(path, start, stop):
+    """Mean current drawn from a supply source over a window (ngspice gives a sourcing supply a negative current)."""
+    t, columns = read_table(path, ["isupply"])
+    drawn = -window_mean(t, columns["isupply"], start, stop)
+    if drawn < 0:
+        raise MeasureError(f"{path}: the supply takes in {-drawn:.3g} A on average, so the table is garbled or reversed")
+    return drawn
+
+
+# FUNCTION
+
+def function_pattern():
+    """Codes of the function bench: both end points, every binary weight and both sides of every segment boundary."""
+    codes = [0, 255, 1, 2, 4, 8]
+    for segment in range(1, 16):
+        codes += [16 * segment - 1, 16 * segment]
+    return codes + [254, 0]
+
+
+def sine_pattern(samples=64, cycles=21):
+    """Codes of a coherent sine near one third of the sample rate."""
+    return [round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * n / samples)) for n in range(samples)]
+
+
+def code_error(path, start):
+    """Worst error in LSB of the held levels of the function pattern, against its own end points."""
+    t, columns = read_table(path, ["vdiff"])
+    hold = HOLD_CYCLES * CLOCK_PERIOD_S
+    levels = []
+    for index, code in enumerate(function_pattern()):
+        # the last period before the next code reaches the switches
+        end = start + index * hold + PIPELINE_S + hold
+        levels.append((code, window_mean(t, columns["vdiff"], end - 1.0e-9, end)))
+    zero = [level for code, level in levels if code == 0]
+    full = [level for code, level in levels if code == 255]
+    base, top = sum(zero) / len(zero), sum(full) / len(full)
+    lsb = (top - base) / 255
+    if lsb == 0:
+        raise MeasureError("code 0 and code 255 give the same output")
+    worst = max(abs((level - base) / lsb - code) for code, level in levels)
+    return {"code_error_lsb": worst, "fs_swing_mv": abs(top - base) * 1e3}
+
+
+# STIMULUS
+
+def bit_sources(name, codes, bits, start, hold, vdd, edge=50e-12):
+    """PWL sources, one a bit, that present each code for one hold from start on."""
+    lines = []
+    for bit in range(bits):
+        points = [(0.0, codes[0] >> bit & 1)]
+        for index in range(1, len(codes)):
+            change = start + index * hold
+            points += [(change, codes[index - 1] >> bit & 1), (change + edge, codes[index] >> bit & 1)]
+        text = " ".join(f"{time:.4e} {{{level}*{vdd}}}" for time, level in points)
+        lines.append(f"v{name}{bit} {name}{bit}_src 0 pwl({text})")
+    return lines
+
+
+def write_stimulus(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    hold = HOLD_CYCLES * CLOCK_PERIOD_S
+    function = bit_sources("code", function_pattern(), 8, FUNCTION_START_S, hold, "vdd")
+    (folder / "function_codes.inc").write_text("* generated by olistep_measure/measure.py stimulus\n" + "\n".join(function) + "\n")
+    sine = bit_sources("code", sine_pattern(), 8, FUNCTION_START_S, CLOCK_PERIOD_S, "vdd")
+    (folder / "sine_codes.inc").write_text("* generated by olistep_measure/measure.py stimulus\n" + "\n".join(sine) + "\n")
+
+
+
+# COMMAND LINE
+
+def environment_vdd():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def main(argv):
+    if not argv:
+        raise MeasureError("usage: measure.py linearity|rout|settling|wake|pd_current|power|function|stimulus ...")
+    command, args = argv[0], argv[1:]
+    if command == "stimulus":
+        write_stimulus(args[0] if args else "build/stimulus")
+        return {}
+    folder = run_folder()
+    vdd = environment_vdd()
+    if command == "linearity":
+        return linearity(folder / "linearity.dat", vdd)
+    if command == "rout":
+        names = gate_names()
+        for table, code in (("rout_p.dat", 255), ("rout_n.dat", 0)):
+            x, columns = read_table(folder / table, names)
+            check_gates([code] * len(x), columns, vdd, table)
+        return {}
+    if command == "settling":
+        rise_at, fall_at, stop = map(float, args)
+        return settling(folder / "settling.dat", vdd, rise_at, fall_at, stop)
+    if command == "wake":
+        return wake(folder / "wake.dat", vdd, float(args[0]))
+    if command == "pd_current":
+        start, stop = map(float, args)
+        return {"ipd_ua": supply_current(folder / "pd_off.dat", start, stop) * 1e6,
+                "ipd_ref_on_ua": supply_current(folder / "pd_on.dat", start, stop) * 1e6}
+    if command == "power":
+        start, stop = map(float, args)
+        return {"pa_mw": supply_current(folder / "power.dat", start, stop) * vdd * 1e3}
+    if command == "function":
+        return code_error(folder / "function.dat", FUNCTION_START_S)
+    raise MeasureError(f"unknown measurement {command!r}")
+
+
+if __name__ == "__main__":
+    try:
+        figures = main(sys.argv[1:])
+    except (MeasureError, ValueError) as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

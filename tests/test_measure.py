@@ -1,0 +1,351 @@
+import math
+
+import pytest
+
+from olistep_measure import measure
+from olistep_measure.measure import MeasureError
+
+
+def write_table(path, x, columns):
+    lines = []
+    for k, value in enumerate(x):
+        lines.append(" ".join(f"{value:.12e} {column[k]:.12e}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def gates_for(code, vdda):
+    states = measure.driver_states(code)
+    return [vdda if on else 0.0 for on in states] + [0.0 if on else vdda for on in states]
+
+
+def sweep_table(path, outp, outn, vdda=1.2, gate_fault=None):
+    codes = list(range(256))
+    gates = [gates_for(code, vdda) for code in codes]
+    if gate_fault:
+        code, line, value = gate_fault
+        gates[code][line] = value
+    columns = [outp, outn] + [[gates[code][line] for code in codes] for line in range(38)]
+    return write_table(path, codes, columns)
+
+
+def exponential_step(start, low, high, tau, stop, step=5e-12):
+    t, v = [], []
+    time = 0.0
+    while time <= stop:
+        v.append(low if time < start else high + (low - high) * math.exp(-(time - start) / tau))
+        t.append(time)
+        time += step
+    return t, v
+
+
+# TABLES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.read_table(tmp_path / "absent.dat", ["a"])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("0 1\n1 x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_table(path, ["a"])
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 1 0 2\n1 1\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_table(path, ["a", "b"])
+
+
+def test_nan_fails(tmp_path):
+    path = tmp_path / "nan.dat"
+    path.write_text("0 nan\n")
+    with pytest.raises(MeasureError, match="finite"):
+        measure.read_table(path, ["a"])
+
+
+def test_empty_table_fails(tmp_path):
+    path = tmp_path / "empty.dat"
+    path.write_text("\n")
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_table(path, ["a"])
+
+
+def test_window_mean_of_a_ramp():
+    assert measure.window_mean([0, 1, 2], [0, 1, 2], 0.5, 1.5) == pytest.approx(1.0)
+    assert measure.window_mean([0, 1, 2], [0, 0, 4], 1.0, 2.0) == pytest.approx(2.0)
+
+
+def test_window_outside_record_fails():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.window_mean([0, 1], [0, 1], 0.5, 2.0)
+
+
+# LINEARITY
+
+def test_ideal_ramp_has_no_error():
+    inl, dnl = measure.endpoint_linearity([0.2 - 1e-3 * k for k in range(256)])
+    assert inl == pytest.approx(0, abs=1e-9)
+    assert dnl == pytest.approx(0, abs=1e-9)
+
+
+def test_one_wide_code_gives_its_dnl_and_inl():
+    levels = [1e-3 * k for k in range(256)]
+    levels = [level + (0.4e-3 if k >= 128 else 0) for k, level in enumerate(levels)]
+    inl, dnl = measure.endpoint_linearity(levels)
+    # the end-point line absorbs the step: LSB grows by 0.4/255
+    lsb = 1e-3 + 0.4e-3 / 255
+    assert dnl == pytest.approx((1.4e-3 / lsb) - 1, rel=1e-6)
+    assert inl == pytest.approx(0.4e-3 / lsb * 127 / 255, rel=1e-6)
+
+
+def test_bow_gives_known_inl_in_both_directions():
+    bow = [1e-3 * k + 0.5e-3 * math.sin(math.pi * k / 255) for k in range(256)]
+    inl_up, _ = measure.endpoint_linearity(bow)
+    inl_down, _ = measure.endpoint_linearity([-level for level in bow])
+    assert inl_up == pytest.approx(0.5, rel=1e-3)
+    assert inl_down == pytest.approx(0.5, rel=1e-3)
+
+
+def test_flat_sweep_fails():
+    with pytest.raises(MeasureError):
+        measure.endpoint_linearity([0.1] * 256)
+
+
+def test_driver_states_follow_the_segment_map():
+    assert measure.driver_states(0) == [False] * 19
+    assert measure.driver_states(16) == [True] + [False] * 18
+    assert measure.driver_states(255) == [True] * 19
+    assert measure.driver_states(1) == [False] * 15 + [True, False, False, False]
+    assert measure.driver_states(8) == [False] * 15 + [False, False, False, True]
+
+
+def test_linearity_figures_and_worse_side(tmp_path):
+    vdda = 1.2
+    lsb = measure.SIDE_LSB_V
+    outp = [vdda - lsb * k for k in range(256)]
+    outn = [vdda - lsb * (255 - k) for k in range(256)]
+    # a bump of 0.3 LSB on OUTN only: the single-ended figure must take the worse side
+    outn = [level + (0.3 * lsb if k == 100 else 0) for k, level in enumerate(outn)]
+    figures = measure.linearity(sweep_table(tmp_path / "a.dat", outp, outn), vdda)
+    assert figures["inl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["dnl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(0.15, abs=1e-3)
+    # the same bump on OUTP instead
+    outp2 = [level + (0.3 * lsb if k == 100 else 0) for k, level in enumerate(outp)]
+    outn2 = [vdda - lsb * (255 - k) for k in range(256)]
+    figures = measure.linearity(sweep_table(tmp_path / "b.dat", outp2, outn2), vdda)
+    assert figures["inl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_stray_switch_gate_fails_the_sweep(tmp_path):
+    outp = [1.2 - 1e-3 * k for k in range(256)]
+    outn = [1.2 - 1e-3 * (255 - k) for k in range(256)]
+    table = sweep_table(tmp_path / "g.dat", outp, outn, gate_fault=(77, 3, 0.3))
+    with pytest.raises(MeasureError, match="switch gate"):
+        measure.linearity(table, 1.2)
+
+
+def test_swapped_switch_gates_fail():
+    gates = gates_for(200, 1.2)
+    swapped = gates[19:] + gates[:19]
+    assert measure.gate_error(200, gates[:19], gates[19:], 1.2) == 0
+    assert measure.gate_error(200, swapped[:19], swapped[19:], 1.2) == pytest.approx(1.2)
+
+
+def test_gate_within_tolerance_passes(tmp_path):
+    outp = [1.2 - 1e-3 * k for k in range(256)]
+    outn = [1.2 - 1e-3 * (255 - k) for k in range(256)]
+    table = sweep_table(tmp_path / "ok.dat", outp, outn, gate_fault=(77, 3, 1.16))
+    assert measure.linearity(table, 1.2)["gate_error_mv"] == pytest.approx(40, rel=1e-6)
+
+
+# SETTLING
+
+def test_settling_time_of_an_exponential():
+    tau, swing = 0.1e-9, 0.4
+    t, v = exponential_step(1e-9, 0.2, -0.2, tau, 10e-9)
+    band = 0.5 * swing / 255
+    time, final = measure.settling_time(t, v, 1e-9, 9.99e-9, band)
+    assert final == pytest.approx(-0.2, abs=1e-6)
+    assert time == pytest.approx(tau * math.log(swing / band), rel=0.01)
+
+
+def test_unsettled_signal_fails():
+    t, v = exponential_step(1e-9, 0.2, -0.2, 5e-9, 10e-9)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.settling_time(t, v, 1e-9, 9.99e-9, 1e-3)
+
+
+def clock(t, vdda, period=2.5e-9, rise=1.25e-9):
+    """Square wave with 20 ps edges, rising at rise + n period and falling half a period later."""
+    values = []
+    for time in t:
+        phase = (time - rise) % period
+        if phase < 20e-12:
+            values.append(vdda * phase / 20e-12)
+        elif phase < period / 2:
+            values.append(vdda)
+        elif phase < period / 2 + 20e-12:
+            values.append(vdda * (1 - (phase - period / 2) / 20e-12))
+        else:
+            values.append(0.0)
+    return values
+
+
+def test_capture_edge_is_the_falling_one():
+    t = [k * 5e-12 for k in range(2000)]
+    clk = clock(t, 1.2)
+    # rising at 1.25 ns, falling at 2.5 ns
+    assert measure.capture_edge(t, clk, 1.0e-9, 1.2) == pytest.approx(2.51e-9, abs=2e-12)
+
+
+def test_settling_bench_times_each_step_from_its_edge(tmp_path):
+    vdda, tau = 1.2, 0.12e-9
+    t = [k * 5e-12 for k in range(int(30e-9 / 5e-12) + 1)]
+    clk = clock(t, vdda)
+    rise_edge, fall_edge = 5.01e-9 + 0.0, 15.01e-9
+    lag_rise, lag_fall = 0.6e-9, 0.8e-9  # unequal, so a swap of the two steps shows
+    v = []
+    for time in t:
+        if time < rise_edge + lag_rise:
+            v.append(0.2)
+        elif time < fall_edge + lag_fall:
+            v.append(-0.2 + 0.4 * math.exp(-(time - rise_edge - lag_rise) / tau))
+        else:
+            v.append(0.2 - 0.4 * math.exp(-(time - fall_edge - lag_fall) / tau))
+    table = write_table(tmp_path / "s.dat", t, [v, clk])
+    figures = measure.settling(table, vdda, 4.0e-9, 14.0e-9, 30e-9)
+    expected = tau * math.log(0.4 / (0.5 * 0.4 / 255))
+    assert figures["settle_rise_ns"] == pytest.approx((lag_rise + expected) * 1e9, rel=0.01)
+    assert figures["settle_fall_ns"] == pytest.approx((lag_fall + expected) * 1e9, rel=0.01)
+    assert figures["step_mv"] == pytest.approx(400, rel=1e-3)
+
+
+# WAKE-UP
+
+def wake_table(path, tau_p, tau_n, stop=220e-9, vdda=1.2, release=20e-9, tail=None):
+    t = [k * 50e-12 for k in range(int(stop / 50e-12) + 1)]
+    pd = [vdda if time < release else 0.0 for time in t]
+    outp, outn = [], []
+    for time in t:
+        age = max(0.0, time - release)
+        outp.append(1.1 + 0.1 * (1 - math.exp(-age / tau_p)) if time >= release else 1.2)
+        outn.append(1.1 + 0.1 * (1 - math.exp(-age / tau_n)) if time >= release else 1.2)
+    if tail:
+        outp = [level + tail * (time - release) for time, level in zip(t, outp)]
+    return write_table(path, t, [outp, outn, pd])
+
+
+def expected_wake(tau):
+    return tau * math.log(0.1 / (0.5 * measure.SIDE_LSB_V))
+
+
+def test_wake_takes_the_later_output_in_both_orders(tmp_path):
+    slow, fast = 8e-9, 4e-9
+    first = measure.wake(wake_table(tmp_path / "a.dat", slow, fast), 1.2, 220e-9)
+    second = measure.wake(wake_table(tmp_path / "b.dat", fast, slow), 1.2, 220e-9)
+    assert first["wake_ns"] == pytest.approx(expected_wake(slow) * 1e9, rel=0.02)
+    assert second["wake_ns"] == pytest.approx(expected_wake(slow) * 1e9, rel=0.02)
+    assert first["wake_n_ns"] == pytest.approx(expected_wake(fast) * 1e9, rel=0.02)
+
+
+def test_wake_with_a_slow_tail_fails(tmp_path):
+    # 0.2 LSB of drift over the last 50 ns hides behind an early final value
+    drift = 0.2 * measure.SIDE_LSB_V / 50e-9
+    table = wake_table(tmp_path / "tail.dat", 4e-9, 4e-9, tail=drift)
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.wake(table, 1.2, 220e-9)
+
+
+def test_wake_without_release_fails(tmp_path):
+    t = [k * 1e-9 for k in range(200)]
+    table = write_table(tmp_path / "n.dat", t, [[1.2] * 200, [1.2] * 200, [1.2] * 200])
+    with pytest.raises(MeasureError, match="PD never falls"):
+        measure.wake(table, 1.2, 199e-9)
+
+
+# SUPPLY
+
+def test_supply_current_of_a_known_draw(tmp_path):
+    t = [k * 1e-9 for k in range(101)]
+    current = [-2e-6 - (1e-6 if k % 2 else 0.0) for k in range(101)]
+    table = write_table(tmp_path / "i.dat", t, [current])
+    assert measure.supply_current(table, 10e-9, 90e-9) == pytest.approx(2.5e-6, rel=0.01)
+
+
+def test_reversed_supply_current_fails(tmp_path):
+    t = [k * 1e-9 for k in range(101)]
+    table = write_table(tmp_path / "r.dat", t, [[3e-6] * 101])
+    with pytest.raises(MeasureError, match="takes in"):
+        measure.supply_current(table, 10e-9, 90e-9)
+
+
+# FUNCTION
+
+def function_table(path, errors=None, swing=0.4, lag=0.75e-9):
+    codes = measure.function_pattern()
+    hold = measure.HOLD_CYCLES * measure.CLOCK_PERIOD_S
+    start = measure.FUNCTION_START_S
+    stop = start + len(codes) * hold + measure.PIPELINE_S + hold + 1e-9
+    t = [k * 20e-12 for k in range(int(stop / 20e-12) + 1)]
+    v = []
+    for time in t:
+        index = math.floor((time - start - measure.PIPELINE_S - lag) / hold)
+        code = codes[min(max(index, 0), len(codes) - 1)] if index >= 0 else 0
+        level = swing / 2 - swing * code / 255
+        if errors and index in errors:
+            level += errors[index] * swing / 255
+        v.append(level)
+    return write_table(path, t, [v])
+
+
+def test_function_of_an_ideal_dac(tmp_path):
+    figures = measure.code_error(function_table(tmp_path / "f.dat"), measure.FUNCTION_START_S)
+    assert figures["code_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert figures["fs_swing_mv"] == pytest.approx(400, rel=1e-6)
+
+
+def test_function_error_at_one_code(tmp_path):
+    # pattern position 10 is code 31; 0.7 LSB off there
+    figures = measure.code_error(function_table(tmp_path / "e.dat", errors={10: 0.7}), measure.FUNCTION_START_S)
+    assert figures["code_error_lsb"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_function_half_swing_shows(tmp_path):
+    figures = measure.code_error(function_table(tmp_path / "h.dat", swing=0.2), measure.FUNCTION_START_S)
+    assert figures["fs_swing_mv"] == pytest.approx(200, rel=1e-6)
+
+
+def test_function_pattern_visits_every_boundary():
+    codes = measure.function_pattern()
+    for segment in range(1, 16):
+        assert 16 * segment - 1 in codes and 16 * segment in codes
+    assert {0, 255, 1, 2, 4, 8} <= set(codes)
+
+
+# COMMAND LINE
+
+def test_command_without_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
+        measure.main(["linearity"])
+
+
+def test_unknown_command_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match="unknown"):
+        measure.main(["nothing"])
+
+
+def test_stimulus_holds_each_code(tmp_path):
+    measure.write_stimulus(tmp_path)
+    text = (tmp_path / "function_codes.inc").read_text()
+    assert text.count("pwl(") == 8
+    sine = measure.sine_pattern()
+    assert min(sine) == 0 or min(sine) < 10
+    assert max(sine) > 245
