@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus test sweep signoff clean
+.PHONY: all build netlists generated decoder stimulus test logic-test sweep signoff clean
 
 all: build
 
@@ -20,6 +20,7 @@ generated:
 	$(PYTHON) scripts/make_segment_map.py build/array/segment_map.txt
 	$(PYTHON) scripts/make_array.py build/array/segment_map.txt build/array/olistep_array.spice
 	$(PYTHON) scripts/make_bias_sch.py build/xschem/olistep_bias.sch
+	$(PYTHON) scripts/make_drive_sch.py build/xschem
 	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
 
 # DECODER, synthesised to kit cells and written as SPICE
@@ -30,8 +31,15 @@ stimulus:
 	$(PYTHON) -m olistep_measure.measure stimulus build/stimulus
 
 # CHECKS
-test:
+test: logic-test
 	$(PYTHON) -m pytest -q tests
+
+# the bench's last line must be BENCH PASS
+logic-test:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/olistep_decoder_tb rtl/olistep_decoder.sv tb/olistep_decoder_tb.sv
+	vvp -n build/logic/olistep_decoder_tb > build/logic/olistep_decoder_tb.log
+	tail -n 1 build/logic/olistep_decoder_tb.log | grep -qx 'BENCH PASS' || { cat build/logic/olistep_decoder_tb.log; exit 1; }
 
 sweep: build
 	signoff sim signoff/olistep.toml linearity --corner tt
