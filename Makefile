@@ -22,6 +22,7 @@ generated:
 	$(PYTHON) scripts/make_bias_sch.py build/xschem/olistep_bias.sch
 	$(PYTHON) scripts/make_drive_sch.py build/xschem
 	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
+	$(PYTHON) scripts/make_static_drivers.py build/benches/static_drivers.inc
 
 # DECODER, synthesised to kit cells and written as SPICE
 decoder:

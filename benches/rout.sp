@@ -14,24 +14,28 @@ vforce_n outn 0 dc {vdd}
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vdda 0 olistep_source
 
+.options klu
+
 .control
 set num_threads=1
-save i(vforce_p) i(vforce_n) v(xdut.xsource.swp0) v(xdut.xsource.swp1) v(xdut.xsource.swp2) v(xdut.xsource.swp3) v(xdut.xsource.swp4) v(xdut.xsource.swp5) v(xdut.xsource.swp6) v(xdut.xsource.swp7) v(xdut.xsource.swp8) v(xdut.xsource.swp9) v(xdut.xsource.swp10) v(xdut.xsource.swp11) v(xdut.xsource.swp12) v(xdut.xsource.swp13) v(xdut.xsource.swp14) v(xdut.xsource.swp15) v(xdut.xsource.swp16) v(xdut.xsource.swp17) v(xdut.xsource.swp18) v(xdut.xsource.swn0) v(xdut.xsource.swn1) v(xdut.xsource.swn2) v(xdut.xsource.swn3) v(xdut.xsource.swn4) v(xdut.xsource.swn5) v(xdut.xsource.swn6) v(xdut.xsource.swn7) v(xdut.xsource.swn8) v(xdut.xsource.swn9) v(xdut.xsource.swn10) v(xdut.xsource.swn11) v(xdut.xsource.swn12) v(xdut.xsource.swn13) v(xdut.xsource.swn14) v(xdut.xsource.swn15) v(xdut.xsource.swn16) v(xdut.xsource.swn17) v(xdut.xsource.swn18)
+save i(vforce_p) i(vforce_n) v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7) v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15) v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4) v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12) v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
 
 * OUTP AT FULL SCALE
 alter vcode dc = 255
 op
-wrdata rout_p.dat v(xdut.xsource.swp0) v(xdut.xsource.swp1) v(xdut.xsource.swp2) v(xdut.xsource.swp3) v(xdut.xsource.swp4) v(xdut.xsource.swp5) v(xdut.xsource.swp6) v(xdut.xsource.swp7) v(xdut.xsource.swp8) v(xdut.xsource.swp9) v(xdut.xsource.swp10) v(xdut.xsource.swp11) v(xdut.xsource.swp12) v(xdut.xsource.swp13) v(xdut.xsource.swp14) v(xdut.xsource.swp15) v(xdut.xsource.swp16) v(xdut.xsource.swp17) v(xdut.xsource.swp18) v(xdut.xsource.swn0) v(xdut.xsource.swn1) v(xdut.xsource.swn2) v(xdut.xsource.swn3) v(xdut.xsource.swn4) v(xdut.xsource.swn5) v(xdut.xsource.swn6) v(xdut.xsource.swn7) v(xdut.xsource.swn8) v(xdut.xsource.swn9) v(xdut.xsource.swn10) v(xdut.xsource.swn11) v(xdut.xsource.swn12) v(xdut.xsource.swn13) v(xdut.xsource.swn14) v(xdut.xsource.swn15) v(xdut.xsource.swn16) v(xdut.xsource.swn17) v(xdut.xsource.swn18)
+wrdata rout_p.dat v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7) v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15) v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4) v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12) v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
 ac lin 1 1k 1k
 let rout_p_kohm = 1e-3 / mag(i(vforce_p))
 print rout_p_kohm
 
 * OUTN AT CODE ZERO
 alter vcode dc = 0
-alter vforce_p dc = $&vsupply ac = 0
-alter vforce_n dc = $&vlow ac = 1
+alter vforce_p dc = $&vsupply
+alter @vforce_p[acmag] = 0
+alter vforce_n dc = $&vlow
+alter @vforce_n[acmag] = 1
 op
-wrdata rout_n.dat v(xdut.xsource.swp0) v(xdut.xsource.swp1) v(xdut.xsource.swp2) v(xdut.xsource.swp3) v(xdut.xsource.swp4) v(xdut.xsource.swp5) v(xdut.xsource.swp6) v(xdut.xsource.swp7) v(xdut.xsource.swp8) v(xdut.xsource.swp9) v(xdut.xsource.swp10) v(xdut.xsource.swp11) v(xdut.xsource.swp12) v(xdut.xsource.swp13) v(xdut.xsource.swp14) v(xdut.xsource.swp15) v(xdut.xsource.swp16) v(xdut.xsource.swp17) v(xdut.xsource.swp18) v(xdut.xsource.swn0) v(xdut.xsource.swn1) v(xdut.xsource.swn2) v(xdut.xsource.swn3) v(xdut.xsource.swn4) v(xdut.xsource.swn5) v(xdut.xsource.swn6) v(xdut.xsource.swn7) v(xdut.xsource.swn8) v(xdut.xsource.swn9) v(xdut.xsource.swn10) v(xdut.xsource.swn11) v(xdut.xsource.swn12) v(xdut.xsource.swn13) v(xdut.xsource.swn14) v(xdut.xsource.swn15) v(xdut.xsource.swn16) v(xdut.xsource.swn17) v(xdut.xsource.swn18)
+wrdata rout_n.dat v(xdut.swp0) v(xdut.swp1) v(xdut.swp2) v(xdut.swp3) v(xdut.swp4) v(xdut.swp5) v(xdut.swp6) v(xdut.swp7) v(xdut.swp8) v(xdut.swp9) v(xdut.swp10) v(xdut.swp11) v(xdut.swp12) v(xdut.swp13) v(xdut.swp14) v(xdut.swp15) v(xdut.swp16) v(xdut.swp17) v(xdut.swp18) v(xdut.swn0) v(xdut.swn1) v(xdut.swn2) v(xdut.swn3) v(xdut.swn4) v(xdut.swn5) v(xdut.swn6) v(xdut.swn7) v(xdut.swn8) v(xdut.swn9) v(xdut.swn10) v(xdut.swn11) v(xdut.swn12) v(xdut.swn13) v(xdut.swn14) v(xdut.swn15) v(xdut.swn16) v(xdut.swn17) v(xdut.swn18)
 ac lin 1 1k 1k
 let rout_n_kohm = 1e-3 / mag(i(vforce_n))
 print rout_n_kohm

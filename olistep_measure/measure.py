@@ -125,10 +125,13 @@ def check_gates(codes, columns, vdda, where):
 
 
 def linearity(path, vdda):
-    x, columns = read_table(path, ["outp", "outn"] + gate_names())
-    codes = [round(value) for value in x]
+    x, everything = read_table(path, ["outp", "outn"] + gate_names())
+    # half codes are the drivers' make states between two codes, and are not judged
+    rows = [k for k, value in enumerate(x) if abs(value - round(value)) < 1e-6]
+    codes = [round(x[k]) for k in rows]
     if codes != list(range(CODES)):
         raise MeasureError(f"{path}: the sweep must hold codes 0 to 255 in order")
+    columns = {name: [values[k] for k in rows] for name, values in everything.items()}
     gate = check_gates(codes, columns, vdda, path)
     differential = [p - n for p, n in zip(columns["outp"], columns["outn"])]
     inl, dnl = endpoint_linearity(differential)

@@ -25,8 +25,18 @@ def sweep_table(path, outp, outn, vdda=1.2, gate_fault=None):
     if gate_fault:
         code, line, value = gate_fault
         gates[code][line] = value
-    columns = [outp, outn] + [[gates[code][line] for code in codes] for line in range(38)]
-    return write_table(path, codes, columns)
+    # half codes sit between the codes, as the bench sweeps them; their levels must not count
+    x, rows = [], []
+    for code in codes:
+        x.append(code)
+        rows.append(code)
+        if code < 255:
+            x.append(code + 0.5)
+            rows.append(None)
+    columns = []
+    for values in [outp, outn] + [[gates[code][line] for code in codes] for line in range(38)]:
+        columns.append([values[row] if row is not None else 5.0 for row in rows])
+    return write_table(path, x, columns)
 
 
 def exponential_step(start, low, high, tau, stop, step=5e-12):
