@@ -53,20 +53,21 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
-.options method=gear reltol=1e-4
+* trtol loosens only the step-size control; Newton keeps reltol 1e-4
+.options method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
 save i(vdda)
 
 * REFERENCE OFF, the row's state
 alter iref dc = 0
-tran 10p 40n 0 10p
+tran 200p 40n
 wrdata pd_off.dat i(vdda)
 
 * REFERENCE ON, reported beside it
 reset
 alter iref dc = 100u
-tran 10p 40n 0 10p
+tran 200p 40n
 wrdata pd_on.dat i(vdda)
 .endc
 .end

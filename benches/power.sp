@@ -31,11 +31,12 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
-.options method=gear reltol=1e-4
+* trtol loosens only the step-size control; Newton keeps reltol 1e-4
+.options method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
 save i(vdda)
-tran 20p 175n 0 20p
+tran 200p 175n
 wrdata power.dat i(vdda)
 .endc
 .end

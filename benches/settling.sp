@@ -35,11 +35,12 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
-.options method=gear reltol=1e-4
+* trtol loosens only the step-size control; Newton keeps reltol 1e-4
+.options method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.vbn)
-tran 5p 30n 0 5p
+tran 100p 30n
 let vdiff = v(outp) - v(outn)
 wrdata settling.dat vdiff v(clk)
 meas tran cs_min_v min v(xdut.xsteer.xsource.xarray.xu_1_1.cs) from=7n to=30n

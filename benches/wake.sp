@@ -55,11 +55,12 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
-.options method=gear reltol=1e-4
+* trtol loosens only the step-size control; Newton keeps reltol 1e-4
+.options method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
 save v(outp) v(outn) v(pd) v(xdut.xsteer.xsource.vbc)
-tran 20p 220n 0 20p
+tran 200p 220n
 wrdata wake.dat v(outp) v(outn) v(pd)
 meas tran release when v(pd)=0.6 fall=1
 meas tran vbc_final avg v(xdut.xsteer.xsource.vbc) from=200n to=220n
