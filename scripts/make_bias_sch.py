@@ -1,20 +1,10 @@
 #!/usr/bin/env python3
 """Type out xschem/olistep_bias.sch; every device's size and reason is set below."""
+import os
 import sys
 
-z1, z2 = 0.34, 0.38
-
-def junc(w, ng):
-    wf = w / ng
-    if ng % 2:
-        a = wf * (z1 + (ng - 1) / 2 * z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + z1 + (ng - 1) / 2 * z2)
-        return a, a, p, p
-    as_ = wf * (2 * z1 + max(0, (ng - 2) / 2) * z2)
-    ad = wf * z2 / 2 * ng
-    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * z1 + max(ng - 2, 0) / 2 * z2)
-    pd = (wf + z2) * ng
-    return as_, ad, ps, pd
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from junctions import junction_areas as junc
 
 def g(x):
     return f"{x:.4g}"

@@ -56,32 +56,17 @@ def test_missing_table_fails(tmp_path):
         measure.read_table(tmp_path / "absent.dat", ["a"])
 
 
-def test_garbled_table_fails(tmp_path):
+@pytest.mark.parametrize("text, names, message", [
+    ("0 1\n1 x\n", ["a"], "not a number"),
+    ("0 1 0 2\n1 1\n", ["a", "b"], "columns"),
+    ("0 nan\n", ["a"], "finite"),
+    ("\n", ["a"], "empty"),
+])
+def test_garbled_table_fails(tmp_path, text, names, message):
     path = tmp_path / "bad.dat"
-    path.write_text("0 1\n1 x\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        measure.read_table(path, ["a"])
-
-
-def test_short_row_fails(tmp_path):
-    path = tmp_path / "short.dat"
-    path.write_text("0 1 0 2\n1 1\n")
-    with pytest.raises(MeasureError, match="columns"):
-        measure.read_table(path, ["a", "b"])
-
-
-def test_nan_fails(tmp_path):
-    path = tmp_path / "nan.dat"
-    path.write_text("0 nan\n")
-    with pytest.raises(MeasureError, match="finite"):
-        measure.read_table(path, ["a"])
-
-
-def test_empty_table_fails(tmp_path):
-    path = tmp_path / "empty.dat"
-    path.write_text("\n")
-    with pytest.raises(MeasureError, match="empty"):
-        measure.read_table(path, ["a"])
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_table(path, names)
 
 
 def test_window_mean_of_a_ramp():
