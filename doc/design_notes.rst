@@ -144,6 +144,18 @@ Benches
 Open items from the runs
 ------------------------
 
+- Power-down current, attempt 1 (this release): the whole core draws 16.3 uA at ff_hot in power-down
+  with the reference off and 16.3 uA with it on, against 5 uA. The bias takes 0.13 uA of it; the rest
+  is subthreshold leakage of the switch drivers' 0.13 um final stages and of the retimers at 105 C.
+  The row stays unmet and pending until a fix is made and recorded as attempt 2.
+- The transients of the whole DAC (function at ss_cold and ff_hot, wake at tt, power at tt) did not
+  finish within the sign-off's 30-minute run limit. About 2,300 PSP devices and a clock edge every
+  1.25 ns hold ngspice near 40 timepoints a nanosecond. The step-size tolerance was already loosened
+  (trtol 20, Newton tolerance kept at reltol 1e-4); shorter patterns or fewer devices in these benches
+  are next.
+- At ss_cold the operating point of olistep_core fails (ngspice reports trouble at node iref), so the
+  settling and wake benches give no value there. olistep_source alone converges at ss_cold (rout).
+
 - The settling bench at tt moves VBN by 2.2 mV during a full-scale step, against the 0.2 mV that the
   plan allowed for a bias line with no tail. Settling is still 1.07 ns at tt, so the kick is not yet
   a row failure, but it must be found and cut before the extracted array is judged.

@@ -49,7 +49,33 @@ of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (xschem netlists with junction areas and estimated wire loads);
+none comes from an extracted layout or from a model yet. Each was made by `signoff run
+signoff/olistep.toml` on this tree (the bench named in the first column, at the corner given); the
+mismatch rows ran ten fixed-seed samples at tt, the sign-off's sampling corner. The whole run took
+57 minutes for its spec check on 8 cores (three runs stopped at the 30-minute limit), against the 30 minutes aimed at; the DC code sweep and the 200 ns
+transients of the whole DAC dominate it.
+
+| row (bench) | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| function_tt, code error (function) | at most 1.0 LSB | 0.021 LSB | | | met |
+| full_scale_tt (function) | 384 to 416 mV | 407.2 mV | | | met |
+| function, full_scale at every corner (function) | 1.0 LSB, 360 to 440 mV | as above | no result (30-minute limit) | no result (30-minute limit) | pending |
+| inl, differential (linearity, 10 samples) | at most 0.75 LSB | 0.15 to 0.32 LSB | | | met |
+| inl_single_ended (linearity, 10 samples) | at most 0.75 LSB | 0.17 to 0.34 LSB | | | met |
+| dnl, differential (linearity, 10 samples) | at most 0.5 LSB | 0.11 to 0.19 LSB | | | met |
+| dnl_single_ended (linearity, 10 samples) | at most 0.5 LSB | 0.11 to 0.19 LSB | | | met |
+| rout_outp, rout_outn (rout) | at least 20 kohm | 54.3 kohm | 66.7 kohm | 46.8 kohm | met |
+| settling_rise, settling_fall (settling) | at most 2.0 ns | 1.05 ns | no result | 0.93 ns | pending (extracted array needed) |
+| wake (wake) | at most 100 ns | no result (30-minute limit) | no result (operating point) | 46.9 ns | pending |
+| pd_current, reference off (pd_current) | at most 5 uA | | | 16.3 uA (16.3 uA with the reference on) | unmet, pending |
+| power (power) | at most 24 mW | no result (30-minute limit) | | | pending |
+| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.30 to 1.51 % | 1.56 to 1.81 % (signoff sim) | | met |
+
+The settling bench also reports the lowest common-source voltage (0.60 V at tt, 0.78 V at ff_hot,
+against at least 0.30 V) and the VBN excursion during a full-scale step (2.1 mV at tt, 2.6 mV at
+ff_hot, against the 0.2 mV that the plan allows), which is open in `doc/design_notes.rst`. The ss_cold
+runs of the core transients stopped at their operating point (see `signoff/pending`).
 
 ## Set-up
 
