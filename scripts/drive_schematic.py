@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Schematic and symbol writer for the driver-path cells."""
-import json, sys, os
+import os
+import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from junctions import junction_areas as junction
