@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus test logic-test sweep signoff clean
+.PHONY: all build netlists generated decoder stimulus test logic-test rules vss-drop sweep signoff clean
 
 all: build
 
@@ -41,6 +41,13 @@ logic-test:
 	iverilog -g2012 -o build/logic/olistep_decoder_tb rtl/olistep_decoder.sv tb/olistep_decoder_tb.sv
 	vvp -n build/logic/olistep_decoder_tb > build/logic/olistep_decoder_tb.log
 	tail -n 1 build/logic/olistep_decoder_tb.log | grep -qx 'BENCH PASS' || { cat build/logic/olistep_decoder_tb.log; exit 1; }
+
+# drawn array: the kit's LU.b and wide-line spacing rules, and the VSS drop of the drawn grid
+rules:
+	$(PYTHON) scripts/check_rules.py build/layout/olistep_array.gds olistep_array
+
+vss-drop:
+	$(PYTHON) scripts/vss_drop.py build/layout/olistep_array_vss.spice --map array/segment_map.txt
 
 sweep: build
 	signoff sim signoff/olistep.toml linearity --corner tt
