@@ -1,11 +1,16 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import os
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread, set before numpy loads: the grids are small, and a pool spinning on every
+# core of a shared machine makes a solve slower, not faster.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_array  # noqa: E402

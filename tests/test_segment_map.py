@@ -79,3 +79,123 @@ def test_short_map_fails(tmp_path):
     path.write_text("RD RD\n")
     with pytest.raises(SystemExit):
         make_array.read_map(path)
+
+
+# CENTROIDS AND SOURCE DROP
+vss_drop = load("vss_drop")
+COMMITTED = ROOT / "array" / "segment_map.txt"
+THERMOMETER = [f"T{segment:02d}" for segment in range(15)]
+STRAP_OHMS = (0.05, make_array.GRID_OHM)
+
+
+def uniform_mesh(path, ohms):
+    lines = ["* uniform VSS mesh, one strap per pitch, every ring position one pitch from the port"]
+    for row in range(18):
+        for column in range(18):
+            if column < 17:
+                lines.append(f"Rh_{row}_{column} s_{row}_{column} s_{row}_{column + 1} {ohms}")
+            if row < 17:
+                lines.append(f"Rv_{row}_{column} s_{row}_{column} s_{row + 1}_{column} {ohms}")
+            if row in (0, 17) or column in (0, 17):
+                lines.append(f"Re_{row}_{column} s_{row}_{column} VSS {ohms}")
+    path.write_text("\n".join(lines) + "\n")
+    return vss_drop.read_grid(path)
+
+
+@pytest.fixture(scope="module")
+def meshes(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("mesh")
+    return {ohms: uniform_mesh(directory / f"mesh_{ohms}.spice", ohms) for ohms in STRAP_OHMS}
+
+
+@pytest.fixture
+def committed():
+    return make_array.read_map(COMMITTED)
+
+
+def centroids(rows):
+    sums = collections.defaultdict(lambda: [0.0, 0.0, 0])
+    for row, tokens in enumerate(rows):
+        for column, token in enumerate(tokens):
+            sums[token][0] += column - 8.5
+            sums[token][1] += 8.5 - row
+            sums[token][2] += 1
+    return {token: (x / count, y / count) for token, (x, y, count) in sums.items()}
+
+
+def placement_faults(rows, resistors):
+    faults = [f"{token} centroid at {centre}" for token, centre in centroids(rows).items()
+              if token in THERMOMETER + ["B1", "B2", "B3"] and max(map(abs, centre)) > 1e-9]
+    means, units = vss_drop.source_drops(rows, resistors)
+    spread, low, high = vss_drop.widest(means)
+    if spread > vss_drop.MEANS_LIMIT:
+        faults.append(f"{high} mean {spread * 1e3:.3f} mV above {low}")
+    if vss_drop.widest(units)[0] > vss_drop.UNITS_LIMIT:
+        faults.append("unit sources spread")
+    return faults
+
+
+def mirrors(row, column):
+    return {(row, column), (row, 17 - column), (17 - row, column), (17 - row, 17 - column)}
+
+
+def driver_loads(rows):
+    return collections.Counter(re.findall(r"^xu_\d+_\d+ OUTP OUTN SWP(\d+) ", make_array.netlist(rows), re.M))
+
+
+def test_committed_map_has_its_centroids_at_the_centre(committed):
+    tokens = THERMOMETER + ["B1", "B2", "B3"]
+    found = centroids(committed)
+    assert {token: found[token] for token in tokens} == {token: pytest.approx((0.0, 0.0), abs=1e-12) for token in tokens}
+
+
+@pytest.mark.parametrize("ohms", STRAP_OHMS)
+def test_committed_map_keeps_segment_means_together(committed, meshes, ohms):
+    assert placement_faults(committed, meshes[ohms]) == []
+    means, units = vss_drop.source_drops(committed, meshes[ohms])
+    assert set(means) == set(THERMOMETER + [vss_drop.BINARY])
+    assert len(units) == 255
+    # the drop of a resistive mesh scales with the strap resistance
+    reference, _ = vss_drop.source_drops(committed, meshes[0.05])
+    assert all(means[group] == pytest.approx(reference[group] * ohms / 0.05) for group in means)
+
+
+def test_swap_of_two_units_in_one_quadrant_fails(committed, meshes):
+    swapped = [row[:] for row in committed]
+    first = next((r, c) for r in range(1, 9) for c in range(9, 17) if committed[r][c] == "T00")
+    second = next((r, c) for r in range(1, 9) for c in range(9, 17) if committed[r][c] == "T01")
+    swapped[first[0]][first[1]], swapped[second[0]][second[1]] = "T01", "T00"
+
+    # LVS sees the same loads on every driver
+    assert driver_loads(swapped) == driver_loads(committed)
+    faults = placement_faults(swapped, meshes[0.05])
+    assert [fault.split()[0] for fault in faults] == ["T00", "T01"]
+
+    # the currents do not move, so each mean shifts by exactly one sixteenth of the two sources' difference
+    before, units = vss_drop.source_drops(committed, meshes[0.05])
+    after, _ = vss_drop.source_drops(swapped, meshes[0.05])
+    shift = (units["s_{}_{}".format(*second)] - units["s_{}_{}".format(*first)]) / 16
+    assert after["T00"] - before["T00"] == pytest.approx(shift, abs=1e-15)
+    assert after["T01"] - before["T01"] == pytest.approx(-shift, abs=1e-15)
+
+
+def test_segment_drawn_to_the_centre_fails_on_its_drop(committed, meshes):
+    # T00 takes the four mirrored groups of thermometer units nearest the centre, so every
+    # centroid stays put and LVS sees nothing, but T00 sits deeper in the VSS bowl
+    quadrant = [(r, c) for r in range(1, 9) for c in range(1, 9)]
+    own = [position for position in quadrant if committed[position[0]][position[1]] == "T00"]
+    nearest = sorted((position for position in quadrant if committed[position[0]][position[1]] in THERMOMETER[1:]),
+                     key=lambda position: (position[0] - 8.5) ** 2 + (position[1] - 8.5) ** 2)[:4]
+    moved = [row[:] for row in committed]
+    for mine, theirs in zip(own, nearest):
+        token = committed[theirs[0]][theirs[1]]
+        for row, column in mirrors(*mine):
+            moved[row][column] = token
+        for row, column in mirrors(*theirs):
+            assert committed[row][column] == token
+            moved[row][column] = "T00"
+
+    assert driver_loads(moved) == driver_loads(committed)
+    assert centroids(moved)["T00"] == pytest.approx((0.0, 0.0), abs=1e-12)
+    faults = placement_faults(moved, meshes[make_array.GRID_OHM])
+    assert len(faults) == 1 and faults[0].startswith("T00 mean")
