@@ -22,7 +22,8 @@ generated:
 	$(PYTHON) scripts/make_bias_sch.py build/xschem/olistep_bias.sch
 	$(PYTHON) scripts/make_drive_sch.py build/xschem
 	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
-	$(PYTHON) scripts/make_static_drivers.py build/benches/static_drivers.inc
+	$(PYTHON) scripts/make_static_drivers.py cell build/benches/cell_drivers.inc
+	$(PYTHON) scripts/make_static_drivers.py gray build/benches/gray_drivers.inc
 
 # DECODER, synthesised to kit cells and written as SPICE
 decoder:
@@ -49,8 +50,11 @@ rules:
 vss-drop:
 	$(PYTHON) scripts/vss_drop.py build/layout/olistep_array_vss.spice --map array/segment_map.txt
 
+# FULL CODE SWEEP, outside CI: ten samples at tt, set beside the linearity bench's samples of the same seeds
 sweep: build
-	signoff sim signoff/olistep.toml linearity --corner tt
+	signoff sim benches/sweep.toml sweep --corner tt --samples 10
+	signoff sim signoff/olistep.toml linearity --corner tt --samples 10
+	$(PYTHON) scripts/compare_sweep.py build/signoff/sweep.sim.sweep/spec/sweep build/signoff/olistep.sim.linearity/spec/linearity tt
 
 signoff: build
 	signoff run signoff/olistep.toml

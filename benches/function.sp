@@ -31,12 +31,12 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
-* trtol loosens only the step-size control; Newton keeps reltol 1e-4
-.options method=gear reltol=1e-4 trtol=20
+* KLU; this deck runs no .noise
+.options klu method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 200p 211n
+tran 200p 111n
 let vdiff = v(outp) - v(outn)
 wrdata function.dat vdiff
 .endc

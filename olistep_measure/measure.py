@@ -4,16 +4,15 @@ import os
 import sys
 from pathlib import Path
 
-CODES = 256
-THERMOMETER = 15
-BINARY = 4
-DRIVERS = THERMOMETER + BINARY
+from olistep_measure import codes
+from olistep_measure.codes import BINARY, CODES, DRIVERS, THERMOMETER
+
 FULL_SCALE_A = 8.0e-3
 SIDE_LOAD_OHM = 25.0  # 50 ohm on chip beside the 50 ohm bench termination
 SIDE_LSB_V = FULL_SCALE_A * SIDE_LOAD_OHM / (CODES - 1)
 GATE_TOLERANCE_V = 0.050
 CLOCK_PERIOD_S = 2.5e-9
-HOLD_CYCLES = 2  # each code of the function pattern is held this many clock periods
+HOLD_CYCLES = 1  # each code of the function pattern is held this many clock periods
 FUNCTION_START_S = 10e-9  # reset is released and the clock runs before the first code
 PIPELINE_S = 2 * CLOCK_PERIOD_S  # D to the switches: two decoder stages, then the retimer half a cycle on
 
@@ -92,10 +91,10 @@ def endpoint_linearity(levels):
 
 def driver_states(code):
     """Intended state of each of the 19 drivers for a code (thermometer first, then BIN0 to BIN3)."""
-    if not 0 <= code < CODES:
-        raise MeasureError(f"code {code} is out of range")
-    upper, lower = code >> 4, code & 15
-    return [upper > k for k in range(THERMOMETER)] + [bool(lower >> bit & 1) for bit in range(BINARY)]
+    try:
+        return codes.driver_states(code)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def gate_error(code, swp, swn, vdda):
@@ -110,10 +109,10 @@ def gate_names():
     return [f"swp{k}" for k in range(DRIVERS)] + [f"swn{k}" for k in range(DRIVERS)]
 
 
-def check_gates(codes, columns, vdda, where):
+def check_gates(visited, columns, vdda, where):
     """Fail when any switch gate sits more than 50 mV from its intended level."""
     worst, at = 0.0, None
-    for index, code in enumerate(codes):
+    for index, code in enumerate(visited):
         swp = [columns[f"swp{k}"][index] for k in range(DRIVERS)]
         swn = [columns[f"swn{k}"][index] for k in range(DRIVERS)]
         error = gate_error(code, swp, swn, vdda)
@@ -124,21 +123,114 @@ def check_gates(codes, columns, vdda, where):
     return worst
 
 
-def linearity(path, vdda):
+def swept_levels(path, order, vdda):
+    """Output levels of a DC sweep over a code order, by code, after the switch-gate check."""
+    visited = codes.ORDERS[order]()
     x, everything = read_table(path, ["outp", "outn"] + gate_names())
-    # half codes are the drivers' make states between two codes, and are not judged
+    # half steps are the drivers' make states between two codes, and are not judged
     rows = [k for k, value in enumerate(x) if abs(value - round(value)) < 1e-6]
-    codes = [round(x[k]) for k in rows]
-    if codes != list(range(CODES)):
-        raise MeasureError(f"{path}: the sweep must hold codes 0 to 255 in order")
+    if [round(x[k]) for k in rows] != list(range(len(visited))):
+        raise MeasureError(f"{path}: the sweep must hold steps 0 to {len(visited) - 1} of the {order} order")
     columns = {name: [values[k] for k in rows] for name, values in everything.items()}
-    gate = check_gates(codes, columns, vdda, path)
-    differential = [p - n for p, n in zip(columns["outp"], columns["outn"])]
+    gate = check_gates(visited, columns, vdda, path)
+    levels = {code: (columns["outp"][k], columns["outn"][k]) for k, code in enumerate(visited)}
+    return levels, gate
+
+
+def linearity_figures(outp, outn):
+    differential = [p - n for p, n in zip(outp, outn)]
     inl, dnl = endpoint_linearity(differential)
-    inl_p, dnl_p = endpoint_linearity(columns["outp"])
-    inl_n, dnl_n = endpoint_linearity(columns["outn"])
-    return {"inl_lsb": inl, "dnl_lsb": dnl, "inl_se_lsb": max(inl_p, inl_n), "dnl_se_lsb": max(dnl_p, dnl_n),
-            "gate_error_mv": gate * 1e3}
+    inl_p, dnl_p = endpoint_linearity(outp)
+    inl_n, dnl_n = endpoint_linearity(outn)
+    return {"inl_lsb": inl, "dnl_lsb": dnl, "inl_se_lsb": max(inl_p, inl_n), "dnl_se_lsb": max(dnl_p, dnl_n)}
+
+
+def impedances(path):
+    """Small-signal impedance of OUTP and OUTN from one AC point (real part of OUTP, imaginary part of OUTN)."""
+    _, columns = read_table(path, ["zp", "zn"])
+    zp, zn = columns["zp"][0], columns["zn"][0]
+    if zp <= 0 or zn <= 0:
+        raise MeasureError(f"{path}: an output impedance is not positive ({zp:.4g}, {zn:.4g} ohm)")
+    return zp, zn
+
+
+def cell_levels(measured, impedance_zero, impedance_full, vdda):
+    """Every code's output levels from the 21 cell codes and each side's output conductance.
+
+    Each side's drop is u = W / (1 + rho n), where n units steer into it, rho is one unit's output conductance
+    times the side's load, and W is the drop that the steered currents would give at zero output conductance.
+    W adds up cell by cell, so every code follows from the cells' W."""
+    lsb_units = CODES - 1
+    (zp_zero, zn_zero), (zp_full, zn_full) = impedance_zero, impedance_full
+    rho = {"p": (zp_zero / zp_full - 1) / lsb_units, "n": (zn_full / zn_zero - 1) / lsb_units}
+    if min(rho.values()) < 0:
+        raise MeasureError("an output's impedance rises with the units steered into it")
+    side_index = {"p": 0, "n": 1}
+
+    def units(side, code):
+        return code if side == "p" else lsb_units - code
+
+    def drop_free(side, code):
+        drop = vdda - measured[code][side_index[side]]
+        return drop * (1 + rho[side] * units(side, code))
+
+    cells = {}
+    for side in "pn":
+        weights = [drop_free(side, 1 << bit) - drop_free(side, 0) for bit in range(BINARY)]
+        weights += [drop_free(side, 16 * (level + 1)) - drop_free(side, 16 * level) for level in range(THERMOMETER)]
+        cells[side] = weights
+    levels = {"p": [], "n": []}
+    for code in range(CODES):
+        states = driver_states(code)
+        on = states[THERMOMETER:] + states[:THERMOMETER]
+        for side in "pn":
+            drop = drop_free(side, 0) + sum(weight for weight, state in zip(cells[side], on) if state)
+            levels[side].append(vdda - drop / (1 + rho[side] * units(side, code)))
+    closure = max(abs(levels[side][lsb_units] - measured[lsb_units][side_index[side]]) for side in "pn")
+    return levels["p"], levels["n"], closure / SIDE_LSB_V
+
+
+def write_levels(path, outp, outn):
+    lines = [f"{code} {p:.9e} {n:.9e}" for code, (p, n) in enumerate(zip(outp, outn))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_levels(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    outp, outn = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            code, p, n = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: expected a code and two levels") from None
+        if code != len(outp) or len(words) != 3:
+            raise MeasureError(f"{path}:{number}: codes must run from 0 in order")
+        outp.append(p)
+        outn.append(n)
+    if len(outp) != CODES:
+        raise MeasureError(f"{path}: {len(outp)} codes, expected {CODES}")
+    return outp, outn
+
+
+def linearity(folder, vdda):
+    """INL and DNL from the cell codes of the linearity bench; the 256 levels are kept in levels.dat."""
+    measured, gate = swept_levels(folder / "linearity.dat", "cell", vdda)
+    outp, outn, closure = cell_levels(measured, impedances(folder / "impedance_0.dat"),
+                                      impedances(folder / "impedance_255.dat"), vdda)
+    write_levels(folder / "levels.dat", outp, outn)
+    return {**linearity_figures(outp, outn), "gate_error_mv": gate * 1e3, "closure_lsb": closure}
+
+
+def sweep(folder, vdda):
+    """INL and DNL of the full 256-code sweep; the levels are kept in levels.dat."""
+    levels, gate = swept_levels(folder / "sweep.dat", "gray", vdda)
+    outp = [levels[code][0] for code in range(CODES)]
+    outn = [levels[code][1] for code in range(CODES)]
+    write_levels(folder / "levels.dat", outp, outn)
+    return {**linearity_figures(outp, outn), "gate_error_mv": gate * 1e3}
 
 
 # SETTLING
@@ -236,9 +328,9 @@ def function_pattern():
     return codes + [254, 0]
 
 
-def sine_pattern(samples=64, cycles=21):
-    """Codes of a coherent sine near one third of the sample rate."""
-    return [round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * n / samples)) for n in range(samples)]
+def sine_pattern(samples=32, cycles=11, length=40):
+    """Codes of a coherent sine near one third of the sample rate, repeated to the given length."""
+    return [round(127.5 + 127.5 * math.sin(2 * math.pi * cycles * (n % samples) / samples)) for n in range(length)]
 
 
 def code_error(path, start):
@@ -304,7 +396,7 @@ def run_folder():
 
 def main(argv):
     if not argv:
-        raise MeasureError("usage: measure.py linearity|rout|settling|wake|pd_current|power|function|stimulus ...")
+        raise MeasureError("usage: measure.py linearity|sweep|rout|settling|wake|pd_current|power|function|stimulus ...")
     command, args = argv[0], argv[1:]
     if command == "stimulus":
         write_stimulus(args[0] if args else "build/stimulus")
@@ -312,7 +404,9 @@ def main(argv):
     folder = run_folder()
     vdd = environment_vdd()
     if command == "linearity":
-        return linearity(folder / "linearity.dat", vdd)
+        return linearity(folder, vdd)
+    if command == "sweep":
+        return sweep(folder, vdd)
     if command == "rout":
         names = gate_names()
         for table, code in (("rout_p.dat", 255), ("rout_n.dat", 0)):

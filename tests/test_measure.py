@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from olistep_measure import measure
+from olistep_measure import codes, measure
 from olistep_measure.measure import MeasureError
 
 
@@ -19,24 +19,72 @@ def gates_for(code, vdda):
     return [vdda if on else 0.0 for on in states] + [0.0 if on else vdda for on in states]
 
 
-def sweep_table(path, outp, outn, vdda=1.2, gate_fault=None):
-    codes = list(range(256))
-    gates = [gates_for(code, vdda) for code in codes]
+def sweep_table(path, order, outp, outn, vdda=1.2, gate_fault=None):
+    """A DC sweep table as the benches write it: the codes of an order, with a make state between two steps."""
+    visited = codes.ORDERS[order]()
+    gates = {code: gates_for(code, vdda) for code in visited}
     if gate_fault:
         code, line, value = gate_fault
         gates[code][line] = value
-    # half codes sit between the codes, as the bench sweeps them; their levels must not count
     x, rows = [], []
-    for code in codes:
-        x.append(code)
+    for step, code in enumerate(visited):
+        x.append(step)
         rows.append(code)
-        if code < 255:
-            x.append(code + 0.5)
+        if step < len(visited) - 1:
+            # make states between two steps carry junk that must not count
+            x.append(step + 0.5)
             rows.append(None)
     columns = []
-    for values in [outp, outn] + [[gates[code][line] for code in codes] for line in range(38)]:
-        columns.append([values[row] if row is not None else 5.0 for row in rows])
+    for line in range(40):
+        values = []
+        for code in rows:
+            if code is None:
+                values.append(5.0)
+            elif line == 0:
+                values.append(outp[code])
+            elif line == 1:
+                values.append(outn[code])
+            else:
+                values.append(gates[code][line - 2])
+        columns.append(values)
     return write_table(path, x, columns)
+
+
+class ModelDac:
+    """Cell currents, output conductance and load of a DAC with a known answer at every code."""
+
+    def __init__(self, vdda=1.2, load=25.0, unit=31.4e-6, rho=2e-6, errors=None, side_n_scale=1.0):
+        self.vdda, self.load, self.rho = vdda, load, rho
+        weights = [1, 2, 4, 8] + [16] * 15
+        errors = errors or {}
+        self.cells = [unit * (weight + errors.get(k, 0.0)) for k, weight in enumerate(weights)]
+        self.side_n_scale = side_n_scale
+
+    def on(self, code):
+        states = measure.driver_states(code)
+        return states[15:] + states[:15]
+
+    def level(self, side, code):
+        states = self.on(code)
+        if side == "p":
+            current, units = sum(c for c, s in zip(self.cells, states) if s), code
+        else:
+            current, units = self.side_n_scale * sum(c for c, s in zip(self.cells, states) if not s), 255 - code
+        return self.vdda - self.load * current / (1 + self.rho * units)
+
+    def levels(self):
+        return [self.level("p", c) for c in range(256)], [self.level("n", c) for c in range(256)]
+
+    def impedance(self, code):
+        return self.load / (1 + self.rho * code), self.load / (1 + self.rho * (255 - code))
+
+    def write_cell_run(self, folder, gate_fault=None):
+        outp, outn = self.levels()
+        sweep_table(folder / "linearity.dat", "cell", outp, outn, self.vdda, gate_fault)
+        for code in (0, 255):
+            zp, zn = self.impedance(code)
+            write_table(folder / f"impedance_{code}.dat", [1e3], [[zp], [zn]])
+        return folder
 
 
 def exponential_step(start, low, high, tau, stop, step=5e-12):
@@ -118,30 +166,107 @@ def test_driver_states_follow_the_segment_map():
     assert measure.driver_states(8) == [False] * 15 + [False, False, False, True]
 
 
-def test_linearity_figures_and_worse_side(tmp_path):
-    vdda = 1.2
-    lsb = measure.SIDE_LSB_V
+def test_cell_levels_rebuild_every_code(tmp_path):
+    dac = ModelDac(errors={7: 0.3, 2: -0.1})
+    outp, outn = dac.levels()
+    figures = measure.linearity(dac.write_cell_run(tmp_path), dac.vdda)
+    built_p, built_n = measure.read_levels(tmp_path / "levels.dat")
+    assert max(abs(a - b) for a, b in zip(built_p + built_n, outp + outn)) < 1e-9
+    assert figures == pytest.approx({**measure.linearity_figures(outp, outn), "gate_error_mv": 0.0,
+                                     "closure_lsb": 0.0}, abs=1e-6)
+
+
+def test_one_heavy_segment_gives_its_dnl(tmp_path):
+    # thermometer segment 3 carries 16.4 units, so the step from code 63 to 64 is 1.4 units
+    dac = ModelDac(rho=0.0, errors={4 + 3: 0.4})
+    figures = measure.linearity(dac.write_cell_run(tmp_path), dac.vdda)
+    assert figures["dnl_lsb"] == pytest.approx(1.4 * 255 / 255.4 - 1, abs=1e-4)
+    assert figures["dnl_se_lsb"] == pytest.approx(figures["dnl_lsb"], abs=2e-3)
+
+
+def test_output_conductance_bows_a_single_side(tmp_path):
+    # the units' own conductance bends each side but not the difference
+    dac = ModelDac(rho=2e-4)
+    figures = measure.linearity(dac.write_cell_run(tmp_path), dac.vdda)
+    outp, outn = dac.levels()
+    assert figures["inl_se_lsb"] == pytest.approx(measure.linearity_figures(outp, outn)["inl_se_lsb"], rel=1e-6)
+    assert figures["inl_se_lsb"] > 0.5
+    assert figures["inl_lsb"] < 0.05
+    # the same cells read without their conductance give a different single-ended INL
+    flat = ModelDac(rho=0.0)
+    assert measure.linearity_figures(*flat.levels())["inl_se_lsb"] < 1e-6
+
+
+def test_worse_side_is_taken_in_both_orders(tmp_path):
+    dac = ModelDac()
+    base = measure.linearity(dac.write_cell_run(tmp_path), dac.vdda)["inl_se_lsb"]
+    outp, outn = dac.levels()
+    bump = [0.3 * measure.SIDE_LSB_V if code == 96 else 0.0 for code in range(256)]
+    sweep_table(tmp_path / "linearity.dat", "cell", outp, [a + b for a, b in zip(outn, bump)])
+    on_n = measure.linearity(tmp_path, dac.vdda)["inl_se_lsb"]
+    sweep_table(tmp_path / "linearity.dat", "cell", [a + b for a, b in zip(outp, bump)], outn)
+    on_p = measure.linearity(tmp_path, dac.vdda)["inl_se_lsb"]
+    assert on_n == pytest.approx(on_p, rel=0.02)
+    assert on_n > base + 0.2
+
+
+def test_closure_reports_a_code_255_off_the_cell_sum(tmp_path):
+    dac = ModelDac()
+    outp, outn = dac.levels()
+    outp[255] -= 0.25 * measure.SIDE_LSB_V
+    sweep_table(tmp_path / "linearity.dat", "cell", outp, outn)
+    dac.write_cell_run(tmp_path)
+    sweep_table(tmp_path / "linearity.dat", "cell", outp, outn)
+    assert measure.linearity(tmp_path, dac.vdda)["closure_lsb"] == pytest.approx(0.25, rel=1e-3)
+
+
+def test_swapped_impedances_fail(tmp_path):
+    dac = ModelDac()
+    dac.write_cell_run(tmp_path)
+    zero, full = (tmp_path / "impedance_0.dat").read_text(), (tmp_path / "impedance_255.dat").read_text()
+    (tmp_path / "impedance_0.dat").write_text(full)
+    (tmp_path / "impedance_255.dat").write_text(zero)
+    with pytest.raises(MeasureError, match="rises"):
+        measure.linearity(tmp_path, dac.vdda)
+
+
+def test_missing_impedance_fails(tmp_path):
+    dac = ModelDac()
+    dac.write_cell_run(tmp_path)
+    (tmp_path / "impedance_255.dat").unlink()
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.linearity(tmp_path, dac.vdda)
+
+
+def test_sweep_in_gray_order_and_worse_side(tmp_path):
+    vdda, lsb = 1.2, measure.SIDE_LSB_V
     outp = [vdda - lsb * k for k in range(256)]
-    outn = [vdda - lsb * (255 - k) for k in range(256)]
-    # a bump of 0.3 LSB on OUTN only: the single-ended figure must take the worse side
-    outn = [level + (0.3 * lsb if k == 100 else 0) for k, level in enumerate(outn)]
-    figures = measure.linearity(sweep_table(tmp_path / "a.dat", outp, outn), vdda)
+    outn = [vdda - lsb * (255 - k) + (0.3 * lsb if k == 100 else 0) for k in range(256)]
+    sweep_table(tmp_path / "sweep.dat", "gray", outp, outn)
+    figures = measure.sweep(tmp_path, vdda)
     assert figures["inl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
     assert figures["dnl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
     assert figures["inl_lsb"] == pytest.approx(0.15, abs=1e-3)
-    # the same bump on OUTP instead
-    outp2 = [level + (0.3 * lsb if k == 100 else 0) for k, level in enumerate(outp)]
-    outn2 = [vdda - lsb * (255 - k) for k in range(256)]
-    figures = measure.linearity(sweep_table(tmp_path / "b.dat", outp2, outn2), vdda)
-    assert figures["inl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert measure.read_levels(tmp_path / "levels.dat")[1] == pytest.approx(outn, abs=1e-9)
+    outp = [level + (0.3 * lsb if k == 100 else 0) for k, level in enumerate(outp)]
+    outn = [vdda - lsb * (255 - k) for k in range(256)]
+    sweep_table(tmp_path / "sweep.dat", "gray", outp, outn)
+    assert measure.sweep(tmp_path, vdda)["inl_se_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_sweep_in_the_wrong_order_fails(tmp_path):
+    outp = [1.2 - 1e-3 * k for k in range(256)]
+    outn = outp[::-1]
+    sweep_table(tmp_path / "sweep.dat", "cell", outp, outn)
+    with pytest.raises(MeasureError, match="gray order"):
+        measure.sweep(tmp_path, 1.2)
 
 
 def test_stray_switch_gate_fails_the_sweep(tmp_path):
-    outp = [1.2 - 1e-3 * k for k in range(256)]
-    outn = [1.2 - 1e-3 * (255 - k) for k in range(256)]
-    table = sweep_table(tmp_path / "g.dat", outp, outn, gate_fault=(77, 3, 0.3))
+    dac = ModelDac()
+    dac.write_cell_run(tmp_path, gate_fault=(80, 3, 0.3))
     with pytest.raises(MeasureError, match="switch gate"):
-        measure.linearity(table, 1.2)
+        measure.linearity(tmp_path, dac.vdda)
 
 
 def test_swapped_switch_gates_fail():
@@ -152,10 +277,25 @@ def test_swapped_switch_gates_fail():
 
 
 def test_gate_within_tolerance_passes(tmp_path):
-    outp = [1.2 - 1e-3 * k for k in range(256)]
-    outn = [1.2 - 1e-3 * (255 - k) for k in range(256)]
-    table = sweep_table(tmp_path / "ok.dat", outp, outn, gate_fault=(77, 3, 1.16))
-    assert measure.linearity(table, 1.2)["gate_error_mv"] == pytest.approx(40, rel=1e-6)
+    dac = ModelDac()
+    dac.write_cell_run(tmp_path, gate_fault=(80, 3, 1.16))
+    assert measure.linearity(tmp_path, dac.vdda)["gate_error_mv"] == pytest.approx(40, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["0 1.1 1.2\n2 1.1 1.2\n", "0 1.1\n", "zero 1 2\n", "0 1.1 1.2\n"])
+def test_garbled_levels_fail(tmp_path, text):
+    path = tmp_path / "levels.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_levels(path)
+
+
+def test_code_orders_move_one_driver_a_step():
+    gray = codes.gray_codes()
+    assert sorted(gray) == list(range(256))
+    for before, after in zip(gray, gray[1:]):
+        assert sum(a != b for a, b in zip(codes.driver_states(before), codes.driver_states(after))) == 1
+    assert codes.cell_codes() == [0, 1, 2, 4, 8] + [16 * t for t in range(1, 16)] + [255]
 
 
 # SETTLING

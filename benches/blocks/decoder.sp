@@ -1,10 +1,7 @@
-olistep_decoder transistor netlist, reset, codes and clock-to-output delay at ss_cold
+olistep_decoder transistor netlist, reset, codes and clock-to-output delay
 
-.lib cornerMOSlv.lib mos_ss
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../../build/decoder/olistep_decoder.spice
-.param vdd=1.08
-.temp -40
+.include build/decoder/olistep_decoder.spice
 .option reltol=1e-4 method=gear
 
 * SUPPLIES
@@ -66,7 +63,7 @@ CB3 bin3 0 20f
 set num_threads=1
 save clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 bin0 bin1 bin2 bin3
 tran 10p 41n
-let vdd = 1.08
+let vdd = $&corner_vdd
 let half = 0.5 * vdd
 let errors = 0
 
@@ -137,9 +134,9 @@ if fall_max gt 0.6n
   let errors = errors + 1
 end
 if errors = 0
-  echo "DECODER PASS ss_cold"
+  echo "BLOCK PASS decoder"
 else
-  echo "DECODER FAIL ss_cold, $&errors wrong outputs"
+  echo "BLOCK FAIL decoder, $&errors wrong outputs"
 end
 quit
 .endc
