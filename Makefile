@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus test logic-test sweep signoff clean
+.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test sweep signoff clean
 
 all: build
 
@@ -30,6 +30,23 @@ decoder:
 
 stimulus:
 	$(PYTHON) -m olistep_measure.measure stimulus build/stimulus
+
+# DRAWN ARRAY, with the schematic that LVS compares it with
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/olistep_array.gds build/netlist/olistep_array.spice
+
+build/layout/olistep_array.gds build/layout/olistep_array_vss.spice &: layout/olistep_array.tcl array/segment_map.txt
+	mkdir -p build/layout
+	rm -f build/layout/olistep_array.gds build/layout/olistep_array_vss.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/olistep_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/olistep_array.gds -a -s build/layout/olistep_array_vss.spice || { cat build/layout/magic.log; exit 1; }
+
+build/netlist/olistep_array.spice: build/netlist/olistep_unit.spice spice/olistep_array.spice
+	cat $^ > $@
+
+layout-plot: build/layout/olistep_array.gds
+	klayout -b -r doc/plots/olistep_array_layout.py -rd gds=$< -rd png=doc/plots/olistep_array_layout.png
 
 # CHECKS
 test: logic-test

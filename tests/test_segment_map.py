@@ -62,7 +62,7 @@ def test_every_driver_sees_sixteen_switch_pairs():
 
 def test_active_units_carry_the_bias():
     netlist = make_array.netlist(make_array.read_map(ROOT / "array" / "segment_map.txt"))
-    assert len(re.findall(r" VBN VBC vss_\d+_\d+ olistep_unit$", netlist, re.M)) == 255
+    assert len(re.findall(r" VBN VBC VSS olistep_unit$", netlist, re.M)) == 255
 
 
 def test_unknown_token_fails(tmp_path):

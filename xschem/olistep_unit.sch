@@ -12,8 +12,6 @@ T {MCAS 3/0.2: Vdsat 0.09 V at ss_cold, lifts R_unit far above 5.1 Mohm} -300 90
 T {SWITCH PAIR} -300 -160 0 0 0.3 0.3 {}
 T {MSP, MSN 8/0.13 in two fingers: Vgs 0.65 V at ss_cold leaves V_CS near 0.42 V;
 shared middle drain halves the output junction} -300 -130 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 300 -160 0 0 0.3 0.3 {}
-T {output line share, 2 fF a side} 300 -130 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -300 0 0 {name=p1 lab=OUTP}
 C {devices/iopin.sym} -560 -270 0 0 {name=p2 lab=OUTN}
 C {devices/ipin.sym} -560 -240 0 0 {name=p3 lab=SWP}
@@ -45,9 +43,3 @@ C {devices/lab_pin.sym} 20 130 0 1 {name=l13 lab=X}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l14 lab=VBN}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l16 lab=VSS}
-C {devices/capa.sym} 340 -60 0 0 {name=CWP m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 340 -90 0 1 {name=l17 lab=OUTP}
-C {devices/lab_pin.sym} 340 -30 0 1 {name=l18 lab=VSS}
-C {devices/capa.sym} 440 -60 0 0 {name=CWN m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 440 -90 0 1 {name=l19 lab=OUTN}
-C {devices/lab_pin.sym} 440 -30 0 1 {name=l20 lab=VSS}

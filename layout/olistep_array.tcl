@@ -1,0 +1,318 @@
+# Olistep unit-cell array, drawn from array/segment_map.txt.
+set root [file normalize [file dirname [info script]]/..]
+set out $root/build/layout
+file mkdir $out
+
+# GRID AND TRACKS (um)
+set unit_w 8.4
+set unit_h 24.0
+set track_y0 9.9
+set track_pitch 0.6
+set track_w 0.24
+set vss_track_w 0.4
+set rail_w 1.2
+set strap_x 0.4
+set strap_w 0.6
+set source_x 4.4
+set thermometer 15
+
+# metal sheet resistance in ohm per square, typical, from the kit's ihp-sg13g2-extract.tech
+set sheet(metal1) 0.110
+set sheet(metal2) 0.088
+set sheet(metal3) 0.088
+
+# stub x inside a unit, where each terminal meets the tracks
+array set stub {vbc 1.6 swp 2.6 outp 3.2 swn 4.4 outn 5.0 vbn 6.25}
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a 0.2 um square via centred on (x, y)
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc track_y {index} {
+    global track_y0 track_pitch
+    return [expr {$track_y0 + $track_pitch * $index}]
+}
+
+proc hline {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
+
+# the generator's cell is centred on its origin; place that origin at (x, y)
+proc device {name w l nf x y half_w half_h} {
+    set p [sg13g2::sg13_lv_nmos_defaults]
+    foreach {key value} [list w $w l $l nf $nf botc 0 viasrc 0 viadrn 0 viagate 0 doports 0] {
+        dict set p $key $value
+    }
+    box values [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]] [um [expr {$x - $half_w}]] [um [expr {$y - $half_h}]]
+    magic::gencell sg13g2::sg13_lv_nmos $name {*}$p
+}
+
+# SEGMENT MAP
+set rows {}
+set handle [open $root/array/segment_map.txt]
+foreach line [split [read $handle] \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    lappend rows $line
+}
+close $handle
+if {[llength $rows] != 18} { error "segment map: expected 18 rows" }
+foreach row $rows { if {[llength $row] != 18} { error "segment map: expected 18 tokens a row" } }
+
+proc driver_of {token} {
+    global thermometer
+    if {[regexp {^T(\d\d)$} $token -> k] && [scan $k %d] < $thermometer} { return [scan $k %d] }
+    if {[regexp {^[BP]([0-3])$} $token -> k]} { return [expr {$thermometer + $k}] }
+    if {$token eq "DU"} { return $thermometer }
+    if {$token eq "RD"} { return "" }
+    error "segment map: unknown token $token"
+}
+
+# UNIT CELL
+load olistep_unit
+box values 0 0 0 0
+device mcs 1.8 1.1 4 4.4 2.7 3.11 1.175
+device mcas 3 0.2 1 1.6 6.5 0.44 1.775
+device msp 4 0.13 2 3.2 7.0 0.66 2.275
+device msn 4 0.13 2 5.0 7.0 0.66 2.275
+
+# VSS rail, substrate tie and strap
+rect metal1 0 0 $unit_w $rail_w
+rect psd 0 0.3 $unit_w 0.9
+rect psc 0.9 0.42 [expr {$unit_w - 0.9}] 0.78
+rect metal2 [expr {$strap_x - $strap_w / 2}] 0 [expr {$strap_x + $strap_w / 2}] $unit_h
+rect via1 0.15 0.15 0.65 1.05
+foreach x {1.44 4.4 7.36} { rect metal1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] 1.9 }
+
+# current source: gates on VBN, drains to X
+rect metal1 1.65 3.62 7.15 3.84
+foreach x {2.92 5.88} { via via1 $x 2.6 }
+rect metal2 1.16 2.45 6.03 2.75
+rect metal2 1.16 2.45 1.46 5.35
+via via1 1.31 5.2
+
+# cascode and switch sources on CS
+rect metal1 1.76 4.35 5.64 4.65
+foreach x {1.89 2.69 3.71 4.49 5.51} { rect metal1 [expr {$x - 0.13}] 4.35 [expr {$x + 0.13}] 5.0 }
+
+# gate bars and their stubs
+rect metal1 1.35 8.02 1.85 8.23
+rect metal1 2.45 9.02 3.585 9.23
+rect metal1 4.25 9.02 5.385 9.23
+set stub_top [expr {[track_y 22] + 0.2}]
+foreach {name y} {vbc 8.125 swp 9.125 swn 9.125 vbn 3.73} {
+    via via1 $stub($name) $y
+    rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $stub_top
+}
+
+# drain stubs, each with its via to the switch drain
+foreach {name y} {outp 5.45 outn 7.35} {
+    via via1 $stub($name) $y
+    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $stub_top
+}
+
+# output lines over the switches, VSS, VBN and VBC tracks
+rect metal4 0 5.0 $unit_w 6.7
+rect metal4 0 7.1 $unit_w 8.8
+hline metal3 0 $unit_w [track_y 0] $vss_track_w
+hline metal3 0 $unit_w [track_y 1] $track_w
+hline metal3 0 $unit_w [track_y 2] $track_w
+via via2 $strap_x [track_y 0]
+
+# ARRAY
+load olistep_array
+set right [expr {18 * $unit_w}]
+set top [expr {18 * $unit_h}]
+for {set r 0} {$r < 18} {incr r} {
+    for {set c 0} {$c < 18} {incr c} {
+        box values [um [expr {$c * $unit_w}]] [um [expr {(17 - $r) * $unit_h}]] [um [expr {$c * $unit_w}]] [um [expr {(17 - $r) * $unit_h}]]
+        getcell olistep_unit
+    }
+}
+
+# switch-gate lines: in each row, thermometer lines first, then the binary or pad lines
+set bus_x0 -2.1
+set bus_pitch 0.6
+proc bus_x {driver side} {
+    global bus_x0 bus_pitch
+    return [expr {$bus_x0 - $bus_pitch * (2 * $driver + ($side eq "n"))}]
+}
+
+for {set r 0} {$r < 18} {incr r} {
+    set y0 [expr {(17 - $r) * $unit_h}]
+    set tokens [lindex $rows $r]
+    set drivers {}
+    foreach token $tokens {
+        set driver [driver_of $token]
+        if {$driver ne "" && [lsearch $drivers $driver] < 0} { lappend drivers $driver }
+    }
+    set drivers [lsort -integer $drivers]
+    if {[llength $drivers] > 10} { error "row $r needs more than ten line pairs" }
+    set slot [dict create]
+    foreach driver $drivers {
+        set index [dict size $slot]
+        dict set slot $driver $index
+        foreach side {p n} offset {3 4} {
+            set y [expr {$y0 + [track_y [expr {$offset + 2 * $index}]]}]
+            hline metal3 [expr {[bus_x $driver $side] - 0.15}] [expr {$right - 0.3}] $y $track_w
+            via via2 [bus_x $driver $side] $y
+        }
+    }
+
+    # personalisation: each unit's stubs onto its own lines
+    for {set c 0} {$c < 18} {incr c} {
+        set x0 [expr {$c * $unit_w}]
+        set token [lindex $tokens $c]
+        set driver [driver_of $token]
+        set vss_y [expr {$y0 + [track_y 0]}]
+        if {$driver eq ""} {
+            foreach name {swp swn vbn vbc outp outn} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
+            continue
+        }
+        set index [dict get $slot $driver]
+        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {3 + 2 * $index}]]}]
+        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {4 + 2 * $index}]]}]
+        if {[string index $token 0] in {T B}} {
+            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y 1]}]
+            via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y 2]}]
+        } else {
+            via via2 [expr {$x0 + $stub(vbn)}] $vss_y
+            via via2 [expr {$x0 + $stub(vbc)}] $vss_y
+        }
+        foreach {name y} {outp 5.45 outn 7.35} {
+            set x [expr {$x0 + $stub($name)}]
+            rect metal3 [expr {$x - 0.2}] [expr {$y0 + $y + 0.25}] [expr {$x + 0.2}] [expr {$y0 + $y + 1.1}]
+            via via2 $x [expr {$y0 + $y + 0.45}]
+            via via3 $x [expr {$y0 + $y + 0.9}]
+        }
+    }
+}
+
+# bias lines joined at both ends
+set bar_bottom 9.0
+set bar_top [expr {$top - 0.2}]
+foreach {name index left right_x} [list vbc 2 -0.7 [expr {$right + 0.7}] vbn 1 -1.4 [expr {$right + 1.4}]] {
+    rect metal2 [expr {$left - 0.2}] $bar_bottom [expr {$left + 0.2}] $bar_top
+    rect metal2 [expr {$right_x - 0.2}] $bar_bottom [expr {$right_x + 0.2}] $bar_top
+    for {set r 0} {$r < 18} {incr r} {
+        set y [expr {(17 - $r) * $unit_h + [track_y $index]}]
+        hline metal3 [expr {$left - 0.2}] 0 $y $track_w
+        hline metal3 $right [expr {$right_x + 0.2}] $y $track_w
+        via via2 $left $y
+        via via2 $right_x $y
+    }
+}
+
+# switch-gate buses
+for {set driver 0} {$driver < 19} {incr driver} {
+    foreach side {p n} {
+        set x [bus_x $driver $side]
+        rect metal2 [expr {$x - 0.15}] $bar_bottom [expr {$x + 0.15}] $bar_top
+    }
+}
+
+# outputs joined at both ends in Metal5
+set join_bottom 4.5
+set join_top [expr {17 * $unit_h + 9.3}]
+foreach {y1 y2 left_x1 left_x2 right_x1 right_x2} [list 5.0 6.7 -6.0 -4.0 [expr {$right + 2.0}] [expr {$right + 4.0}] \
+                                                        7.1 8.8 -9.0 -7.0 [expr {$right + 5.0}] [expr {$right + 7.0}]] {
+    rect metal5 $left_x1 $join_bottom $left_x2 $join_top
+    rect metal5 $right_x1 $join_bottom $right_x2 $join_top
+    for {set r 0} {$r < 18} {incr r} {
+        set y0 [expr {(17 - $r) * $unit_h}]
+        rect metal4 $left_x1 [expr {$y0 + $y1}] 0 [expr {$y0 + $y2}]
+        rect metal4 $right [expr {$y0 + $y1}] $right_x2 [expr {$y0 + $y2}]
+        rect via4 [expr {$left_x1 + 0.2}] [expr {$y0 + $y1 + 0.2}] [expr {$left_x2 - 0.2}] [expr {$y0 + $y2 - 0.2}]
+        rect via4 [expr {$right_x1 + 0.2}] [expr {$y0 + $y1 + 0.2}] [expr {$right_x2 - 0.2}] [expr {$y0 + $y2 - 0.2}]
+    }
+}
+
+# VSS ring, Metal1 and Metal2, fed by the rails, the straps and the VSS tracks
+set ring_left -25.0
+set ring_right [expr {$right + 8.0}]
+set ring_bottom -1.0
+set ring_top [expr {$top + 1.0}]
+set ring_w 3.0
+foreach layer {metal1 metal2} {
+    rect $layer [expr {$ring_left - $ring_w}] [expr {$ring_bottom - $ring_w}] $ring_left [expr {$ring_top + $ring_w}]
+    rect $layer $ring_right [expr {$ring_bottom - $ring_w}] [expr {$ring_right + $ring_w}] [expr {$ring_top + $ring_w}]
+    rect $layer [expr {$ring_left - $ring_w}] [expr {$ring_bottom - $ring_w}] [expr {$ring_right + $ring_w}] $ring_bottom
+    rect $layer [expr {$ring_left - $ring_w}] $ring_top [expr {$ring_right + $ring_w}] [expr {$ring_top + $ring_w}]
+}
+rect via1 [expr {$ring_left - 2.7}] [expr {$ring_bottom - 2.7}] [expr {$ring_left - 1.7}] [expr {$ring_top + 2.7}]
+rect via1 [expr {$ring_right + 1.7}] [expr {$ring_bottom - 2.7}] [expr {$ring_right + 2.7}] [expr {$ring_top + 2.7}]
+rect via1 [expr {$ring_left - 2.7}] [expr {$ring_bottom - 2.7}] [expr {$ring_right + 2.7}] [expr {$ring_bottom - 1.7}]
+rect via1 [expr {$ring_left - 2.7}] [expr {$ring_top + 1.7}] [expr {$ring_right + 2.7}] [expr {$ring_top + 2.7}]
+for {set r 0} {$r < 18} {incr r} {
+    set y0 [expr {(17 - $r) * $unit_h}]
+    rect metal1 [expr {$ring_left - 1.0}] $y0 0 [expr {$y0 + $rail_w}]
+    rect metal1 $right $y0 [expr {$ring_right + 1.0}] [expr {$y0 + $rail_w}]
+    set y [expr {$y0 + [track_y 0]}]
+    hline metal3 [expr {$ring_left - 1.0}] 0 $y $vss_track_w
+    hline metal3 $right [expr {$ring_right + 1.0}] $y $vss_track_w
+    rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
+    rect via2 [expr {$ring_right + 0.2}] [expr {$y - 0.15}] [expr {$ring_right + 0.8}] [expr {$y + 0.15}]
+}
+for {set c 0} {$c < 18} {incr c} {
+    set x [expr {$c * $unit_w + $strap_x}]
+    rect metal2 [expr {$x - $strap_w / 2}] [expr {$ring_bottom - 1.0}] [expr {$x + $strap_w / 2}] 0
+    rect metal2 [expr {$x - $strap_w / 2}] $top [expr {$x + $strap_w / 2}] [expr {$ring_top + 1.0}]
+}
+
+# PORTS, in the order of spice/olistep_array.spice
+set ports [list OUTP metal5 -5.0 100 OUTN metal5 -8.0 100]
+for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWP$driver metal2 [bus_x $driver p] [expr {$bar_top - 0.5}] }
+for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWN$driver metal2 [bus_x $driver n] [expr {$bar_top - 0.5}] }
+lappend ports VBN metal2 -1.4 [expr {$bar_top - 0.5}] VBC metal2 -0.7 [expr {$bar_top - 0.5}] VSS metal1 [expr {$ring_left - 1.5}] 100
+set number 0
+foreach {name layer x y} $ports {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make [incr number]
+}
+
+# VSS GRID RESISTANCE
+# Nodes of each unit: a_ where its strap crosses its rail, b_ where the strap crosses the VSS track,
+# and the source tie on the rail, s_ for an active unit and d_ for a dummy.
+set lines {}
+proc resistor {name node1 node2 layer length width} {
+    global sheet lines
+    lappend lines [format "R%s %s %s %.4f" $name $node1 $node2 [expr {$sheet($layer) * $length / $width}]]
+}
+for {set r 0} {$r < 18} {incr r} {
+    for {set c 0} {$c < 18} {incr c} {
+        set token [lindex [lindex $rows $r] $c]
+        set tie [expr {[string index $token 0] in {T B} ? "s_${r}_${c}" : "d_${r}_${c}"}]
+        resistor rail_a_${r}_${c} a_${r}_${c} $tie metal1 [expr {$source_x - $strap_x}] $rail_w
+        if {$c < 17} {
+            resistor rail_b_${r}_${c} $tie a_${r}_[expr {$c + 1}] metal1 [expr {$unit_w - $source_x + $strap_x}] $rail_w
+            resistor track_${r}_${c} b_${r}_${c} b_${r}_[expr {$c + 1}] metal3 $unit_w $vss_track_w
+        } else {
+            resistor rail_b_${r}_${c} $tie VSS metal1 [expr {$unit_w - $source_x + $ring_right - $right}] $rail_w
+            resistor track_${r}_${c} b_${r}_${c} VSS metal3 [expr {$unit_w - $strap_x + $ring_right - $right}] $vss_track_w
+        }
+        set rail_y [expr {$rail_w / 2}]
+        resistor strap_a_${r}_${c} a_${r}_${c} b_${r}_${c} metal2 [expr {[track_y 0] - $rail_y}] $strap_w
+        if {$r > 0} {
+            resistor strap_b_${r}_${c} b_${r}_${c} a_[expr {$r - 1}]_${c} metal2 [expr {$unit_h - [track_y 0] + $rail_y}] $strap_w
+        } else {
+            resistor strap_b_${r}_${c} b_${r}_${c} VSS metal2 [expr {$unit_h - [track_y 0] + $ring_top - $top}] $strap_w
+        }
+    }
+    resistor rail_edge_${r} a_${r}_0 VSS metal1 [expr {$strap_x - $ring_left}] $rail_w
+    resistor track_edge_${r} b_${r}_0 VSS metal3 [expr {$strap_x - $ring_left}] $vss_track_w
+}
+for {set c 0} {$c < 18} {incr c} {
+    resistor strap_edge_${c} a_17_${c} VSS metal2 [expr {$rail_w / 2 - $ring_bottom}] $strap_w
+}
+set handle [open $out/olistep_array_vss.spice w]
+puts $handle [join $lines \n]
+close $handle
+
+# GDS
+select top cell
+gds write $out/olistep_array.gds
+quit -noprompt
