@@ -5,10 +5,12 @@ file mkdir $out
 
 # GRID AND TRACKS (um)
 set unit_w 8.4
-set unit_h 24.0
+set unit_h 32.0
 set track_y0 9.9
-set track_pitch 0.6
+set bias_pitch 0.6
+set gate_pitch 1.0
 set track_w 0.24
+set vss_track 2
 set vss_track_w 0.4
 set rail_w 1.2
 set strap_x 0.4
@@ -24,6 +26,10 @@ set sheet(metal3) 0.088
 # stub x inside a unit, where each terminal meets the tracks
 array set stub {vbc 1.6 swp 2.6 outp 3.2 swn 4.4 outn 5.0 vbn 6.25}
 
+# output lines over the switches (y range), and the y of the via1, via2 and via3 that join each drain to its line
+array set output {outp {5.0 6.2} outn {7.6 8.8}}
+array set drain_vias {outp {5.15 5.55 5.95} outn {8.6 8.2 7.8}}
+
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -34,9 +40,11 @@ proc rect {layer x1 y1 x2 y2} {
 # a 0.2 um square via centred on (x, y)
 proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
+# tracks 0 to 2 carry VBN, VBC and VSS; the gate tracks above them are spaced wider to cut coupling
 proc track_y {index} {
-    global track_y0 track_pitch
-    return [expr {$track_y0 + $track_pitch * $index}]
+    global track_y0 bias_pitch gate_pitch
+    if {$index <= 2} { return [expr {$track_y0 + $bias_pitch * $index}] }
+    return [expr {$track_y0 + 2 * $bias_pitch + $gate_pitch * ($index - 2)}]
 }
 
 proc hline {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
@@ -98,29 +106,29 @@ via via1 1.31 5.2
 rect metal1 1.76 4.35 5.64 4.65
 foreach x {1.89 2.69 3.71 4.49 5.51} { rect metal1 [expr {$x - 0.13}] 4.35 [expr {$x + 0.13}] 5.0 }
 
-# gate bars and their stubs
+# gate bars and their stubs; only the switch gates reach past the VSS track
 rect metal1 1.35 8.02 1.85 8.23
 rect metal1 2.45 9.02 3.585 9.23
 rect metal1 4.25 9.02 5.385 9.23
-set stub_top [expr {[track_y 22] + 0.2}]
-foreach {name y} {vbc 8.125 swp 9.125 swn 9.125 vbn 3.73} {
+set gate_top [expr {[track_y 22] + 0.2}]
+set bias_top [expr {[track_y $vss_track] + 0.2}]
+foreach {name y top} [list vbc 8.125 $bias_top swp 9.125 $gate_top swn 9.125 $gate_top vbn 3.73 $bias_top] {
     via via1 $stub($name) $y
-    rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $stub_top
+    rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $top
 }
 
 # drain stubs, each with its via to the switch drain
-foreach {name y} {outp 5.45 outn 7.35} {
-    via via1 $stub($name) $y
-    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $stub_top
+foreach name {outp outn} {
+    via via1 $stub($name) [lindex $drain_vias($name) 0]
+    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $bias_top
 }
 
-# output lines over the switches, VSS, VBN and VBC tracks
-rect metal4 0 5.0 $unit_w 6.7
-rect metal4 0 7.1 $unit_w 8.8
-hline metal3 0 $unit_w [track_y 0] $vss_track_w
+# output lines over the switches, VBN, VBC and VSS tracks
+foreach name {outp outn} { rect metal4 0 [lindex $output($name) 0] $unit_w [lindex $output($name) 1] }
+hline metal3 0 $unit_w [track_y 0] $track_w
 hline metal3 0 $unit_w [track_y 1] $track_w
-hline metal3 0 $unit_w [track_y 2] $track_w
-via via2 $strap_x [track_y 0]
+hline metal3 0 $unit_w [track_y $vss_track] $vss_track_w
+via via2 $strap_x [track_y $vss_track]
 
 # ARRAY
 load olistep_array
@@ -133,12 +141,13 @@ for {set r 0} {$r < 18} {incr r} {
     }
 }
 
-# switch-gate lines: in each row, thermometer lines first, then the binary or pad lines
-set bus_x0 -2.1
-set bus_pitch 0.6
+# switch-gate lines: in each row, thermometer lines first, then the binary or pad lines, with the
+# SWP tracks grouped below the SWN tracks so that no line runs beside its own complement
+set bus_x0 -3.2
+set bus_pitch 1.0
 proc bus_x {driver side} {
     global bus_x0 bus_pitch
-    return [expr {$bus_x0 - $bus_pitch * (2 * $driver + ($side eq "n"))}]
+    return [expr {$bus_x0 - $bus_pitch * ($driver + 19 * ($side eq "n"))}]
 }
 
 for {set r 0} {$r < 18} {incr r} {
@@ -155,8 +164,8 @@ for {set r 0} {$r < 18} {incr r} {
     foreach driver $drivers {
         set index [dict size $slot]
         dict set slot $driver $index
-        foreach side {p n} offset {3 4} {
-            set y [expr {$y0 + [track_y [expr {$offset + 2 * $index}]]}]
+        foreach side {p n} offset {3 13} {
+            set y [expr {$y0 + [track_y [expr {$offset + $index}]]}]
             hline metal3 [expr {[bus_x $driver $side] - 0.15}] [expr {$right - 0.3}] $y $track_w
             via via2 [bus_x $driver $side] $y
         }
@@ -167,26 +176,29 @@ for {set r 0} {$r < 18} {incr r} {
         set x0 [expr {$c * $unit_w}]
         set token [lindex $tokens $c]
         set driver [driver_of $token]
-        set vss_y [expr {$y0 + [track_y 0]}]
+        set vss_y [expr {$y0 + [track_y $vss_track]}]
         if {$driver eq ""} {
             foreach name {swp swn vbn vbc outp outn} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
             continue
         }
         set index [dict get $slot $driver]
-        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {3 + 2 * $index}]]}]
-        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {4 + 2 * $index}]]}]
+        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {3 + $index}]]}]
+        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {13 + $index}]]}]
         if {[string index $token 0] in {T B}} {
-            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y 1]}]
-            via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y 2]}]
+            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y 0]}]
+            via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y 1]}]
         } else {
             via via2 [expr {$x0 + $stub(vbn)}] $vss_y
             via via2 [expr {$x0 + $stub(vbc)}] $vss_y
         }
-        foreach {name y} {outp 5.45 outn 7.35} {
+        foreach name {outp outn} {
             set x [expr {$x0 + $stub($name)}]
-            rect metal3 [expr {$x - 0.2}] [expr {$y0 + $y + 0.25}] [expr {$x + 0.2}] [expr {$y0 + $y + 1.1}]
-            via via2 $x [expr {$y0 + $y + 0.45}]
-            via via3 $x [expr {$y0 + $y + 0.9}]
+            lassign $drain_vias($name) -> y2 y3
+            set low [expr {min($y2, $y3) - 0.2}]
+            set high [expr {max($y2, $y3) + 0.2}]
+            rect metal3 [expr {$x - 0.2}] [expr {$y0 + $low}] [expr {$x + 0.2}] [expr {$y0 + $high}]
+            via via2 $x [expr {$y0 + $y2}]
+            via via3 $x [expr {$y0 + $y3}]
         }
     }
 }
@@ -194,7 +206,7 @@ for {set r 0} {$r < 18} {incr r} {
 # bias lines joined at both ends
 set bar_bottom 9.0
 set bar_top [expr {$top - 0.2}]
-foreach {name index left right_x} [list vbc 2 -0.7 [expr {$right + 0.7}] vbn 1 -1.4 [expr {$right + 1.4}]] {
+foreach {name index left right_x} [list vbc 1 -0.7 [expr {$right + 0.7}] vbn 0 -1.4 [expr {$right + 1.4}]] {
     rect metal2 [expr {$left - 0.2}] $bar_bottom [expr {$left + 0.2}] $bar_top
     rect metal2 [expr {$right_x - 0.2}] $bar_bottom [expr {$right_x + 0.2}] $bar_top
     for {set r 0} {$r < 18} {incr r} {
@@ -206,7 +218,10 @@ foreach {name index left right_x} [list vbc 2 -0.7 [expr {$right + 0.7}] vbn 1 -
     }
 }
 
-# switch-gate buses
+# switch-gate buses, kept apart from the bias bars by a VSS line
+set shield_x -2.2
+rect metal2 [expr {$shield_x - 0.15}] $bar_bottom [expr {$shield_x + 0.15}] $bar_top
+for {set r 0} {$r < 18} {incr r} { via via2 $shield_x [expr {(17 - $r) * $unit_h + [track_y $vss_track]}] }
 for {set driver 0} {$driver < 19} {incr driver} {
     foreach side {p n} {
         set x [bus_x $driver $side]
@@ -217,8 +232,9 @@ for {set driver 0} {$driver < 19} {incr driver} {
 # outputs joined at both ends in Metal5
 set join_bottom 4.5
 set join_top [expr {17 * $unit_h + 9.3}]
-foreach {y1 y2 left_x1 left_x2 right_x1 right_x2} [list 5.0 6.7 -6.0 -4.0 [expr {$right + 2.0}] [expr {$right + 4.0}] \
-                                                        7.1 8.8 -9.0 -7.0 [expr {$right + 5.0}] [expr {$right + 7.0}]] {
+foreach {name left_x1 left_x2 right_x1 right_x2} [list outp -6.0 -4.0 [expr {$right + 2.0}] [expr {$right + 4.0}] \
+                                                      outn -9.0 -7.0 [expr {$right + 5.0}] [expr {$right + 7.0}]] {
+    lassign $output($name) y1 y2
     rect metal5 $left_x1 $join_bottom $left_x2 $join_top
     rect metal5 $right_x1 $join_bottom $right_x2 $join_top
     for {set r 0} {$r < 18} {incr r} {
@@ -231,7 +247,8 @@ foreach {y1 y2 left_x1 left_x2 right_x1 right_x2} [list 5.0 6.7 -6.0 -4.0 [expr 
 }
 
 # VSS ring, Metal1 and Metal2, fed by the rails, the straps and the VSS tracks
-set ring_left -25.0
+set ring_left [expr {[bus_x 18 n] - 2.8}]
+set edge_w 4.0
 set ring_right [expr {$right + 8.0}]
 set ring_bottom -1.0
 set ring_top [expr {$top + 1.0}]
@@ -248,9 +265,9 @@ rect via1 [expr {$ring_left - 2.7}] [expr {$ring_bottom - 2.7}] [expr {$ring_rig
 rect via1 [expr {$ring_left - 2.7}] [expr {$ring_top + 1.7}] [expr {$ring_right + 2.7}] [expr {$ring_top + 2.7}]
 for {set r 0} {$r < 18} {incr r} {
     set y0 [expr {(17 - $r) * $unit_h}]
-    rect metal1 [expr {$ring_left - 1.0}] $y0 0 [expr {$y0 + $rail_w}]
-    rect metal1 $right $y0 [expr {$ring_right + 1.0}] [expr {$y0 + $rail_w}]
-    set y [expr {$y0 + [track_y 0]}]
+    rect metal1 [expr {$ring_left - 1.0}] $y0 0 [expr {$y0 + $edge_w}]
+    rect metal1 $right $y0 [expr {$ring_right + 1.0}] [expr {$y0 + $edge_w}]
+    set y [expr {$y0 + [track_y $vss_track]}]
     hline metal3 [expr {$ring_left - 1.0}] 0 $y $vss_track_w
     hline metal3 $right [expr {$ring_right + 1.0}] $y $vss_track_w
     rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
@@ -276,37 +293,42 @@ foreach {name layer x y} $ports {
 
 # VSS GRID RESISTANCE
 # Nodes of each unit: a_ where its strap crosses its rail, b_ where the strap crosses the VSS track,
-# and the source tie on the rail, s_ for an active unit and d_ for a dummy.
+# and its source tie on the rail, s_ for an active unit and d_ for a dummy. e_ is the shield line at
+# a row's VSS track. The ring is taken as the VSS node.
 set lines {}
-proc resistor {name node1 node2 layer length width} {
+proc resistor {name node1 node2 layer squares} {
     global sheet lines
-    lappend lines [format "R%s %s %s %.4f" $name $node1 $node2 [expr {$sheet($layer) * $length / $width}]]
+    lappend lines [format "R%s %s %s %.4f" $name $node1 $node2 [expr {$sheet($layer) * $squares}]]
 }
+set rail_y [expr {$rail_w / 2}]
+set vss_y [track_y $vss_track]
 for {set r 0} {$r < 18} {incr r} {
     for {set c 0} {$c < 18} {incr c} {
         set token [lindex [lindex $rows $r] $c]
         set tie [expr {[string index $token 0] in {T B} ? "s_${r}_${c}" : "d_${r}_${c}"}]
-        resistor rail_a_${r}_${c} a_${r}_${c} $tie metal1 [expr {$source_x - $strap_x}] $rail_w
+        resistor rail_a_${r}_${c} a_${r}_${c} $tie metal1 [expr {($source_x - $strap_x) / $rail_w}]
         if {$c < 17} {
-            resistor rail_b_${r}_${c} $tie a_${r}_[expr {$c + 1}] metal1 [expr {$unit_w - $source_x + $strap_x}] $rail_w
-            resistor track_${r}_${c} b_${r}_${c} b_${r}_[expr {$c + 1}] metal3 $unit_w $vss_track_w
+            set next a_${r}_[expr {$c + 1}]
+            resistor rail_b_${r}_${c} $tie $next metal1 [expr {($unit_w - $source_x + $strap_x) / $rail_w}]
+            resistor track_${r}_${c} b_${r}_${c} b_${r}_[expr {$c + 1}] metal3 [expr {$unit_w / $vss_track_w}]
         } else {
-            resistor rail_b_${r}_${c} $tie VSS metal1 [expr {$unit_w - $source_x + $ring_right - $right}] $rail_w
-            resistor track_${r}_${c} b_${r}_${c} VSS metal3 [expr {$unit_w - $strap_x + $ring_right - $right}] $vss_track_w
+            resistor rail_b_${r}_${c} $tie VSS metal1 [expr {($unit_w - $source_x) / $rail_w + ($ring_right - $right) / $edge_w}]
+            resistor track_${r}_${c} b_${r}_${c} VSS metal3 [expr {($unit_w - $strap_x + $ring_right - $right) / $vss_track_w}]
         }
-        set rail_y [expr {$rail_w / 2}]
-        resistor strap_a_${r}_${c} a_${r}_${c} b_${r}_${c} metal2 [expr {[track_y 0] - $rail_y}] $strap_w
+        resistor strap_a_${r}_${c} a_${r}_${c} b_${r}_${c} metal2 [expr {($vss_y - $rail_y) / $strap_w}]
         if {$r > 0} {
-            resistor strap_b_${r}_${c} b_${r}_${c} a_[expr {$r - 1}]_${c} metal2 [expr {$unit_h - [track_y 0] + $rail_y}] $strap_w
+            resistor strap_b_${r}_${c} b_${r}_${c} a_[expr {$r - 1}]_${c} metal2 [expr {($unit_h - $vss_y + $rail_y) / $strap_w}]
         } else {
-            resistor strap_b_${r}_${c} b_${r}_${c} VSS metal2 [expr {$unit_h - [track_y 0] + $ring_top - $top}] $strap_w
+            resistor strap_b_${r}_${c} b_${r}_${c} VSS metal2 [expr {($unit_h - $vss_y + $ring_top - $top) / $strap_w}]
         }
     }
-    resistor rail_edge_${r} a_${r}_0 VSS metal1 [expr {$strap_x - $ring_left}] $rail_w
-    resistor track_edge_${r} b_${r}_0 VSS metal3 [expr {$strap_x - $ring_left}] $vss_track_w
+    resistor rail_edge_${r} a_${r}_0 VSS metal1 [expr {$strap_x / $rail_w - $ring_left / $edge_w}]
+    resistor track_edge_${r} b_${r}_0 e_${r} metal3 [expr {($strap_x - $shield_x) / $vss_track_w}]
+    resistor track_ring_${r} e_${r} VSS metal3 [expr {($shield_x - $ring_left) / $vss_track_w}]
+    if {$r > 0} { resistor shield_${r} e_${r} e_[expr {$r - 1}] metal2 [expr {$unit_h / 0.3}] }
 }
 for {set c 0} {$c < 18} {incr c} {
-    resistor strap_edge_${c} a_17_${c} VSS metal2 [expr {$rail_w / 2 - $ring_bottom}] $strap_w
+    resistor strap_edge_${c} a_17_${c} VSS metal2 [expr {($rail_y - $ring_bottom) / $strap_w}]
 }
 set handle [open $out/olistep_array_vss.spice w]
 puts $handle [join $lines \n]
