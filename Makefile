@@ -46,7 +46,7 @@ build/netlist/olistep_array.spice: build/netlist/olistep_unit.spice spice/oliste
 	cat $^ > $@
 
 layout-plot: build/layout/olistep_array.gds
-	klayout -b -r doc/plots/olistep_array_layout.py -rd gds=$< -rd png=doc/plots/olistep_array_layout.png
+	klayout -b -r doc/plots/olistep_array_layout.py -rd gds=$< -rd png=doc/plots/olistep_array_layout.png -rd size=500
 
 # CHECKS
 test: logic-test
