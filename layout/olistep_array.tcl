@@ -5,12 +5,18 @@ file mkdir $out
 
 # GRID AND TRACKS (um)
 set unit_w 8.4
-set unit_h 32.0
+set unit_h 32.6
 set track_y0 9.9
 set bias_pitch 0.6
 set gate_pitch 1.0
 set track_w 0.24
-set vss_track 2
+set vss_track 0
+set vbn_track 1
+set vbc_track 2
+set shield_track 3
+set swp_track 4
+set swn_track 14
+set last_track 23
 set vss_track_w 0.4
 set rail_w 1.2
 set strap_x 0.4
@@ -24,7 +30,7 @@ set sheet(metal2) 0.088
 set sheet(metal3) 0.088
 
 # stub x inside a unit, where each terminal meets the tracks
-array set stub {vbc 1.6 swp 2.6 outp 3.2 swn 4.4 outn 5.0 vbn 6.25}
+array set stub {vbc 1.6 swp 2.6 outp 3.2 swn 4.4 outn 5.0 vbn 6.9}
 
 # output lines over the switches (y range), and the y of the via1, via2 and via3 that join each drain to its line
 array set output {outp {5.0 6.2} outn {7.6 8.8}}
@@ -40,11 +46,12 @@ proc rect {layer x1 y1 x2 y2} {
 # a 0.2 um square via centred on (x, y)
 proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-# tracks 0 to 2 carry VBN, VBC and VSS; the gate tracks above them are spaced wider to cut coupling
+# VBN and VBC run between two VSS tracks, which shield them from the output lines and the gate
+# tracks; the gate tracks are spaced wider to cut their coupling
 proc track_y {index} {
-    global track_y0 bias_pitch gate_pitch
-    if {$index <= 2} { return [expr {$track_y0 + $bias_pitch * $index}] }
-    return [expr {$track_y0 + 2 * $bias_pitch + $gate_pitch * ($index - 2)}]
+    global track_y0 bias_pitch gate_pitch shield_track
+    if {$index <= $shield_track} { return [expr {$track_y0 + $bias_pitch * $index}] }
+    return [expr {$track_y0 + $bias_pitch * $shield_track + $gate_pitch * ($index - $shield_track)}]
 }
 
 proc hline {layer x1 x2 y width} { rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}] }
@@ -110,9 +117,10 @@ foreach x {1.89 2.69 3.71 4.49 5.51} { rect metal1 [expr {$x - 0.13}] 4.35 [expr
 rect metal1 1.35 8.02 1.85 8.23
 rect metal1 2.45 9.02 3.585 9.23
 rect metal1 4.25 9.02 5.385 9.23
-set gate_top [expr {[track_y 22] + 0.2}]
-set bias_top [expr {[track_y $vss_track] + 0.2}]
-foreach {name y top} [list vbc 8.125 $bias_top swp 9.125 $gate_top swn 9.125 $gate_top vbn 3.73 $bias_top] {
+set gate_top [expr {[track_y $last_track] + 0.2}]
+set tie_top [expr {[track_y $vss_track] + 0.2}]
+foreach {name y top} [list vbc 8.125 [expr {[track_y $vbc_track] + 0.2}] swp 9.125 $gate_top swn 9.125 $gate_top \
+                          vbn 3.73 [expr {[track_y $vbn_track] + 0.2}]] {
     via via1 $stub($name) $y
     rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $top
 }
@@ -120,14 +128,14 @@ foreach {name y top} [list vbc 8.125 $bias_top swp 9.125 $gate_top swn 9.125 $ga
 # drain stubs, each with its via to the switch drain
 foreach name {outp outn} {
     via via1 $stub($name) [lindex $drain_vias($name) 0]
-    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $bias_top
+    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $tie_top
 }
 
 # output lines over the switches, VBN, VBC and VSS tracks
 foreach name {outp outn} { rect metal4 0 [lindex $output($name) 0] $unit_w [lindex $output($name) 1] }
-hline metal3 0 $unit_w [track_y 0] $track_w
-hline metal3 0 $unit_w [track_y 1] $track_w
 hline metal3 0 $unit_w [track_y $vss_track] $vss_track_w
+hline metal3 0 $unit_w [track_y $vbn_track] $track_w
+hline metal3 0 $unit_w [track_y $vbc_track] $track_w
 via via2 $strap_x [track_y $vss_track]
 
 # ARRAY
@@ -164,7 +172,7 @@ for {set r 0} {$r < 18} {incr r} {
     foreach driver $drivers {
         set index [dict size $slot]
         dict set slot $driver $index
-        foreach side {p n} offset {3 13} {
+        foreach side {p n} offset [list $swp_track $swn_track] {
             set y [expr {$y0 + [track_y [expr {$offset + $index}]]}]
             hline metal3 [expr {[bus_x $driver $side] - 0.15}] [expr {$right - 0.3}] $y $track_w
             via via2 [bus_x $driver $side] $y
@@ -182,11 +190,11 @@ for {set r 0} {$r < 18} {incr r} {
             continue
         }
         set index [dict get $slot $driver]
-        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {3 + $index}]]}]
-        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {13 + $index}]]}]
+        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {$swp_track + $index}]]}]
+        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {$swn_track + $index}]]}]
         if {[string index $token 0] in {T B}} {
-            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y 0]}]
-            via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y 1]}]
+            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y $vbn_track]}]
+            via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y $vbc_track]}]
         } else {
             via via2 [expr {$x0 + $stub(vbn)}] $vss_y
             via via2 [expr {$x0 + $stub(vbc)}] $vss_y
@@ -206,7 +214,7 @@ for {set r 0} {$r < 18} {incr r} {
 # bias lines joined at both ends
 set bar_bottom 9.0
 set bar_top [expr {$top - 0.2}]
-foreach {name index left right_x} [list vbc 1 -0.7 [expr {$right + 0.7}] vbn 0 -1.4 [expr {$right + 1.4}]] {
+foreach {name index left right_x} [list vbc $vbc_track -0.7 [expr {$right + 0.7}] vbn $vbn_track -1.4 [expr {$right + 1.4}]] {
     rect metal2 [expr {$left - 0.2}] $bar_bottom [expr {$left + 0.2}] $bar_top
     rect metal2 [expr {$right_x - 0.2}] $bar_bottom [expr {$right_x + 0.2}] $bar_top
     for {set r 0} {$r < 18} {incr r} {
@@ -219,9 +227,9 @@ foreach {name index left right_x} [list vbc 1 -0.7 [expr {$right + 0.7}] vbn 0 -
 }
 
 # switch-gate buses, kept apart from the bias bars by a VSS line
-set shield_x -2.2
-rect metal2 [expr {$shield_x - 0.15}] $bar_bottom [expr {$shield_x + 0.15}] $bar_top
-for {set r 0} {$r < 18} {incr r} { via via2 $shield_x [expr {(17 - $r) * $unit_h + [track_y $vss_track]}] }
+set bus_shield_x -2.2
+rect metal2 [expr {$bus_shield_x - 0.15}] $bar_bottom [expr {$bus_shield_x + 0.15}] $bar_top
+for {set r 0} {$r < 18} {incr r} { via via2 $bus_shield_x [expr {(17 - $r) * $unit_h + [track_y $vss_track]}] }
 for {set driver 0} {$driver < 19} {incr driver} {
     foreach side {p n} {
         set x [bus_x $driver $side]
@@ -270,8 +278,12 @@ for {set r 0} {$r < 18} {incr r} {
     set y [expr {$y0 + [track_y $vss_track]}]
     hline metal3 [expr {$ring_left - 1.0}] 0 $y $vss_track_w
     hline metal3 $right [expr {$ring_right + 1.0}] $y $vss_track_w
-    rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
-    rect via2 [expr {$ring_right + 0.2}] [expr {$y - 0.15}] [expr {$ring_right + 0.8}] [expr {$y + 0.15}]
+    set shield_y [expr {$y0 + [track_y $shield_track]}]
+    hline metal3 [expr {$ring_left - 1.0}] [expr {$ring_right + 1.0}] $shield_y $vss_track_w
+    foreach y [list $y $shield_y] {
+        rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
+        rect via2 [expr {$ring_right + 0.2}] [expr {$y - 0.15}] [expr {$ring_right + 0.8}] [expr {$y + 0.15}]
+    }
 }
 for {set c 0} {$c < 18} {incr c} {
     set x [expr {$c * $unit_w + $strap_x}]
@@ -294,7 +306,7 @@ foreach {name layer x y} $ports {
 # VSS GRID RESISTANCE
 # Nodes of each unit: a_ where its strap crosses its rail, b_ where the strap crosses the VSS track,
 # and its source tie on the rail, s_ for an active unit and d_ for a dummy. e_ is the shield line at
-# a row's VSS track. The ring is taken as the VSS node.
+# a row's VSS track. The ring is taken as the VSS node; the shield tracks touch the grid only there.
 set lines {}
 proc resistor {name node1 node2 layer squares} {
     global sheet lines
@@ -323,8 +335,8 @@ for {set r 0} {$r < 18} {incr r} {
         }
     }
     resistor rail_edge_${r} a_${r}_0 VSS metal1 [expr {$strap_x / $rail_w - $ring_left / $edge_w}]
-    resistor track_edge_${r} b_${r}_0 e_${r} metal3 [expr {($strap_x - $shield_x) / $vss_track_w}]
-    resistor track_ring_${r} e_${r} VSS metal3 [expr {($shield_x - $ring_left) / $vss_track_w}]
+    resistor track_edge_${r} b_${r}_0 e_${r} metal3 [expr {($strap_x - $bus_shield_x) / $vss_track_w}]
+    resistor track_ring_${r} e_${r} VSS metal3 [expr {($bus_shield_x - $ring_left) / $vss_track_w}]
     if {$r > 0} { resistor shield_${r} e_${r} e_[expr {$r - 1}] metal2 [expr {$unit_h / 0.3}] }
 }
 for {set c 0} {$c < 18} {incr c} {
