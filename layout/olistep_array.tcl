@@ -5,18 +5,19 @@ file mkdir $out
 
 # GRID AND TRACKS (um)
 set unit_w 8.4
-set unit_h 32.6
+set unit_h 32.0
 set track_y0 9.9
 set bias_pitch 0.6
 set gate_pitch 1.0
 set track_w 0.24
 set vss_track 0
-set vbn_track 1
-set vbc_track 2
-set shield_track 3
-set swp_track 4
-set swn_track 14
-set last_track 23
+set vbc_track 1
+set shield_track 2
+set swp_track 3
+set swn_track 13
+set last_track 22
+set vbn_y 4.0
+set low_vss_y 4.6
 set vss_track_w 0.4
 set rail_w 1.2
 set strap_x 0.4
@@ -46,8 +47,8 @@ proc rect {layer x1 y1 x2 y2} {
 # a 0.2 um square via centred on (x, y)
 proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 
-# VBN and VBC run between two VSS tracks, which shield them from the output lines and the gate
-# tracks; the gate tracks are spaced wider to cut their coupling
+# Tracks above the switches: VBC between two VSS tracks, then the gate tracks, spaced wider to cut
+# their coupling. VBN and a VSS track run below the switches, so that VBN passes under no output line.
 proc track_y {index} {
     global track_y0 bias_pitch gate_pitch shield_track
     if {$index <= $shield_track} { return [expr {$track_y0 + $bias_pitch * $index}] }
@@ -118,9 +119,8 @@ rect metal1 1.35 8.02 1.85 8.23
 rect metal1 2.45 9.02 3.585 9.23
 rect metal1 4.25 9.02 5.385 9.23
 set gate_top [expr {[track_y $last_track] + 0.2}]
-set tie_top [expr {[track_y $vss_track] + 0.2}]
 foreach {name y top} [list vbc 8.125 [expr {[track_y $vbc_track] + 0.2}] swp 9.125 $gate_top swn 9.125 $gate_top \
-                          vbn 3.73 [expr {[track_y $vbn_track] + 0.2}]] {
+                          vbn 3.73 [expr {$low_vss_y + 0.25}]] {
     via via1 $stub($name) $y
     rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $top
 }
@@ -128,14 +128,16 @@ foreach {name y top} [list vbc 8.125 [expr {[track_y $vbc_track] + 0.2}] swp 9.1
 # drain stubs, each with its via to the switch drain
 foreach name {outp outn} {
     via via1 $stub($name) [lindex $drain_vias($name) 0]
-    rect metal2 [expr {$stub($name) - 0.15}] 4.925 [expr {$stub($name) + 0.15}] $tie_top
+    rect metal2 [expr {$stub($name) - 0.15}] [expr {$low_vss_y - 0.2}] [expr {$stub($name) + 0.15}] 8.8
 }
 
-# output lines over the switches, VBN, VBC and VSS tracks
+# output lines over the switches, bias and VSS tracks
 foreach name {outp outn} { rect metal4 0 [lindex $output($name) 0] $unit_w [lindex $output($name) 1] }
+hline metal3 0 $unit_w $vbn_y $track_w
+hline metal3 0 $unit_w $low_vss_y $vss_track_w
 hline metal3 0 $unit_w [track_y $vss_track] $vss_track_w
-hline metal3 0 $unit_w [track_y $vbn_track] $track_w
 hline metal3 0 $unit_w [track_y $vbc_track] $track_w
+hline metal3 0 $unit_w [track_y $shield_track] $vss_track_w
 via via2 $strap_x [track_y $vss_track]
 
 # ARRAY
@@ -185,18 +187,20 @@ for {set r 0} {$r < 18} {incr r} {
         set token [lindex $tokens $c]
         set driver [driver_of $token]
         set vss_y [expr {$y0 + [track_y $vss_track]}]
+        set low_y [expr {$y0 + $low_vss_y}]
         if {$driver eq ""} {
-            foreach name {swp swn vbn vbc outp outn} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
+            foreach name {swp swn vbc} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
+            foreach name {vbn outp outn} { via via2 [expr {$x0 + $stub($name)}] $low_y }
             continue
         }
         set index [dict get $slot $driver]
         via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {$swp_track + $index}]]}]
         via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {$swn_track + $index}]]}]
         if {[string index $token 0] in {T B}} {
-            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + [track_y $vbn_track]}]
+            via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + $vbn_y}]
             via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y $vbc_track]}]
         } else {
-            via via2 [expr {$x0 + $stub(vbn)}] $vss_y
+            via via2 [expr {$x0 + $stub(vbn)}] $low_y
             via via2 [expr {$x0 + $stub(vbc)}] $vss_y
         }
         foreach name {outp outn} {
@@ -214,11 +218,12 @@ for {set r 0} {$r < 18} {incr r} {
 # bias lines joined at both ends
 set bar_bottom 9.0
 set bar_top [expr {$top - 0.2}]
-foreach {name index left right_x} [list vbc $vbc_track -0.7 [expr {$right + 0.7}] vbn $vbn_track -1.4 [expr {$right + 1.4}]] {
-    rect metal2 [expr {$left - 0.2}] $bar_bottom [expr {$left + 0.2}] $bar_top
-    rect metal2 [expr {$right_x - 0.2}] $bar_bottom [expr {$right_x + 0.2}] $bar_top
+foreach {name offset bottom left right_x} [list vbc [track_y $vbc_track] $bar_bottom -0.7 [expr {$right + 0.7}] \
+                                                 vbn $vbn_y [expr {$vbn_y - 1.0}] -1.4 [expr {$right + 1.4}]] {
+    rect metal2 [expr {$left - 0.2}] $bottom [expr {$left + 0.2}] $bar_top
+    rect metal2 [expr {$right_x - 0.2}] $bottom [expr {$right_x + 0.2}] $bar_top
     for {set r 0} {$r < 18} {incr r} {
-        set y [expr {(17 - $r) * $unit_h + [track_y $index]}]
+        set y [expr {(17 - $r) * $unit_h + $offset}]
         hline metal3 [expr {$left - 0.2}] 0 $y $track_w
         hline metal3 $right [expr {$right_x + 0.2}] $y $track_w
         via via2 $left $y
@@ -278,9 +283,9 @@ for {set r 0} {$r < 18} {incr r} {
     set y [expr {$y0 + [track_y $vss_track]}]
     hline metal3 [expr {$ring_left - 1.0}] 0 $y $vss_track_w
     hline metal3 $right [expr {$ring_right + 1.0}] $y $vss_track_w
-    set shield_y [expr {$y0 + [track_y $shield_track]}]
-    hline metal3 [expr {$ring_left - 1.0}] [expr {$ring_right + 1.0}] $shield_y $vss_track_w
-    foreach y [list $y $shield_y] {
+    set shields [list [expr {$y0 + $low_vss_y}] [expr {$y0 + [track_y $shield_track]}]]
+    foreach shield_y $shields { hline metal3 [expr {$ring_left - 1.0}] [expr {$ring_right + 1.0}] $shield_y $vss_track_w }
+    foreach y [list $y {*}$shields] {
         rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
         rect via2 [expr {$ring_right + 0.2}] [expr {$y - 0.15}] [expr {$ring_right + 0.8}] [expr {$y + 0.15}]
     }
@@ -306,7 +311,8 @@ foreach {name layer x y} $ports {
 # VSS GRID RESISTANCE
 # Nodes of each unit: a_ where its strap crosses its rail, b_ where the strap crosses the VSS track,
 # and its source tie on the rail, s_ for an active unit and d_ for a dummy. e_ is the shield line at
-# a row's VSS track. The ring is taken as the VSS node; the shield tracks touch the grid only there.
+# a row's VSS track. The ring is taken as the VSS node; the other two VSS tracks of a row touch the grid
+# only there.
 set lines {}
 proc resistor {name node1 node2 layer squares} {
     global sheet lines
