@@ -1,4 +1,3 @@
-# Olistep unit-cell array, drawn from array/segment_map.txt.
 set root [file normalize [file dirname [info script]]/..]
 set out $root/build/layout
 file mkdir $out
@@ -114,7 +113,7 @@ via via1 1.31 5.2
 rect metal1 1.76 4.35 5.64 4.65
 foreach x {1.89 2.69 3.71 4.49 5.51} { rect metal1 [expr {$x - 0.13}] 4.35 [expr {$x + 0.13}] 5.0 }
 
-# gate bars and their stubs; only the switch gates reach past the VSS track
+# gate bars and their stubs
 rect metal1 1.35 8.02 1.85 8.23
 rect metal1 2.45 9.02 3.585 9.23
 rect metal1 4.25 9.02 5.385 9.23

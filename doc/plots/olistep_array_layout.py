@@ -1,6 +1,3 @@
-# Picture of the drawn array, run in KLayout's batch mode:
-#   klayout -b -r doc/plots/olistep_array_layout.py -rd gds=build/layout/olistep_array.gds -rd png=doc/plots/olistep_array_layout.png
-# Optional: -rd box=x1,y1,x2,y2 (um) to show a window, -rd size=pixels.
 import os
 
 import pya
