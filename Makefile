@@ -2,11 +2,11 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus test logic-test rules vss-drop sweep signoff clean
+.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test rules vss-drop sweep signoff clean
 
 all: build
 
-build: netlists generated decoder stimulus
+build: netlists generated decoder stimulus layout
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -32,6 +32,23 @@ decoder:
 stimulus:
 	$(PYTHON) -m olistep_measure.measure stimulus build/stimulus
 
+# DRAWN ARRAY, with the schematic that LVS compares it with
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/olistep_array.gds build/netlist/olistep_array.spice
+
+build/layout/olistep_array.gds build/layout/olistep_array_vss.spice &: layout/olistep_array.tcl array/segment_map.txt
+	mkdir -p build/layout
+	rm -f build/layout/olistep_array.gds build/layout/olistep_array_vss.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/olistep_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/olistep_array.gds -a -s build/layout/olistep_array_vss.spice || { cat build/layout/magic.log; exit 1; }
+
+build/netlist/olistep_array.spice: build/netlist/olistep_unit.spice spice/olistep_array.spice
+	cat $^ > $@
+
+layout-plot: build/layout/olistep_array.gds
+	klayout -b -r doc/plots/olistep_array_layout.py -rd gds=$< -rd png=doc/plots/olistep_array_layout.png -rd size=500
+
 # CHECKS
 test: logic-test
 	$(PYTHON) -m pytest -q tests
@@ -44,10 +61,10 @@ logic-test:
 	tail -n 1 build/logic/olistep_decoder_tb.log | grep -qx 'BENCH PASS' || { cat build/logic/olistep_decoder_tb.log; exit 1; }
 
 # drawn array: the kit's LU.b and wide-line spacing rules, and the VSS drop of the drawn grid
-rules:
+rules: layout
 	$(PYTHON) scripts/check_rules.py build/layout/olistep_array.gds olistep_array
 
-vss-drop:
+vss-drop: layout
 	$(PYTHON) scripts/vss_drop.py build/layout/olistep_array_vss.spice --map array/segment_map.txt
 
 # FULL CODE SWEEP, outside CI: ten samples at tt, set beside the linearity bench's samples of the same seeds
