@@ -85,7 +85,8 @@ def test_short_map_fails(tmp_path):
 vss_drop = load("vss_drop")
 COMMITTED = ROOT / "array" / "segment_map.txt"
 THERMOMETER = [f"T{segment:02d}" for segment in range(15)]
-STRAP_OHMS = (0.05, make_array.GRID_OHM)
+COARSE_OHM = 0.5  # ten times the strap resistance the mesh tests use, where a drop slip shows
+STRAP_OHMS = (0.05, COARSE_OHM)
 
 
 def uniform_mesh(path, ohms):
@@ -197,5 +198,5 @@ def test_segment_drawn_to_the_centre_fails_on_its_drop(committed, meshes):
 
     assert driver_loads(moved) == driver_loads(committed)
     assert centroids(moved)["T00"] == pytest.approx((0.0, 0.0), abs=1e-12)
-    faults = placement_faults(moved, meshes[make_array.GRID_OHM])
+    faults = placement_faults(moved, meshes[COARSE_OHM])
     assert len(faults) == 1 and faults[0].startswith("T00 mean")
