@@ -35,19 +35,24 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
-* trtol loosens only the step-size control; Newton keeps reltol 1e-4
-.options method=gear reltol=1e-4 trtol=20
+* trtol loosens only the step-size control. Newton keeps reltol 1e-4, because at 1e-3 both settling times
+* moved by 0.04 ns.
+.options klu method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.vbn)
+save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.vbn)
++ v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.xarray.xu_2_1.cs) v(xdut.xsteer.xsource.xarray.xu_1_2.cs) v(xdut.xsteer.xsource.xarray.xu_1_4.cs) v(xdut.xsteer.xsource.xarray.xu_2_3.cs) v(xdut.xsteer.xsource.xarray.xu_2_4.cs) v(xdut.xsteer.xsource.xarray.xu_1_3.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_6.cs) v(xdut.xsteer.xsource.xarray.xu_2_5.cs) v(xdut.xsteer.xsource.xarray.xu_2_6.cs) v(xdut.xsteer.xsource.xarray.xu_1_5.cs) v(xdut.xsteer.xsource.xarray.xu_1_7.cs) v(xdut.xsteer.xsource.xarray.xu_2_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_7.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_8.cs) v(xdut.xsteer.xsource.xarray.xu_9_8.cs) v(xdut.xsteer.xsource.xarray.xu_8_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_2.cs) v(xdut.xsteer.xsource.xarray.xu_3_3.cs)
 tran 100p 30n
 let vdiff = v(outp) - v(outn)
 wrdata settling.dat vdiff v(clk)
-meas tran cs_min_v min v(xdut.xsteer.xsource.xarray.xu_1_1.cs) from=7n to=30n
-meas tran vbn_before avg v(xdut.xsteer.xsource.vbn) from=4n to=7n
-meas tran vbn_high max v(xdut.xsteer.xsource.vbn) from=7n to=30n
-meas tran vbn_low min v(xdut.xsteer.xsource.vbn) from=7n to=30n
-let vbn_excursion_mv = 1e3 * max(vbn_high - vbn_before, vbn_before - vbn_low)
-print vbn_excursion_mv
+
+* VBN AND THE COMMON-SOURCE NODES
+* one unit of each driver, thermometer 0 to 14 then BIN0 to BIN3
+wrdata settling_bias.dat v(xdut.xsteer.xsource.vbn)
++ v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.xarray.xu_2_1.cs) v(xdut.xsteer.xsource.xarray.xu_1_2.cs) v(xdut.xsteer.xsource.xarray.xu_1_4.cs) v(xdut.xsteer.xsource.xarray.xu_2_3.cs) v(xdut.xsteer.xsource.xarray.xu_2_4.cs) v(xdut.xsteer.xsource.xarray.xu_1_3.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_6.cs) v(xdut.xsteer.xsource.xarray.xu_2_5.cs) v(xdut.xsteer.xsource.xarray.xu_2_6.cs) v(xdut.xsteer.xsource.xarray.xu_1_5.cs) v(xdut.xsteer.xsource.xarray.xu_1_7.cs) v(xdut.xsteer.xsource.xarray.xu_2_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_7.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_8.cs) v(xdut.xsteer.xsource.xarray.xu_9_8.cs) v(xdut.xsteer.xsource.xarray.xu_8_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_2.cs) v(xdut.xsteer.xsource.xarray.xu_3_3.cs)
 .endc
 .end

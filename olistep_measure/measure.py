@@ -16,6 +16,7 @@ CLOCK_PERIOD_S = 2.5e-9
 HOLD_CYCLES = 2  # each code of the function pattern is held this many clock periods
 FUNCTION_START_S = 10e-9  # reset is released and the clock runs before the first code
 PIPELINE_S = 2 * CLOCK_PERIOD_S  # D to the switches: two decoder stages, then the retimer half a cycle on
+BIAS_ERROR_AFTER_S = 2.0e-9  # VBN error judged from this long after a step's capture edge
 
 
 class MeasureError(Exception):
@@ -173,14 +174,20 @@ def capture_edge(t, clk, after, vdda):
     return edges[0]
 
 
+def step_edges(t, clk, vdda, rise_at, fall_at, stop):
+    """Capture edges of the two full-scale steps, whose retimer inputs change at rise_at and fall_at."""
+    rise_edge = capture_edge(t, clk, rise_at, vdda)
+    fall_edge = capture_edge(t, clk, fall_at, vdda)
+    if not rise_at < rise_edge < fall_at < fall_edge < stop:
+        raise MeasureError("the steps and their capture edges are out of order")
+    return rise_edge, fall_edge
+
+
 def settling(path, vdda, rise_at, fall_at, stop):
     """Full-scale steps: the retimer inputs rise at rise_at and fall at fall_at, each timed from its capture edge."""
     t, columns = read_table(path, ["vdiff", "clk"])
     v = columns["vdiff"]
-    rise_edge = capture_edge(t, columns["clk"], rise_at, vdda)
-    fall_edge = capture_edge(t, columns["clk"], fall_at, vdda)
-    if not rise_at < rise_edge < fall_at < fall_edge < stop:
-        raise MeasureError("the steps and their capture edges are out of order")
+    rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
     low = window_mean(t, v, rise_edge - 1e-9, rise_edge)
     high = window_mean(t, v, fall_edge - 1e-9, fall_edge)
     lsb = abs(high - low) / (CODES - 1)
@@ -189,6 +196,55 @@ def settling(path, vdda, rise_at, fall_at, stop):
     rise_time, _ = settling_time(t, v, rise_edge, fall_edge, 0.5 * lsb)
     fall_time, _ = settling_time(t, v, fall_edge, stop, 0.5 * lsb)
     return {"settle_rise_ns": rise_time * 1e9, "settle_fall_ns": fall_time * 1e9, "step_mv": abs(high - low) * 1e3}
+
+
+def interpolate(t, v, time):
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"{time:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    for k in range(1, len(t)):
+        if t[k] >= time:
+            if t[k] == t[k - 1]:
+                return v[k]
+            return v[k - 1] + (v[k] - v[k - 1]) * (time - t[k - 1]) / (t[k] - t[k - 1])
+    return v[-1]
+
+
+def bias_kick(t, v, edge, end, after=BIAS_ERROR_AFTER_S, before=1e-9):
+    """Largest distance of a bias line from its mean over the nanosecond before edge: (from edge to end, from edge + after to end)."""
+    if end <= edge + after:
+        raise MeasureError(f"the step window ends {(end - edge) * 1e9:.3g} ns after its edge, before the error is judged")
+    reference = window_mean(t, v, edge - before, edge)
+    late = [abs(interpolate(t, v, edge + after) - reference)]
+    excursion = late[0]
+    for time, value in zip(t, v):
+        if edge <= time <= end:
+            excursion = max(excursion, abs(value - reference))
+            if time >= edge + after:
+                late.append(abs(value - reference))
+    return excursion, max(late)
+
+
+def settling_bias(path, rise_edge, fall_edge, stop):
+    """VBN kick of both steps and the lowest common-source voltage of the probed units, from the steps' capture edges."""
+    names = ["vbn"] + [f"cs{k}" for k in range(DRIVERS)]
+    t, columns = read_table(path, names)
+    rise_excursion, rise_error = bias_kick(t, columns["vbn"], rise_edge, fall_edge)
+    fall_excursion, fall_error = bias_kick(t, columns["vbn"], fall_edge, stop)
+    during = [k for k, time in enumerate(t) if rise_edge <= time <= stop]
+    if not during:
+        raise MeasureError(f"{path}: no samples during the steps")
+    cs_min = min(columns[name][k] for name in names[1:] for k in during)
+    return {"vbn_error_mv": max(rise_error, fall_error) * 1e3, "vbn_error_rise_mv": rise_error * 1e3,
+            "vbn_error_fall_mv": fall_error * 1e3, "vbn_excursion_mv": max(rise_excursion, fall_excursion) * 1e3,
+            "cs_min_v": cs_min}
+
+
+def settling_bench(folder, vdda, rise_at, fall_at, stop):
+    t, columns = read_table(folder / "settling.dat", ["vdiff", "clk"])
+    rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
+    figures = settling(folder / "settling.dat", vdda, rise_at, fall_at, stop)
+    figures.update(settling_bias(folder / "settling_bias.dat", rise_edge, fall_edge, stop))
+    return figures
 
 
 # WAKE-UP
@@ -321,7 +377,7 @@ def main(argv):
         return {}
     if command == "settling":
         rise_at, fall_at, stop = map(float, args)
-        return settling(folder / "settling.dat", vdd, rise_at, fall_at, stop)
+        return settling_bench(folder, vdd, rise_at, fall_at, stop)
     if command == "wake":
         return wake(folder / "wake.dat", vdd, float(args[0]))
     if command == "pd_current":

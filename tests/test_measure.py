@@ -220,6 +220,96 @@ def test_settling_bench_times_each_step_from_its_edge(tmp_path):
     assert figures["step_mv"] == pytest.approx(400, rel=1e-3)
 
 
+def bias_table(path, kicks, stop=20e-9, base=0.42, dips=None, step=5e-12):
+    """VBN with a triangular spike and an exponential tail after each (edge, lag, spike, tail, tau); 19 CS columns."""
+    t = [k * step for k in range(int(stop / step) + 1)]
+    vbn = []
+    for time in t:
+        value = base
+        for edge, lag, spike, tail, tau in kicks:
+            age = time - edge - lag
+            if age >= 0:
+                value += tail * math.exp(-age / tau) + spike * max(0.0, 1 - abs(age - 0.2e-9) / 0.2e-9)
+        vbn.append(value)
+    cs = [[0.65] * len(t) for _ in range(measure.DRIVERS)]
+    for column, at, low in dips or []:
+        cs[column] = [low if abs(time - at) < 50e-12 else 0.65 for time in t]
+    return write_table(path, t, [vbn] + cs)
+
+
+def expected_kick(lag, spike, tail, tau):
+    return spike + tail * math.exp(-0.2e-9 / tau), abs(tail) * math.exp(-(2e-9 - lag) / tau)
+
+
+def test_bias_kick_of_a_spike_and_tail(tmp_path):
+    # the rise tail has died out by the fall edge, so each step's reference is its own baseline
+    rise_edge, fall_edge = 5e-9, 16e-9
+    rise, fall = (rise_edge, 0.3e-9, 2e-3, 0.3e-3, 1e-9), (fall_edge, 0.6e-9, 1e-3, 0.1e-3, 1e-9)
+    table = bias_table(tmp_path / "b.dat", [rise, fall], stop=25e-9)
+    figures = measure.settling_bias(table, rise_edge, fall_edge, 25e-9)
+    rise_excursion, rise_error = expected_kick(*rise[1:])
+    _, fall_error = expected_kick(*fall[1:])
+    assert figures["vbn_excursion_mv"] == pytest.approx(rise_excursion * 1e3, rel=0.01)
+    assert figures["vbn_error_rise_mv"] == pytest.approx(rise_error * 1e3, rel=0.01)
+    assert figures["vbn_error_fall_mv"] == pytest.approx(fall_error * 1e3, rel=0.01)
+    assert figures["vbn_error_mv"] == pytest.approx(rise_error * 1e3, rel=0.01)
+
+
+def test_bias_kick_takes_the_worse_step_in_both_orders(tmp_path):
+    rise_edge, fall_edge = 5e-9, 12e-9
+    small, large = (0.5e-9, 1e-3, 0.1e-3, 1e-9), (0.2e-9, -2.5e-3, -0.4e-3, 1.5e-9)
+    excursion, error = expected_kick(*large)
+    for name, rise, fall in (("a", small, large), ("b", large, small)):
+        table = bias_table(tmp_path / f"{name}.dat", [(rise_edge,) + rise, (fall_edge,) + fall])
+        figures = measure.settling_bias(table, rise_edge, fall_edge, 20e-9)
+        assert figures["vbn_excursion_mv"] == pytest.approx(abs(excursion) * 1e3, rel=0.01)
+        assert figures["vbn_error_mv"] == pytest.approx(error * 1e3, rel=0.01)
+
+
+def test_bias_error_is_the_largest_after_the_point(tmp_path):
+    # a ringing tail through zero at exactly 2 ns must still count its later peak
+    edge, tau, period = 5e-9, 2e-9, 1.6e-9
+    t = [k * 5e-12 for k in range(int(12e-9 / 5e-12) + 1)]
+    vbn = [0.42 + (1e-3 * math.sin(2 * math.pi * (time - edge - 2e-9) / period) * math.exp(-(time - edge) / tau)
+                   if time > edge else 0.0) for time in t]
+    cs = [[0.65] * len(t)] * measure.DRIVERS
+    table = write_table(tmp_path / "r.dat", t, [vbn] + cs)
+    figures = measure.settling_bias(table, edge, 8e-9, 12e-9)
+    peak = 1e-3 * math.exp(-(2e-9 + period / 4) / tau)
+    assert figures["vbn_error_rise_mv"] == pytest.approx(peak * 1e3, rel=0.05)
+
+
+def test_cs_min_takes_the_lowest_unit_in_both_orders(tmp_path):
+    rise_edge, fall_edge = 5e-9, 12e-9
+    quiet = [(rise_edge, 0.3e-9, 0.0, 0.0, 1e-9)]
+    first = measure.settling_bias(bias_table(tmp_path / "a.dat", quiet, dips=[(3, 5.5e-9, 0.41), (12, 12.5e-9, 0.33)]),
+                                  rise_edge, fall_edge, 20e-9)
+    second = measure.settling_bias(bias_table(tmp_path / "b.dat", quiet, dips=[(3, 12.5e-9, 0.33), (12, 5.5e-9, 0.41)]),
+                                   rise_edge, fall_edge, 20e-9)
+    assert first["cs_min_v"] == pytest.approx(0.33)
+    assert second["cs_min_v"] == pytest.approx(0.33)
+
+
+def test_bias_window_too_short_fails(tmp_path):
+    table = bias_table(tmp_path / "s.dat", [(5e-9, 0.3e-9, 1e-3, 0.1e-3, 1e-9)])
+    with pytest.raises(MeasureError, match="before the error is judged"):
+        measure.settling_bias(table, 5e-9, 6.5e-9, 20e-9)
+
+
+def test_settling_bench_without_bias_table_fails(tmp_path):
+    t = [k * 5e-12 for k in range(int(20e-9 / 5e-12) + 1)]
+    write_table(tmp_path / "settling.dat", t, [[0.2 if time < 6e-9 else -0.2 for time in t], clock(t, 1.2)])
+    with pytest.raises(MeasureError, match="settling_bias.dat: no such table"):
+        measure.settling_bench(tmp_path, 1.2, 4.0e-9, 11.0e-9, 20e-9)
+
+
+def test_bias_table_with_a_missing_unit_fails(tmp_path):
+    t = [k * 1e-10 for k in range(200)]
+    table = write_table(tmp_path / "g.dat", t, [[0.42] * 200] + [[0.65] * 200] * (measure.DRIVERS - 1))
+    with pytest.raises(MeasureError, match="columns"):
+        measure.settling_bias(table, 5e-9, 12e-9, 19e-9)
+
+
 # WAKE-UP
 
 def wake_table(path, tau_p, tau_n, stop=220e-9, vdda=1.2, release=20e-9, tail=None):
