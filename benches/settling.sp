@@ -8,8 +8,8 @@ Olistep full-scale settling of olistep_core, both directions
 .include benches/include/outputs.inc
 
 * RETIMER INPUTS
-* every line rises with the CLK edge at 6.25 ns and falls with the one at 16.25 ns
-vstep step_src 0 pwl(0 0 6.25n 0 6.30n {vdd} 16.25n {vdd} 16.30n 0)
+* every line rises with the CLK edge at 3.75 ns and falls with the one at 8.75 ns
+vstep step_src 0 pwl(0 0 3.75n 0 3.80n {vdd} 8.75n {vdd} 8.80n 0)
 xtbuf0 t0 step_src vbench 0 sg13g2_buf_1
 xtbuf1 t1 step_src vbench 0 sg13g2_buf_1
 xtbuf2 t2 step_src vbench 0 sg13g2_buf_1
@@ -44,7 +44,7 @@ save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.vbn)
 + v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.xarray.xu_2_1.cs) v(xdut.xsteer.xsource.xarray.xu_1_2.cs) v(xdut.xsteer.xsource.xarray.xu_1_4.cs) v(xdut.xsteer.xsource.xarray.xu_2_3.cs) v(xdut.xsteer.xsource.xarray.xu_2_4.cs) v(xdut.xsteer.xsource.xarray.xu_1_3.cs)
 + v(xdut.xsteer.xsource.xarray.xu_1_6.cs) v(xdut.xsteer.xsource.xarray.xu_2_5.cs) v(xdut.xsteer.xsource.xarray.xu_2_6.cs) v(xdut.xsteer.xsource.xarray.xu_1_5.cs) v(xdut.xsteer.xsource.xarray.xu_1_7.cs) v(xdut.xsteer.xsource.xarray.xu_2_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_7.cs)
 + v(xdut.xsteer.xsource.xarray.xu_1_8.cs) v(xdut.xsteer.xsource.xarray.xu_9_8.cs) v(xdut.xsteer.xsource.xarray.xu_8_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_2.cs) v(xdut.xsteer.xsource.xarray.xu_3_3.cs)
-tran 100p 30n
+tran 100p 15n
 let vdiff = v(outp) - v(outn)
 wrdata settling.dat vdiff v(clk)
 
