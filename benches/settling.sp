@@ -41,9 +41,9 @@ xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 .control
 set num_threads=1
 save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.vbn)
-+ v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.xarray.xu_2_1.cs) v(xdut.xsteer.xsource.xarray.xu_1_2.cs) v(xdut.xsteer.xsource.xarray.xu_1_4.cs) v(xdut.xsteer.xsource.xarray.xu_2_3.cs) v(xdut.xsteer.xsource.xarray.xu_2_4.cs) v(xdut.xsteer.xsource.xarray.xu_1_3.cs)
-+ v(xdut.xsteer.xsource.xarray.xu_1_6.cs) v(xdut.xsteer.xsource.xarray.xu_2_5.cs) v(xdut.xsteer.xsource.xarray.xu_2_6.cs) v(xdut.xsteer.xsource.xarray.xu_1_5.cs) v(xdut.xsteer.xsource.xarray.xu_1_7.cs) v(xdut.xsteer.xsource.xarray.xu_2_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_7.cs)
-+ v(xdut.xsteer.xsource.xarray.xu_1_8.cs) v(xdut.xsteer.xsource.xarray.xu_9_8.cs) v(xdut.xsteer.xsource.xarray.xu_8_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_2.cs) v(xdut.xsteer.xsource.xarray.xu_3_3.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_1_cs) v(xdut.xsteer.xsource.xarray.xu_2_1_cs) v(xdut.xsteer.xsource.xarray.xu_1_2_cs) v(xdut.xsteer.xsource.xarray.xu_1_4_cs) v(xdut.xsteer.xsource.xarray.xu_2_3_cs) v(xdut.xsteer.xsource.xarray.xu_2_4_cs) v(xdut.xsteer.xsource.xarray.xu_1_3_cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_6_cs) v(xdut.xsteer.xsource.xarray.xu_2_5_cs) v(xdut.xsteer.xsource.xarray.xu_2_6_cs) v(xdut.xsteer.xsource.xarray.xu_1_5_cs) v(xdut.xsteer.xsource.xarray.xu_1_7_cs) v(xdut.xsteer.xsource.xarray.xu_2_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_7_cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_8_cs) v(xdut.xsteer.xsource.xarray.xu_9_8_cs) v(xdut.xsteer.xsource.xarray.xu_8_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_2_cs) v(xdut.xsteer.xsource.xarray.xu_3_3_cs)
 tran 100p 15n
 let vdiff = v(outp) - v(outn)
 wrdata settling.dat vdiff v(clk)
@@ -51,8 +51,8 @@ wrdata settling.dat vdiff v(clk)
 * VBN AND THE COMMON-SOURCE NODES
 * one unit of each driver, thermometer 0 to 14 then BIN0 to BIN3
 wrdata settling_bias.dat v(xdut.xsteer.xsource.vbn)
-+ v(xdut.xsteer.xsource.xarray.xu_1_1.cs) v(xdut.xsteer.xsource.xarray.xu_2_1.cs) v(xdut.xsteer.xsource.xarray.xu_1_2.cs) v(xdut.xsteer.xsource.xarray.xu_1_4.cs) v(xdut.xsteer.xsource.xarray.xu_2_3.cs) v(xdut.xsteer.xsource.xarray.xu_2_4.cs) v(xdut.xsteer.xsource.xarray.xu_1_3.cs)
-+ v(xdut.xsteer.xsource.xarray.xu_1_6.cs) v(xdut.xsteer.xsource.xarray.xu_2_5.cs) v(xdut.xsteer.xsource.xarray.xu_2_6.cs) v(xdut.xsteer.xsource.xarray.xu_1_5.cs) v(xdut.xsteer.xsource.xarray.xu_1_7.cs) v(xdut.xsteer.xsource.xarray.xu_2_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_7.cs)
-+ v(xdut.xsteer.xsource.xarray.xu_1_8.cs) v(xdut.xsteer.xsource.xarray.xu_9_8.cs) v(xdut.xsteer.xsource.xarray.xu_8_8.cs) v(xdut.xsteer.xsource.xarray.xu_2_2.cs) v(xdut.xsteer.xsource.xarray.xu_3_3.cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_1_cs) v(xdut.xsteer.xsource.xarray.xu_2_1_cs) v(xdut.xsteer.xsource.xarray.xu_1_2_cs) v(xdut.xsteer.xsource.xarray.xu_1_4_cs) v(xdut.xsteer.xsource.xarray.xu_2_3_cs) v(xdut.xsteer.xsource.xarray.xu_2_4_cs) v(xdut.xsteer.xsource.xarray.xu_1_3_cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_6_cs) v(xdut.xsteer.xsource.xarray.xu_2_5_cs) v(xdut.xsteer.xsource.xarray.xu_2_6_cs) v(xdut.xsteer.xsource.xarray.xu_1_5_cs) v(xdut.xsteer.xsource.xarray.xu_1_7_cs) v(xdut.xsteer.xsource.xarray.xu_2_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_7_cs)
++ v(xdut.xsteer.xsource.xarray.xu_1_8_cs) v(xdut.xsteer.xsource.xarray.xu_9_8_cs) v(xdut.xsteer.xsource.xarray.xu_8_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_2_cs) v(xdut.xsteer.xsource.xarray.xu_3_3_cs)
 .endc
 .end

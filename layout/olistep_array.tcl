@@ -307,6 +307,20 @@ foreach {name layer x y} $ports {
     port make [incr number]
 }
 
+# PROBE LABELS
+# Every unit's common-source node is named as its schematic net (xu_R_C/cs becomes xu_R_C_cs), so that
+# benches can probe it on the extracted array. A patch of top-cell metal carries each label, because
+# Magic drops a label that lies on a subcell's paint alone. These labels are not ports.
+for {set r 0} {$r < 18} {incr r} {
+    for {set c 0} {$c < 18} {incr c} {
+        set x [expr {$c * $unit_w + 3.2}]
+        set y [expr {(17 - $r) * $unit_h + 4.5}]
+        rect metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        box values [um $x] [um $y] [um $x] [um $y]
+        label xu_${r}_${c}_cs c metal1
+    }
+}
+
 # VSS GRID RESISTANCE
 # Nodes of each unit: a_ where its strap crosses its rail, b_ where the strap crosses the VSS track,
 # and its source tie on the rail, s_ for an active unit and d_ for a dummy. e_ is the shield line at
