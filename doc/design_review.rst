@@ -41,7 +41,62 @@ R3      Data that keeps toggling in power-down draws VDDA current     serious   
         in the retimers' input stages (about 17 uA at ff_hot).                  and the bench toggles every input.                            133 MHz
 R4      No bench measured the unit sigma, and ten INL samples cannot  serious   The project's own row ``unit_sigma`` holds 300 units of each   ``unit_mismatch`` at every corner, three draws
         show a 99.7 % yield.                                                    fixed-seed draw to sigma_u at most 1.9 %.
-R5      A 5 mV VSS drop allows a bowl-shaped error of about 0.4 LSB   serious   The segment map balances each segment's sums of x squared      ``linearity`` (the mesh is in the array netlist); the
-        of DNL for a segment placed at the centre, and a                        and y squared, and the array netlist carries the VSS grid as   map's moments are tested in ``tests/test_segment_map.py``;
-        capacitance-only extraction would hide it.                              a resistor mesh.                                               the extracted grid's resistance is not built yet
+R5      A 5 mV VSS drop allows a bowl-shaped error of about 0.4 LSB   serious   The segment map balances each segment's sums of x squared      the map's moments in ``tests/test_segment_map.py``; the
+        of DNL for a segment placed at the centre, and a                        and y squared. The drawn grid's resistance is counted by the   drawn grid's drop by ``make vss-drop`` (see B2)
+        capacitance-only extraction would hide it.                              layout script (see B2).
+======  ============================================================  ========  ===========================================================  ==========================================================
+
+Review of the first release
+---------------------------
+
+The first release was read as a whole (netlists, benches, measurements, the pending list and a
+clean-clone CI run with its run folders). The cases below were found there.
+
+======  ============================================================  ========  ===========================================================  ==========================================================
+id      failing case                                                  severity  fix                                                          test or run
+======  ============================================================  ========  ===========================================================  ==========================================================
+L1      A row with ten samples and no corners is sampled at tt only,  serious   The inl, dnl and single-ended rows name tt, ss_cold and        ``linearity``, ten samples at each corner
+        so mismatch was never judged at ss_cold.                                ff_hot.
+L2      The whole sign-off took 330 core-minutes, and a met row ran   serious   KLU in every DC and transient bench, reltol 1e-3 where the     the README's time table from a clean-clone CI run
+        past the 30-minute limit under load, so the verdict                     figures hold, one clock per function code, a 32-sample power
+        depended on the machine's load.                                         sine, and INL and DNL from 21 operating points (B1).
+L3      The transient operating point of olistep_core failed at       serious   With KLU the operating point converges through gmin stepping;  ``settling`` and ``wake`` at ss_cold give values
+        ss_cold, so settling and wake had no slow-corner figure.                no bench change was needed at the reference.
+L4      Power-down current 16.3 uA at ff_hot against 5 uA. The array  serious   Both switches of every unit are turned off in power-down, so   ``pd_current``; attempts recorded in ``doc/design_notes.rst``
+        leaks through each unit's on switch, and the drivers'                   the array has no path from its outputs; the drivers' leakage
+        final stages leak at 105 C.                                             is then cut (see the design notes).
+L5      A full-scale step moves VBN by about 2 mV against the 0.2 mV  serious   The settling bench reports the VBN error left 2.0 ns after     project rows ``vbn_error`` (at most 0.2 mV) and ``cs_min``
+        that the settling budget allowed for a bias line with no                each step and the lowest common-source voltage, every corner,  (at least 0.30 V) at every corner
+        tail.                                                                   on the extracted array.
+L6      The make-before-break crossing had 3.8 mV of margin at        minor     The driver-path block bench was run with mismatch samples at   table in ``doc/design_notes.rst``
+        ff_hot with no mismatch run.                                            ff_hot and ss_cold.
+L7      unit_sigma named no corners, so it ran at tt while the bound  minor     The row names tt, ss_cold and ff_hot.                          ``unit_mismatch`` at every corner
+        binds at ss_cold.
+L8      Four leaf schematics are typed out by scripts as unwired      serious   Hand-drawn schematics come with the next release; until then   not built yet
+        grids with net labels.                                  for reuse       the generators and their rebuilt checks stay.
+L9      The 38 switch-gate names were written five times, and the     minor     One list in ``benches/include/gates.inc``; one decoder deck    the benches; ``scripts/run_block.py``
+        decoder block bench was copied for each corner.                         that ``scripts/run_block.py`` runs at any corner.
+L10     The output-impedance operating point was reported to          minor     KLU in the bench; the operating point is checked in each       ``rout`` at every corner
+        converge through the transient fallback.                                run's log.
+======  ============================================================  ========  ===========================================================  ==========================================================
+
+Review of the sign-off budget and the drawn array
+-------------------------------------------------
+
+======  ============================================================  ========  ===========================================================  ==========================================================
+id      failing case                                                  severity  fix                                                          test or run
+======  ============================================================  ========  ===========================================================  ==========================================================
+B1      Priced from measured runs the sign-off reached 250 to 300     serious   Each linearity sample comes from DC operating points at the    ``linearity`` at every corner with ten samples; ``make
+        core-minutes, past what two cores give in 120 minutes.                  21 codes 0, 1, 2, 4, 8, 16 t and 255 and the output            sweep`` sets the full sweep beside it
+                                                                                impedance at codes 0 and 255; every other code is the sum of
+                                                                                its cells. The full sweep is a make target.
+B2      A 5 mV VSS bound allows 0.88 LSB of DNL, a capacitance-only   serious   The segment means of the source voltage must agree within      ``make vss-drop`` on the drawn grid; centroid and drop
+        extraction hides the drop, and a swap of two units of                   0.15 mV at ff_hot. The layout script counts the drawn grid's   tests with two placement slips in
+        different segments passes LVS.                                          resistance and a solver finds the drop.                        ``tests/test_segment_map.py``
+B3      The VBN kick cannot be decoupled to 0.2 mV within the wake    serious   The bound is put on what settling needs, the VBN error at      project row ``vbn_error`` at every corner
+        budget.                                                                 2.0 ns after the step, on the extracted array.
+B4      The model was priced as a 3-minute run although its           minor     Priced as a sweep; the model's cells are the 19 switched       model bench (next release)
+        transistor side is a full sweep.                                        cells.
+B5      The ss_cold settling budget sits close to the schematic's     minor     The driver-path share is taken from the ss_cold run on the     ``settling`` at ss_cold on the extracted array
+        figure.                                                                 extracted array.
 ======  ============================================================  ========  ===========================================================  ==========================================================
