@@ -54,7 +54,7 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
 * trtol loosens only the step-size control; Newton keeps reltol 1e-4
-.options method=gear reltol=1e-4 trtol=20
+.options method=gear reltol=1e-4 trtol=20 klu
 .control
 set num_threads=1
 save i(vdda)

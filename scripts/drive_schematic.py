@@ -42,6 +42,12 @@ def schematic(cell, ports, groups):
                 lab(gx - 20, y, gn, False)
                 lab(gx + 20, y + 30, bottom, True)
                 lab(gx + 20, y, bn, True)
+            elif kind == 'k':
+                _, name, w, l, pnet, mnet = d
+                out.append('C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%se-6 l=%se-6 model=rppd body=VSS spiceprefix=X '
+                           'b=0 m=1}\n' % (gx, y, name, fmt(w), fmt(l)))
+                lab(gx, y - 30, pnet, True)
+                lab(gx, y + 30, mnet, True)
             else:
                 _, name, value, pnet, mnet = d
                 sym = 'res' if kind == 'r' else 'capa'

@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drive_schematic import schematic, symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-S = json.load(open(os.path.join(HERE, "drive_sizes.json")))
 outdir = sys.argv[1] if len(sys.argv) > 1 else "xschem"
+S = json.load(open(sys.argv[2] if len(sys.argv) > 2 else os.path.join(HERE, "drive_sizes.json")))
 
 def g(key, default):
     return S.get(key, default)
@@ -41,7 +41,7 @@ cells['olistep_clkbuf'] = dict(
             n('MN2', w.get('nor_npd', 0.5), 'CKG', 'PD', 'VSS')]),
         ('BUFFER', w.get('note_buf', ''),
             inv('3', 'CKG', 'CKI', w.get('i1n', 4), w.get('i1p', 4)) +
-            inv('4', 'CKI', 'CKD', w.get('i2n', 8), w.get('i2p', 24))),
+            inv('4', 'CKI', 'CKD', w.get('i2n', 8), w.get('i2p', 24), lp=w.get('i2l', 0.13))),
         ('WIRE ESTIMATE', 'CK line to 19 retimers, pi 100 fF 60 ohm 100 fF', [
             ('c', 'CW1', '100f', 'CKD', 'VSS'),
             ('r', 'RW1', '60', 'CKD', 'CK'),
@@ -82,8 +82,8 @@ cells['olistep_retimer'] = dict(
             n('MR1', 0.3, 'S', 'PD', 'VSS'),
             p('MR2', 0.3, 'SB', 'PDB', 'VDDA')]),
         ('OUTPUT', w.get('note_out', ''),
-            inv('Q', 'SB', 'Q', w.get('qn', 0.8), w.get('qp', 2.0)) +
-            inv('QB', 'S', 'QB', w.get('qn', 0.8), w.get('qp', 2.0))),
+            inv('Q', 'SB', 'Q', w.get('qn', 0.8), w.get('qp', 2.0), lp=w.get('ql', 0.13)) +
+            inv('QB', 'S', 'QB', w.get('qn', 0.8), w.get('qp', 2.0), lp=w.get('ql', 0.13))),
     ])
 
 # switch driver
@@ -91,16 +91,38 @@ w = g('drv', {})
 def side(x, other_sense, data):
     return [
         ('%s SIDE' % ('SWP' if x == 'P' else 'SWN'), w.get('note_' + x, ''),
-            inv('Y' + x, other_sense, 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
+            delay(x, other_sense) +
+            inv('Y' + x, sense_in(other_sense), 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
             p('MX%s1' % x, w.get('xp', 4.0), 'H' + x, data, 'VDDA'),
             p('MX%s2' % x, w.get('xp', 4.0), 'X' + x, 'Y' + x, 'H' + x),
-            n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'VSS'),
-            n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'VSS')] +
-            inv('C' + x, 'X' + x, 'G' + x, w.get('cn', 10.0), w.get('cp', 24.0))),
+            p('MX%s5' % x, w.get('xpd', 0.5), 'X' + x, 'PDB', 'VDDA'),
+            n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'F'),
+            n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'F')] +
+            [p('MPC' + x, w.get('cp', 24.0), 'G' + x, 'X' + x, rail, l=w.get('cl', 0.13)),
+             n('MNC' + x, w.get('cn', 10.0), 'G' + x, 'X' + x, 'VSS')]),
     ]
+def sense_in(sense):
+    return sense + 'D' if w.get('rdl', 0) else sense
+
+def delay(x, sense):
+    if not w.get('rdl', 0):
+        return []
+    return [('k', 'RD' + x, w.get('rdw', 0.5), w['rdl'], sense, sense + 'D')]
+
+rail = 'VV' if w.get('hw', 0) else 'VDDA'
+if w.get('footstack', 0):
+    foot = [n('MF1', w.get('foot', 10.0), 'F', 'PDB', 'FS'), n('MF2', w.get('foot', 10.0), 'FS', 'PDB', 'VSS')]
+else:
+    foot = [n('MF', w.get('foot', 10.0), 'F', 'PDB', 'VSS')]
+header = [p('MH', w['hw'], 'VV', 'PDD', 'VDDA', l=w.get('hl', 0.13))] + inv('PDD', 'PDB', 'PDD', 0.3, 0.3) if w.get('hw', 0) else []
 cells['olistep_swdrive'] = dict(
-    ports=[('ipin', 'D'), ('ipin', 'DB'), ('opin', 'SWP'), ('opin', 'SWN'), ('iopin', 'VDDA'), ('iopin', 'VSS')],
-    groups=side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
+    ports=[('ipin', 'D'), ('ipin', 'DB'), ('ipin', 'PD'), ('opin', 'SWP'), ('opin', 'SWN'),
+           ('iopin', 'VDDA'), ('iopin', 'VSS')],
+    groups=[
+        ('POWER-DOWN', w.get('note_pd', ''),
+            inv('PD', 'PD', 'PDB', w.get('pdn', 0.3), w.get('pdp', 0.6)) + [
+            ] + foot + header)] +
+        side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
         ('WIRE ESTIMATES', 'switch-gate lines, pi 30 fF 120 ohm 30 fF; sense returns %s ohm %s' % (w.get('rs', '400'), w.get('cs', '15f')), [
             ('c', 'CWP1', '30f', 'GP', 'VSS'),
             ('r', 'RWP', '120', 'GP', 'SWP'),

@@ -4,7 +4,7 @@
 .temp 25
 .param vdda=1.2
 .param iunit=31.4u
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 
 .include build/netlist/olistep_clkbuf.spice
 .include build/netlist/olistep_retimer.spice
@@ -34,7 +34,7 @@ xclkbuf clk pd ck vdda_clk 0 olistep_clkbuf
 xretimer d ck pd q qb vdda_ret 0 olistep_retimer
 cq q 0 5f
 cqb qb 0 5f
-xswdrive q qb swp swn vdda_drv 0 olistep_swdrive
+xswdrive q qb pd swp swn vdda_drv 0 olistep_swdrive
 
 * 18 MORE RETIMERS
 xr1 d ck pd q1 qb1 vdda_rest 0 olistep_retimer

@@ -4,7 +4,7 @@
 .temp 25
 .param vdda=1.2
 .param tdel=4n pol=0
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 
 .include build/netlist/olistep_clkbuf.spice
 .include build/netlist/olistep_retimer.spice
@@ -28,7 +28,7 @@ xclkbuf clk 0 ck vdda 0 olistep_clkbuf
 xretimer d ck 0 q qb vdda 0 olistep_retimer
 cq q 0 5f
 cqb qb 0 5f
-xswdrive q qb swp swn vdda 0 olistep_swdrive
+xswdrive q qb 0 swp swn vdda 0 olistep_swdrive
 
 * CLOCK LOAD
 xr1 dq ck 0 q1 qb1 vdda 0 olistep_retimer
