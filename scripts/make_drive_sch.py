@@ -88,40 +88,45 @@ cells['olistep_retimer'] = dict(
 
 # switch driver
 w = g('drv', {})
+headed = w.get('header', 0) > 0  # PD-gated header over each final PMOS
+delayed = w.get('sense_l', 0) > 0  # rppd in series with each sense input
+
+def sense_delay(x, sense):
+    if not delayed:
+        return []
+    return [('k', 'RD' + x, w.get('sense_w', 0.5), w['sense_l'], sense, sense + 'D')]
+
+def final_stage(x):
+    rail = 'VV' + x if headed else 'VDDA'
+    header = [p('MH' + x, w['header'], rail, 'PDD', 'VDDA')] if headed else []
+    return header + [p('MPC' + x, w.get('cp', 24.0), 'G' + x, 'X' + x, rail, l=w.get('cl', 0.13)),
+                     n('MNC' + x, w.get('cn', 10.0), 'G' + x, 'X' + x, 'VSS')]
+
 def side(x, other_sense, data):
+    sense = other_sense + 'D' if delayed else other_sense
     return [
         ('%s SIDE' % ('SWP' if x == 'P' else 'SWN'), w.get('note_' + x, ''),
-            delay(x, other_sense) +
-            inv('Y' + x, sense_in(other_sense), 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
+            sense_delay(x, other_sense) +
+            inv('Y' + x, sense, 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
             p('MX%s1' % x, w.get('xp', 4.0), 'H' + x, data, 'VDDA'),
             p('MX%s2' % x, w.get('xp', 4.0), 'X' + x, 'Y' + x, 'H' + x),
             p('MX%s5' % x, w.get('xpd', 0.5), 'X' + x, 'PDB', 'VDDA'),
             n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'F'),
             n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'F')] +
-            [p('MPC' + x, w.get('cp', 24.0), 'G' + x, 'X' + x, rail, l=w.get('cl', 0.13)),
-             n('MNC' + x, w.get('cn', 10.0), 'G' + x, 'X' + x, 'VSS')]),
+            final_stage(x)),
     ]
-def sense_in(sense):
-    return sense + 'D' if w.get('rdl', 0) else sense
 
-def delay(x, sense):
-    if not w.get('rdl', 0):
-        return []
-    return [('k', 'RD' + x, w.get('rdw', 0.5), w['rdl'], sense, sense + 'D')]
-
-rail = 'VV' if w.get('hw', 0) else 'VDDA'
-if w.get('footstack', 0):
+if w.get('foot_stack', 0):
     foot = [n('MF1', w.get('foot', 10.0), 'F', 'PDB', 'FS'), n('MF2', w.get('foot', 10.0), 'FS', 'PDB', 'VSS')]
 else:
     foot = [n('MF', w.get('foot', 10.0), 'F', 'PDB', 'VSS')]
-header = [p('MH', w['hw'], 'VV', 'PDD', 'VDDA', l=w.get('hl', 0.13))] + inv('PDD', 'PDB', 'PDD', 0.3, 0.3) if w.get('hw', 0) else []
 cells['olistep_swdrive'] = dict(
     ports=[('ipin', 'D'), ('ipin', 'DB'), ('ipin', 'PD'), ('opin', 'SWP'), ('opin', 'SWN'),
            ('iopin', 'VDDA'), ('iopin', 'VSS')],
     groups=[
         ('POWER-DOWN', w.get('note_pd', ''),
-            inv('PD', 'PD', 'PDB', w.get('pdn', 0.3), w.get('pdp', 0.6)) + [
-            ] + foot + header)] +
+            inv('PD', 'PD', 'PDB', w.get('pdn', 0.3), w.get('pdp', 0.6)) + foot +
+            (inv('PDD', 'PDB', 'PDD', 0.3, 0.3) if headed else []))] +
         side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
         ('WIRE ESTIMATES', 'switch-gate lines, pi 30 fF 120 ohm 30 fF; sense returns %s ohm %s' % (w.get('rs', '400'), w.get('cs', '15f')), [
             ('c', 'CWP1', '30f', 'GP', 'VSS'),

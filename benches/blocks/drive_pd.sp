@@ -108,7 +108,7 @@ let vd = v(vdda)[length(v(vdda))-1]
 meas tran ck_max max v(ck) from=10n to=32.5n
 meas tran q_max max v(q) from=10n to=32.5n
 meas tran swp_max max v(swp) from=10n to=32.5n
-meas tran swn_min min v(swn) from=10n to=32.5n
+meas tran swn_max max v(swn) from=10n to=32.5n
 meas tran iclk avg i(vclk) from=10n to=32.5n
 meas tran iret avg i(vret) from=10n to=32.5n
 meas tran idrv avg i(vdrv) from=10n to=32.5n
@@ -118,6 +118,6 @@ let i_total = -(iclk + iret + irest + 19*idrv)
 let i_clk = -iclk
 let i_retimer = -iret
 let i_driver = -idrv
-print i_clk i_retimer i_driver i_total ck_max q_max swp_max swn_min
+print i_clk i_retimer i_driver i_total ck_max q_max swp_max swn_max
 .endc
 .end
