@@ -8,8 +8,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drive_schematic import schematic, symbol
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-S = json.load(open(os.path.join(HERE, "drive_sizes.json")))
 outdir = sys.argv[1] if len(sys.argv) > 1 else "xschem"
+S = json.load(open(sys.argv[2] if len(sys.argv) > 2 else os.path.join(HERE, "drive_sizes.json")))
 
 def g(key, default):
     return S.get(key, default)
@@ -41,7 +41,7 @@ cells['olistep_clkbuf'] = dict(
             n('MN2', w.get('nor_npd', 0.5), 'CKG', 'PD', 'VSS')]),
         ('BUFFER', w.get('note_buf', ''),
             inv('3', 'CKG', 'CKI', w.get('i1n', 4), w.get('i1p', 4)) +
-            inv('4', 'CKI', 'CKD', w.get('i2n', 8), w.get('i2p', 24))),
+            inv('4', 'CKI', 'CKD', w.get('i2n', 8), w.get('i2p', 24), lp=w.get('i2l', 0.13))),
         ('WIRE ESTIMATE', 'CK line to 19 retimers, pi 100 fF 60 ohm 100 fF', [
             ('c', 'CW1', '100f', 'CKD', 'VSS'),
             ('r', 'RW1', '60', 'CKD', 'CK'),
@@ -82,25 +82,52 @@ cells['olistep_retimer'] = dict(
             n('MR1', 0.3, 'S', 'PD', 'VSS'),
             p('MR2', 0.3, 'SB', 'PDB', 'VDDA')]),
         ('OUTPUT', w.get('note_out', ''),
-            inv('Q', 'SB', 'Q', w.get('qn', 0.8), w.get('qp', 2.0)) +
-            inv('QB', 'S', 'QB', w.get('qn', 0.8), w.get('qp', 2.0))),
+            inv('Q', 'SB', 'Q', w.get('qn', 0.8), w.get('qp', 2.0), lp=w.get('ql', 0.13)) +
+            inv('QB', 'S', 'QB', w.get('qn', 0.8), w.get('qp', 2.0), lp=w.get('ql', 0.13))),
     ])
 
 # switch driver
 w = g('drv', {})
+headed = w.get('header', 0) > 0  # PD-gated header over each final PMOS
+delayed = w.get('sense_l', 0) > 0  # rppd in series with each sense input
+
+def sense_delay(x, sense):
+    if not delayed:
+        return []
+    return [('k', 'RD' + x, w.get('sense_w', 0.5), w['sense_l'], sense, sense + 'D')]
+
+def final_stage(x):
+    rail = 'VV' + x if headed else 'VDDA'
+    header = [p('MH' + x, w['header'], rail, 'PDD', 'VDDA')] if headed else []
+    return header + [p('MPC' + x, w.get('cp', 24.0), 'G' + x, 'X' + x, rail, l=w.get('cl', 0.13)),
+                     n('MNC' + x, w.get('cn', 10.0), 'G' + x, 'X' + x, 'VSS')]
+
 def side(x, other_sense, data):
+    sense = other_sense + 'D' if delayed else other_sense
     return [
         ('%s SIDE' % ('SWP' if x == 'P' else 'SWN'), w.get('note_' + x, ''),
-            inv('Y' + x, other_sense, 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
+            sense_delay(x, other_sense) +
+            inv('Y' + x, sense, 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
             p('MX%s1' % x, w.get('xp', 4.0), 'H' + x, data, 'VDDA'),
             p('MX%s2' % x, w.get('xp', 4.0), 'X' + x, 'Y' + x, 'H' + x),
-            n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'VSS'),
-            n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'VSS')] +
-            inv('C' + x, 'X' + x, 'G' + x, w.get('cn', 10.0), w.get('cp', 24.0))),
+            p('MX%s5' % x, w.get('xpd', 0.5), 'X' + x, 'PDB', 'VDDA'),
+            n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'F'),
+            n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'F')] +
+            final_stage(x)),
     ]
+
+if w.get('foot_stack', 0):
+    foot = [n('MF1', w.get('foot', 10.0), 'F', 'PDB', 'FS'), n('MF2', w.get('foot', 10.0), 'FS', 'PDB', 'VSS')]
+else:
+    foot = [n('MF', w.get('foot', 10.0), 'F', 'PDB', 'VSS')]
 cells['olistep_swdrive'] = dict(
-    ports=[('ipin', 'D'), ('ipin', 'DB'), ('opin', 'SWP'), ('opin', 'SWN'), ('iopin', 'VDDA'), ('iopin', 'VSS')],
-    groups=side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
+    ports=[('ipin', 'D'), ('ipin', 'DB'), ('ipin', 'PD'), ('opin', 'SWP'), ('opin', 'SWN'),
+           ('iopin', 'VDDA'), ('iopin', 'VSS')],
+    groups=[
+        ('POWER-DOWN', w.get('note_pd', ''),
+            inv('PD', 'PD', 'PDB', w.get('pdn', 0.3), w.get('pdp', 0.6)) + foot +
+            (inv('PDD', 'PDB', 'PDD', 0.3, 0.3) if headed else []))] +
+        side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
         ('WIRE ESTIMATES', 'switch-gate lines, pi 30 fF 120 ohm 30 fF; sense returns %s ohm %s' % (w.get('rs', '400'), w.get('cs', '15f')), [
             ('c', 'CWP1', '30f', 'GP', 'VSS'),
             ('r', 'RWP', '120', 'GP', 'SWP'),

@@ -4,7 +4,7 @@
 .temp 25
 .param vdda=1.2
 .param iunit=31.4u
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear klu
 
 .include build/netlist/olistep_clkbuf.spice
 .include build/netlist/olistep_retimer.spice
@@ -34,7 +34,7 @@ xclkbuf clk pd ck vdda_clk 0 olistep_clkbuf
 xretimer d ck pd q qb vdda_ret 0 olistep_retimer
 cq q 0 5f
 cqb qb 0 5f
-xswdrive q qb swp swn vdda_drv 0 olistep_swdrive
+xswdrive q qb pd swp swn vdda_drv 0 olistep_swdrive
 
 * 18 MORE RETIMERS
 xr1 d ck pd q1 qb1 vdda_rest 0 olistep_retimer
@@ -108,7 +108,7 @@ let vd = v(vdda)[length(v(vdda))-1]
 meas tran ck_max max v(ck) from=10n to=32.5n
 meas tran q_max max v(q) from=10n to=32.5n
 meas tran swp_max max v(swp) from=10n to=32.5n
-meas tran swn_min min v(swn) from=10n to=32.5n
+meas tran swn_max max v(swn) from=10n to=32.5n
 meas tran iclk avg i(vclk) from=10n to=32.5n
 meas tran iret avg i(vret) from=10n to=32.5n
 meas tran idrv avg i(vdrv) from=10n to=32.5n
@@ -118,6 +118,6 @@ let i_total = -(iclk + iret + irest + 19*idrv)
 let i_clk = -iclk
 let i_retimer = -iret
 let i_driver = -idrv
-print i_clk i_retimer i_driver i_total ck_max q_max swp_max swn_min
+print i_clk i_retimer i_driver i_total ck_max q_max swp_max swn_max
 .endc
 .end
