@@ -18,7 +18,8 @@ xsource OUTP OUTN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 
 .ends source_under_test
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vdda 0 source_under_test
 
-.options klu
+* No KLU here: with both outputs held by ideal sources its operating point fails every homotopy at
+* ss_cold and ends in ngspice's transient fallback, while the default solver converges by gmin stepping.
 
 .control
 set num_threads=1
