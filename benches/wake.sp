@@ -56,7 +56,7 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
 * KLU; this deck runs no .noise. trtol loosens only the step-size control
-.options klu method=gear reltol=1e-3 trtol=20
+.options klu method=gear reltol=1e-3 trtol=60
 .control
 set num_threads=1
 save v(outp) v(outn) v(pd) v(xdut.xsteer.xsource.vbc)
