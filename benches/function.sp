@@ -32,7 +32,7 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
 * KLU; this deck runs no .noise. trtol loosens only the step-size control
-.options klu method=gear reltol=1e-3 trtol=60
+.options klu method=gear reltol=1e-3 trtol=20
 .control
 set num_threads=1
 save v(outp) v(outn)

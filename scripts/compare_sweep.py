@@ -13,6 +13,8 @@ FIGURES = ("inl_lsb", "dnl_lsb", "inl_se_lsb", "dnl_se_lsb")
 
 def samples(folder, corner):
     found = sorted(Path(folder).glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not found and (Path(folder) / corner / "levels.dat").is_file():
+        found = [Path(folder) / corner]  # a run without mismatch
     if not found:
         raise MeasureError(f"{folder}: no {corner} samples")
     return {path.name: path / "levels.dat" for path in found}
