@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test rules vss-drop sweep signoff clean
+.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test rules vss-drop sweep crossings signoff clean
 
 all: build
 
@@ -72,6 +72,29 @@ sweep: build
 	signoff sim benches/sweep.toml sweep --corner tt --samples 10
 	signoff sim signoff/olistep.toml linearity --corner tt --samples 10
 	$(PYTHON) scripts/compare_sweep.py build/signoff/sweep.sim.sweep/spec/sweep build/signoff/olistep.sim.linearity/spec/linearity tt
+
+# CROSSINGS, outside CI: each block's short bench once at every crossing of the ranges, one run at a time
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := rout array_rout full_scale_dc
+# block decks that take their corner from scripts/run_block.py; drive_path and bias_wake join once converted
+CROSSING_BLOCKS := decoder
+
+# Every run goes on after a failure, so the table shows them all; the table script sets the exit status.
+crossings: build
+	rm -rf build/crossings $(foreach block,$(CROSSING_BLOCKS),$(CROSSINGS:%=build/blocks/$(block)_%))
+	mkdir -p $(CROSSING_BENCHES:%=build/crossings/%)
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    echo "signoff sim $$bench --corner $$corner"; \
+	    signoff sim -j 1 --out build/crossings/$$bench/$$corner benches/crossings.toml $$bench --corner $$corner \
+	      > build/crossings/$$bench/$$corner.log 2>&1 || true; \
+	  done; \
+	done
+	for block in $(CROSSING_BLOCKS); do \
+	  $(PYTHON) scripts/run_block.py benches/blocks/$$block.sp crossings || true; \
+	done
+	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings build/blocks \
+	  --blocks $(CROSSING_BLOCKS) --out build/crossings/table.md
 
 signoff: build
 	signoff run signoff/olistep.toml

@@ -378,6 +378,28 @@ def write_stimulus(folder):
 
 
 
+# FULL SCALE AT DC
+
+def full_scale_dc(folder, vdda):
+    """Differential full-scale swing and the worst switch gate from operating points at codes 0 and 255."""
+    names = ["outp", "outn"] + gate_names()
+    differential, worst = {}, 0.0
+    for code in (0, CODES - 1):
+        path = Path(folder) / f"full_scale_{code}.dat"
+        _, columns = read_table(path, names)
+        if len(columns["outp"]) != 1:
+            raise MeasureError(f"{path}: {len(columns['outp'])} rows, expected one operating point")
+        swp = [columns[f"swp{k}"][0] for k in range(DRIVERS)]
+        swn = [columns[f"swn{k}"][0] for k in range(DRIVERS)]
+        worst = max(worst, gate_error(code, swp, swn, vdda))
+        differential[code] = columns["outp"][0] - columns["outn"][0]
+    # code 255 steers the full scale into OUTP, which therefore falls
+    swing = differential[0] - differential[CODES - 1]
+    if swing <= 0:
+        raise MeasureError(f"OUTP does not fall against OUTN from code 0 to code 255 ({swing * 1e3:.1f} mV)")
+    return {"fs_swing_mv": swing * 1e3, "gate_error_mv": worst * 1e3}
+
+
 # COMMAND LINE
 
 def environment_vdd():
@@ -396,7 +418,7 @@ def run_folder():
 
 def main(argv):
     if not argv:
-        raise MeasureError("usage: measure.py linearity|sweep|rout|settling|wake|pd_current|power|function|stimulus ...")
+        raise MeasureError("usage: measure.py linearity|sweep|rout|settling|wake|pd_current|power|function|full_scale_dc|stimulus ...")
     command, args = argv[0], argv[1:]
     if command == "stimulus":
         write_stimulus(args[0] if args else "build/stimulus")
@@ -427,6 +449,8 @@ def main(argv):
         return {"pa_mw": supply_current(folder / "power.dat", start, stop) * vdd * 1e3}
     if command == "function":
         return code_error(folder / "function.dat", FUNCTION_START_S)
+    if command == "full_scale_dc":
+        return full_scale_dc(folder, vdd)
     raise MeasureError(f"unknown measurement {command!r}")
 
 

@@ -484,3 +484,89 @@ def test_stimulus_holds_each_code(tmp_path):
     sine = measure.sine_pattern()
     assert min(sine) == 0 or min(sine) < 10
     assert max(sine) > 245
+
+
+# FULL SCALE AT DC
+
+def full_scale_tables(folder, levels, vdda=1.2, gate_fault=None):
+    """Operating-point tables of codes 0 and 255; levels maps a code to (OUTP, OUTN)."""
+    for code in (0, 255):
+        gates = gates_for(code, vdda)
+        if gate_fault and gate_fault[0] == code:
+            gates[gate_fault[1]] += gate_fault[2]
+        outp, outn = levels[code]
+        write_table(folder / f"full_scale_{code}.dat", [outp], [[outp], [outn]] + [[value] for value in gates])
+
+
+def test_full_scale_dc_known_swing(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.2, 1.0), 255: (1.0, 1.2)})
+    figures = measure.full_scale_dc(tmp_path, 1.2)
+    assert figures["fs_swing_mv"] == pytest.approx(400.0, abs=1e-6)
+    assert figures["gate_error_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_full_scale_dc_half_swing_shows(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.2, 1.1), 255: (1.1, 1.2)})
+    assert measure.full_scale_dc(tmp_path, 1.2)["fs_swing_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_full_scale_dc_uneven_sides(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.19, 0.99), 255: (0.98, 1.2)})
+    assert measure.full_scale_dc(tmp_path, 1.2)["fs_swing_mv"] == pytest.approx(420.0, abs=1e-6)
+
+
+def test_full_scale_dc_swapped_outputs_fail(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.0, 1.2), 255: (1.2, 1.0)})
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.full_scale_dc(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("larger, smaller", [((0, 3, 0.030), (255, 30, -0.012)), ((255, 30, -0.030), (0, 3, 0.012))])
+def test_full_scale_dc_worst_gate_either_code(tmp_path, larger, smaller):
+    levels = {0: (1.2, 1.0), 255: (1.0, 1.2)}
+    for code in (0, 255):
+        gates = gates_for(code, 1.2)
+        for fault_code, line, offset in (larger, smaller):
+            if fault_code == code:
+                gates[line] += offset
+        outp, outn = levels[code]
+        write_table(tmp_path / f"full_scale_{code}.dat", [outp], [[outp], [outn]] + [[value] for value in gates])
+    assert measure.full_scale_dc(tmp_path, 1.2)["gate_error_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_full_scale_dc_gate_judged_against_its_own_code(tmp_path):
+    # the gates of code 0 under the outputs of code 255 sit a whole supply from their rails
+    full_scale_tables(tmp_path, {0: (1.2, 1.0), 255: (1.0, 1.2)})
+    write_table(tmp_path / "full_scale_255.dat", [1.0], [[1.0], [1.2]] + [[value] for value in gates_for(0, 1.2)])
+    assert measure.full_scale_dc(tmp_path, 1.2)["gate_error_mv"] == pytest.approx(1200.0, abs=1e-6)
+
+
+def test_full_scale_dc_missing_table_fails(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.2, 1.0), 255: (1.0, 1.2)})
+    (tmp_path / "full_scale_255.dat").unlink()
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.full_scale_dc(tmp_path, 1.2)
+
+
+def test_full_scale_dc_garbled_table_fails(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.2, 1.0), 255: (1.0, 1.2)})
+    path = tmp_path / "full_scale_0.dat"
+    path.write_text(path.read_text().replace("e+00", "e+0x", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.full_scale_dc(tmp_path, 1.2)
+
+
+def test_full_scale_dc_needs_one_operating_point(tmp_path):
+    full_scale_tables(tmp_path, {0: (1.2, 1.0), 255: (1.0, 1.2)})
+    path = tmp_path / "full_scale_0.dat"
+    path.write_text(path.read_text() * 2)
+    with pytest.raises(MeasureError, match="one operating point"):
+        measure.full_scale_dc(tmp_path, 1.2)
+
+
+def test_full_scale_dc_command(monkeypatch, tmp_path):
+    full_scale_tables(tmp_path, {0: (1.08, 0.88), 255: (0.88, 1.08)}, vdda=1.08)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    figures = measure.main(["full_scale_dc"])
+    assert figures["fs_swing_mv"] == pytest.approx(400.0, abs=1e-6)
