@@ -62,7 +62,7 @@ mos('p', 'MPC', 1800, -520, 88, 1, 11, 'VBCB', 'PG', 'VDDA', 'VDDA', '11 fingers
 
 # VBN CASCODED DIODE
 mos('n', 'MNC', 1300, -280, 39, 0.2, 13, 'VBNB', 'VBCB', 'XN', 'VSS', '13 cascode units: holds the diode drain at node X')
-mos('n', 'MN', 1300, -160, 91.8, 1.1, 51, 'XN', 'VBNB', 'VSS', 'VSS', '51 unit fingers: 400 uA gives 31.37 uA per unit')
+mos('n', 'MN', 1300, -160, 93.6, 1.1, 52, 'XN', 'VBNB', 'VSS', 'VSS', '52 unit fingers: the array runs 2 % above 400 uA / 13 at tt, so 31.4 uA per unit')
 mos('n', 'MDN', 1000, -40, 2, 0.13, 1, 'VBNB', 'PD', 'VSS', 'VSS', 'VBN pull-down')
 
 # VBC REPLICA
