@@ -2,9 +2,12 @@ Design notes
 ============
 
 These notes record how each block was sized, the operating points that the sizing rests on, and every
-design failure met on the way with its cause and fix. Figures come from the schematic (xschem netlists
-with junction areas and estimated wire loads); none comes from a drawn layout yet. Block benches live
-in ``benches/blocks``; the row benches run through ``signoff sim signoff/olistep.toml BENCH --corner C``.
+design failure met on the way with its cause and fix. The unit-cell array is drawn (``layout/``), and
+every row bench of ``signoff/olistep.toml`` simulates its extraction (capacitance only). The other leaf
+cells are schematics with junction areas and estimated wire loads. Each figure below says which it
+comes from. Block benches live in ``benches/blocks`` and run at any corner through
+``scripts/run_block.py``; the row benches run through ``signoff sim signoff/olistep.toml BENCH --corner
+C``.
 
 Unit cell
 ---------
@@ -47,12 +50,71 @@ unit current (uA)           31.99    30.89    33.35
 The switch at ss_cold has about 0.39 V across it and stays saturated. The full-array output impedance
 from ``rout`` is 54 kohm per side at tt, against the 20 kohm limit.
 
+Drawn array
+-----------
+
+``layout/olistep_array.tcl`` draws the unit once with the kit's Magic device generators and places the
+18 x 18 grid of ``array/segment_map.txt`` (the 16 x 16 units in a ring of dummies) in one orientation.
+``make layout`` writes ``build/layout/olistep_array.gds`` and the script's own resistance count of the
+VSS grid. ``signoff/olistep_array.toml`` holds the array's DRC, LVS and its one row, ``array_rout``,
+on the extraction alone.
+
+Floorplan:
+
+- The unit pitch is 8.4 um by 32.0 um. The cell is 208.2 um by 584.0 um (121,589 um2) with its buses
+  and VSS ring.
+- Each unit has, from the bottom up, a Metal1 VSS rail over a continuous p+ tie strip, MCS, a Metal3
+  VBN track with a VSS track above it, MCAS and the switches, OUTP and OUTN in 1.2 um Metal4 over the
+  switches, a VSS grid track, the VBC track, a VSS shield and 20 switch-gate tracks at 1.0 um pitch.
+- In each row the SWP tracks sit below the SWN tracks, thermometer drivers first, so no line runs
+  beside its own complement. The 38 bus lines run down the left edge, where the ports are labelled.
+- VBN and VBC are joined at both ends of every row, and OUTP and OUTN at both ends of the array in
+  Metal5. VSS is a Metal2 strap in every column, a Metal1 and Metal2 ring and the rails.
+- The farthest N+ area is 8.0 um from its row's substrate tie.
+- Every unit's common-source node carries a label (``xu_R_C_cs``), so that benches can probe it on
+  the extraction. These labels are not ports.
+
+Extracted wiring capacitance against the schematic's estimates:
+
+=========================  ====================================  =============================
+line                       extracted                             schematic estimate
+=========================  ====================================  =============================
+OUTP, OUTN                 1130 fF, 1067 fF (238 fF between)     2 fF a unit, 608 fF each
+switch-gate lines          284 to 367 fF, mean 317 fF            60 fF in olistep_swdrive
+VBN                        1625 fF (174 fF to VBC)               1.0 pF in olistep_bias
+VBC                        1375 fF                               0.8 pF in olistep_bias
+=========================  ====================================  =============================
+
+The VSS grid drop (``make vss-drop``, the layout script's count at typical sheet resistance and the
+ff_hot unit current of 33.4 uA) puts the unit sources 0.13 to 0.85 mV above the ring. The segment means
+agree within 0.061 mV (limit 0.15 mV) and no two sources differ by more than 0.73 mV (limit 5 mV).
+``make rules`` measures LU.b and the wide-line spacing rules on the GDS and finds no violation.
+
+Design failures met:
+
+- The VBN and VBC bars first sat 0.20 um apart (M2.b). The VBN bar was moved out.
+- The first extraction gave 480 to 660 fF a switch-gate line, from 0.6 um track pitch, each line beside
+  its complement and drain stubs beside the gate stubs. A 1.0 um pitch, the SWP and SWN groups apart and
+  stubs that end at their own tracks brought it to the figures above.
+- OUTP and OUTN 0.4 um apart had 0.49 pF between them. 1.2 um lines with a 1.4 um gap have 0.24 pF.
+- VBN first picked up 131 fF from OUTN on a track beside the output lines. It now runs below the
+  switches behind a VSS track (37 fF to both outputs).
+- Magic drops a label that lies only on a subcell's paint, so the probe labels first named one node
+  of 324. Each label now sits on a small patch of top-cell metal.
+- Trial to cut simulation time: MCS drawn as one 7.2/1.1 um finger (6 devices a unit instead of 9)
+  passed DRC and LVS, but the kit's PSP gives one 7.2 um finger 18 to 40 % more current than four
+  1.8 um fingers at the same gate voltage, while the bias diodes use 1.8 um fingers. Full scale rose to
+  about 515 mV at tt, so the trial was dropped. One 8 um switch finger cannot keep the shared middle
+  drain, and its output junction would grow from 1.52 to at least 1.84 um2, so the switches keep two
+  fingers.
+
 Bias
 ----
 
 IREF enters a self-cascoded reference diode (MR under MRC); an identical self-cascoded copy (MC under
-MCC) feeds a PMOS mirror of 1 : 4 : 2.2. The 400 uA output drives the VBN diode MN, 51 fingers of the
-unit's 1.8 um finger, so each 4-finger unit carries 400/12.75 = 31.37 uA. MN has its own cascode MNC
+MCC) feeds a PMOS mirror of 1 : 4 : 2.2. The 400 uA output drives the VBN diode MN, 52 fingers of the
+unit's 1.8 um finger, so each 4-finger unit carries 400/13 = 30.8 uA by ratio; the mirror's drain
+voltage and the cascode lift the array's current by about 2 %, to 8.0 mA at tt. MN has its own cascode MNC
 on VBC, so its drain sits at node X like a unit's. The 220 uA output drives the VBC replica, MT (32
 unit fingers on VBN carrying seven units' current) under the diode MB, which sets the margin of X
 above Vdsat. There is no amplifier and no self-biased node. A weak positive loop exists through MN's
@@ -75,6 +137,41 @@ Design failures met:
   wake-up to 64 to 109 ns. We kept L = 1 um.
 - Open: at ff_hot VBN is only 0.36 V, so MNC is near triode and the unit current reads 6.3 % high.
   The full-scale row allows 10 % there.
+- With 51 fingers in MN the full-scale current was 8.16 mA at tt, 2 % above the intended 8 mA, and at
+  the crossing ff, 105 C, 1.32 V with wcs passives the DC full-scale swing reached 442.8 mV against
+  440 mV (``make crossings``). The PMOS mirror's output device sits at 0.73 to 0.96 V of drain-source
+  voltage against 0.53 V on its diode, so its copy ratio rises with VDDA. MN now has 52 fingers: the
+  swing is 400.8 mV at tt (``linearity``, extracted array), 435.0 mV at ff_hot_wcs and 371.2 mV at
+  ss_cold_bcs (``full_scale_dc`` of ``benches/crossings.toml``).
+
+VBN kick
+~~~~~~~~
+
+A full-scale step moves VBN by 2.15 mV at tt on the schematic array (4.13 mV on the extracted one).
+Probing one unit (``settling``, tt, schematic) traced the path. While SWP rises with SWN still high the
+switches' gate charge lifts every common-source node by 136 mV, and the later SWN fall drops it by
+62 mV. CS couples into VBC through MCAS's gate-drain capacitance (0.47 pF over the array on an
+effective 1.55 pF line), so VBC moves by about 0.30 times the CS step, X follows VBC, and X couples
+into VBN through MCS's gate-drain capacitance (0.97 pF on about 17.6 pF). About three quarters of the
+VBN kick takes this route. CS into X through MCAS with VBC held ideal gives 0.37 mV, and the old VSS
+mesh estimate 0.19 mV.
+
+Attempts on the schematic, tt, 15 ns settling bench:
+
+=============================================  ==============  ==========================================
+change                                         excursion (mV)  VBN error at 2 ns (mV), other
+=============================================  ==============  ==========================================
+none                                           2.15            0.029
+1 uF on VBC, ideal, for diagnosis only         0.56            0.003
+5 pF cap_cmim on VBC at the array end          0.85            0.010, wake-up of the unit current from
+                                                               53 to 77 ns and a 38 % overshoot
+10 pF cap_cmim on VBC                          0.71            0.007
+driver final pull-up 16 um instead of 32 um    1.79            0.004, settling 1.03 ns
+=============================================  ==============  ==========================================
+
+The VBC replica has an output conductance of only about 0.33 mS, so a VBC capacitor recovers with a
+time constant near 20 ns and spoils wake-up; no capacitor was fitted. The net VBN tail comes from
+unequal make and break kicks, which the driver's timing sets (see Driver path).
 
 Driver path
 -----------
@@ -118,7 +215,7 @@ Decoder
 Yosys maps the decoder to 49 kit cells: 8 sg13g2_dfrbpq_1 input flops, 19 sg13g2_dfrbpq_2 output
 flops, one sg13g2_buf_8 on the clock and 21 gates of decode. The Icarus bench checks every code, the
 two-cycle latency and that no output is unknown after reset (3151 checks). In ngspice
-(``benches/blocks/decoder_*.sp``) the clock-to-output delay with 20 fF loads is 0.31 ns at tt,
+(``benches/blocks/decoder.sp``, run by ``scripts/run_block.py`` at each corner) the clock-to-output delay with 20 fF loads is 0.31 ns at tt,
 0.50 ns at ss_cold and 0.22 ns at ff_hot, within the 0.6 ns that the retimers allow.
 
 Design failure met: without a clock buffer the bench's buf_1 drove all 27 flop clocks, the clock edge
@@ -128,18 +225,99 @@ sg13g2_buf_8.
 Note that the kit's slow Liberty is at 125 C while our slow corner is -40 C, where the transistors are
 slower for this path, so the flow's timing at the slow corner alone would flatter it.
 
-Benches
--------
+Power-down current
+-----------------
 
-- The DC code sweep first stepped the code by one. Every step flipped at least one driver, Newton
-  failed from the previous point and ngspice fell back to gmin stepping, so a sweep took over 40
-  minutes. The cause is the MOS logic in front of the switch gates: the kit's PSP models have no
-  voltage limiting, so a flipping logic stage throws the gate iterates far outside the rails. The
-  sweep now steps by half a code. At each half code every driver that changes has both inputs high,
-  the driver's own make state, so each step moves one side of a driver at a time. Gmin stepping
-  disappeared at most points and a sweep takes about ten minutes on one thread.
-- The output-impedance bench first probed the switch gates under the wrong instance path and could not
-  run; the gates are now read as ``xdut.swpN``.
+The row asks for at most 5 uA from VDDA at ff_hot in power-down with the bench reference off.
+``benches/blocks/pd_blocks.sp`` gives each block its own VDDA source and averages a transient with the
+clock and data running (schematic, uA):
+
+====================  =========  =========  =========
+block                 attempt 1  attempt 2  attempt 3
+====================  =========  =========  =========
+bias                  0.129      0.129      0.129
+array, from outputs   7.542      2.826      2.826
+19 switch drivers     6.004      9.925      3.201
+19 retimers           2.040      2.000      2.000
+clock buffer          0.601      0.601      0.601
+total                 16.316     15.480     8.756
+====================  =========  =========  =========
+
+- Attempt 1 (first release): 16.3 uA. Each unit's on switch passed the subthreshold leakage of its
+  cascode and current source, and the drivers' 0.13 um final stages leaked at 105 C.
+- Attempt 2 (the design): olistep_swdrive holds both switch gates low in power-down (a PD input, a foot
+  under both X-stage pull-downs and two small pull-ups on XP and XN), so the array has no on switch.
+  The array fell to 2.83 uA, but both 32 um final PMOS of each driver now sit off with the full supply
+  across them (7.3 nA/um at ff_hot), so the drivers rose to 9.9 uA. ``pd_current`` gave 15.48 uA at
+  ff_hot, 15.49 uA with the reference on.
+- Attempt 3 (measured, not adopted): a PD-gated 32 um header over each final PMOS, a stacked foot and a
+  rppd delay in each sense input brought the drivers to 3.2 uA and the total to 8.76 uA, but CLK to
+  crossing grew to 858 ps at ss_cold against the 0.75 ns budget and the ff_hot crossing margin fell to
+  1.9 mV. A header shared by both sides failed, because the rising line's charge pulled the shared
+  supply down and the held line sagged with it.
+- The floor without the drivers is 5.56 uA (array 2.83, retimers 2.00, clock buffer 0.60, bias 0.13),
+  so no change to the drivers alone meets the row. The array floor, about 11 nA a unit with both
+  switches off, is twice the plan's estimate; it is set by the 8/0.13 switch pair and the MCAS and MCS
+  stack at 105 C. Longer PMOS cut leakage (7.30, 2.28 and 1.27 nA/um at L = 0.13, 0.18 and 0.25 um),
+  while longer NMOS leak more in this kit (4.29, 9.75 and 17.4 nA/um). The row stays unmet after these
+  three attempts, with 15.48 uA for the design and 8.76 uA for the best measured variant.
+- On release the line that ends high reaches 0.9 VDDA in 428 ps at ss_cold, while the line that ends
+  low peaks at only 69 mV, so the release does not pass through both-high. VBN is still at VSS for tens
+  of nanoseconds then, so no unit current flows.
+
+Benches and sign-off budget
+---------------------------
+
+- INL and DNL come from 21 DC operating points of olistep_steer (codes 0, 1, 2, 4, 8, 16 t and 255,
+  visited with a make state between steps) and one AC point at codes 0 and 255, which gives each
+  side's impedance with none and with all of the units on it. Each side's drop is u = W / (1 + rho n),
+  where n units steer into it and rho is one unit's output conductance times the load, so every code's
+  W is the sum of its cells'. ``closure_lsb`` is the distance between code 255 as measured and as summed
+  (0.0003 LSB at tt). A linearity run takes about 3 minutes on the extraction.
+- The full 256-code sweep (``make sweep``, ``benches/sweep.toml``) visits the codes in an order that
+  moves one driver a step, binary Gray order inside a thermometer level with each level walked the
+  other way, and ``scripts/compare_sweep.py`` sets each sample beside the linearity bench's sample of
+  the same seed.
+- Stepping the DC sweep finer (0.05 of a step, ramped inputs) did not remove the gmin fallbacks; they
+  come from the unlimited PSP exponentials as a logic stage flips, not from the size of the step. Raising
+  or lowering itl2, source stepping in place of gmin stepping, a looser abstol and rshunt of 1e10 to
+  1e12 ohm changed little. rshunt of 1e9 halved the iterations but shifted OUTN by 50 uV, so it is not
+  used.
+- The rout operating point failed every homotopy at ss_cold and ended in ngspice's transient fallback.
+  KLU was the cause: with both outputs held by ideal sources the default solver converges by gmin
+  stepping, to the same figure (66.37 kohm). The bench no longer uses KLU.
+- With KLU the transient operating point of olistep_core converges at ss_cold (settling and wake give
+  values there); the reference's compliance was not the cause (a bench source limited to the bench
+  supply failed the same way in the rout bench).
+- The transients of the core and the whole DAC use KLU, reltol 1e-3 and trtol 20, and wake trtol 60,
+  which moved a 60 ns wake trial by under 10 uV and took a quarter less time. With trtol 60 the power
+  bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function keep
+  trtol 20. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
+- The function pattern holds each code one clock period and the power sine has 32 coherent samples.
+- Removing the VSS mesh and the unit's output capacitors from the array netlist, and simulating the
+  extraction, cut the linearity run from about 3.9 to 3.1 minutes at tt, although the extraction writes
+  9 devices a unit (every finger) against 4 in the schematic.
+- Device mismatch ties to the order of instances, so ``benches/sweep.sp`` keeps exactly the instances
+  of ``benches/linearity.sp``.
+
+Corner crossings
+----------------
+
+``make crossings`` runs the short benches at the five crossings of the ranges (``benches/crossings.toml``
+and ``scripts/run_block.py``) and writes ``build/crossings/table.md``. The first whole run, before the
+bias change above, gave (extracted array, other cells schematic):
+
+==========================  ==========  ============  ==========  ===========  ==========  ============
+row                         ss_hot_low  ff_cold_high  ff_hot_low  ss_cold_bcs  ff_hot_wcs  limit
+==========================  ==========  ============  ==========  ===========  ==========  ============
+rout_outp, rout_outn        37.12       71.36         37.12       66.38        46.70       >= 20 kohm
+array_rout                  37.27       73.76         38.73       66.40        48.64       >= 20 kohm
+full_scale_dc               414.7       400.7         396.4       378.1        442.8       360-440 mV
+decoder clock to output     0.490       0.206         0.307       0.498        0.220       <= 0.6 ns
+==========================  ==========  ============  ==========  ===========  ==========  ============
+
+The full-scale miss at ff_hot_wcs is mended (Bias). The driver-path and bias block benches are not yet
+converted to the runner, so they were not run at the crossings.
 
 Open items from the runs
 ------------------------
