@@ -316,8 +316,11 @@ full_scale_dc               414.7       400.7         396.4       378.1        4
 decoder clock to output     0.490       0.206         0.307       0.498        0.220       <= 0.6 ns
 ==========================  ==========  ============  ==========  ===========  ==========  ============
 
-The full-scale miss at ff_hot_wcs is mended (Bias). The driver-path and bias block benches are not yet
-converted to the runner, so they were not run at the crossings.
+The full-scale miss at ff_hot_wcs is mended (Bias). ``benches/blocks/bias_wake.sp`` was then run at
+the five crossings with the 52-finger bias: the unit current wakes in 46.5 to 54.4 ns, reads 30.3 to
+32.8 uA, and its source and cascode keep 58 to 99 mV and 65 to 402 mV above their saturation voltages.
+The driver-path block bench is not yet converted to the runner, so the driver was not run at the
+crossings.
 
 Open items from the runs
 ------------------------

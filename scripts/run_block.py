@@ -58,7 +58,10 @@ def run(deck, corner, folder):
     (folder / "run.sp").write_text(text)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder)
     with open(folder / "run.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
+        # the kit's .spiceinit finds its models through PDK, which must name this kit
+        environment = {**os.environ, "PDK": "ihp-sg13g2"}
+        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False,
+                       env=environment)
     found = VERDICT.findall((folder / "run.log").read_text())
     if not found:
         return f"BLOCK FAIL {deck.stem} {corner}: no verdict in {folder / 'run.log'}"

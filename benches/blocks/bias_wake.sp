@@ -1,7 +1,5 @@
 olistep_bias wake-up from power-down and settled operating point
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vdd=1.2 vout=0.99
+.param vout={vdd - 0.21}
 .param iref=100u
 .option reltol=1e-4 method=gear
 .include build/netlist/olistep_bias.spice
@@ -11,7 +9,7 @@ olistep_bias wake-up from power-down and settled operating point
 * The PD buffer and both drain supplies are kept off VDDA, so i(vdda) is the bias alone.
 vdda VDDA 0 {vdd}
 vdrive VDRIVE 0 {vdd}
-vout OUT 0 {vout}  $ lowest output at the corner (ss_cold 0.86, ff_hot 1.11)
+vout OUT 0 {vout}  $ lowest output at the corner, VDDA less 8.4 mA into 25 ohm
 vload LOAD 0 {vout}
 
 * REFERENCE
@@ -91,5 +89,13 @@ let wake_vbn_ns = (t_vbn - t_release)*1e9
 let wake_vbc_ns = (t_vbc - t_release)*1e9
 let wake_iunit_ns = (t_iunit - t_release)*1e9
 print wake_vbn_ns wake_vbc_ns wake_iunit_ns
+
+* VERDICT
+* the unit must wake within 100 ns and keep both its source and its cascode in saturation
+if wake_iunit_ns lt 100 and x_margin gt 0 and cs_margin gt 0
+  echo "BLOCK PASS bias, wake $&wake_iunit_ns ns, unit $&iunit_ua uA, margins $&x_margin V and $&cs_margin V"
+else
+  echo "BLOCK FAIL bias, wake $&wake_iunit_ns ns, unit $&iunit_ua uA, margins $&x_margin V and $&cs_margin V"
+end
 .endc
 .end
