@@ -97,6 +97,7 @@ crossings: build
 	  --blocks $(CROSSING_BLOCKS) --out build/crossings/table.md
 
 signoff: build
+	signoff run signoff/olistep_array.toml
 	signoff run signoff/olistep.toml
 
 clean:

@@ -8,8 +8,10 @@ All 255 units are one cascoded cell of 31.4 uA, so full scale is 8 mA. Each outp
 50 ohm rppd load to VDDA beside the 50 ohm bench termination, for 200 mV of swing per side. The DAC
 sleeps in power-down and must settle within 100 ns of wake-up.
 
-This is the first release: the whole DAC at transistor level, working at typical. The array is not
-drawn yet, and the real-number model and the decoder's place-and-route flow come later.
+This is the second release: every transistor row of the specification is run at tt, ss_cold and ff_hot
+with fixed-seed mismatch, and the unit-cell array is drawn in Magic (DRC and LVS clean), so every
+bench simulates its extraction. The real-number model, the decoder's place-and-route flow and the
+datasheet come with the next release.
 
 ## Block diagram
 
@@ -30,6 +32,9 @@ PD ------------> olistep_bias, olistep_clkbuf, olistep_retimer
 
 Leaf cells are xschem schematics in `xschem/`, netlisted at build time. olistep_array is typed out by
 `scripts/make_array.py` from `array/segment_map.txt`, which `scripts/make_segment_map.py` types out.
+`layout/olistep_array.tcl` draws the same array from the same map in Magic (`make layout`); a picture of
+it is `doc/plots/olistep_array_layout.png`. `signoff/olistep_array.toml` checks its DRC, LVS and output
+impedance alone, and `signoff/olistep.toml` simulates its extraction in every bench of the DAC.
 The decoder (`rtl/olistep_decoder.sv`) is synthesised by Yosys to sg13g2_stdcell and written as SPICE
 of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice.
 
@@ -79,19 +84,21 @@ runs of the core transients stopped at their operating point (see `signoff/pendi
 
 ## Set-up
 
-The project needs the tools of this machine's image on PATH: xschem, ngspice, Yosys, Icarus Verilog,
-GNU make, Python 3 and the sign-off command `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`
-(`/opt/pdk`). `signoff` is the project's sign-off tool. Its last line is its verdict, and only
-`SIGNOFF PASS` is signed off.
+The project needs the tools of this machine's image on PATH: xschem, ngspice, Magic, Netgen, KLayout,
+Yosys, Icarus Verilog, GNU make, Python 3 with numpy, pytest and the klayout module, and the sign-off
+command `signoff`, with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`). `signoff` is the project's
+sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ```
-make sweep      # builds everything and runs the DC code sweep of all 256 codes at typical
-make test       # builds nothing; runs the decoder's Icarus bench and the measurement and generator tests
+make signoff    # builds everything (netlists, array layout, decoder) and runs signoff on every configuration
+make test       # the decoder's Icarus bench and the measurement, generator and rule-script tests
 ```
 
-`bash .ci/run` installs pytest, builds everything from source, runs the tests and then
-`signoff run signoff/olistep.toml` whole. Items not met yet are listed in `signoff/pending`, which CI
-prints.
+`bash .ci/run` installs the Python packages, builds everything from source, runs the tests, the
+array's rule script (`make rules`) and its VSS drop (`make vss-drop`), and then `signoff run` whole on
+every configuration in `signoff/`. Items not met or not built yet are listed in `signoff/pending`,
+which CI prints. Longer runs stay out of CI as make targets: `make sweep` (the full 256-code DC sweep
+beside the linearity bench) and `make crossings` (the short benches at the crossings of the ranges).
 
 ## Documents
 
