@@ -128,13 +128,13 @@ cells['olistep_swdrive'] = dict(
             inv('PD', 'PD', 'PDB', w.get('pdn', 0.3), w.get('pdp', 0.6)) + foot +
             (inv('PDD', 'PDB', 'PDD', 0.3, 0.3) if headed else []))] +
         side('P', 'SENSEN', 'D') + side('N', 'SENSEP', 'DB') + [
-        ('WIRE ESTIMATES', 'switch-gate lines, pi 30 fF 120 ohm 30 fF; sense returns %s ohm %s' % (w.get('rs', '400'), w.get('cs', '15f')), [
-            ('c', 'CWP1', '30f', 'GP', 'VSS'),
-            ('r', 'RWP', '120', 'GP', 'SWP'),
-            ('c', 'CWP2', '30f', 'SWP', 'VSS'),
-            ('c', 'CWN1', '30f', 'GN', 'VSS'),
-            ('r', 'RWN', '120', 'GN', 'SWN'),
-            ('c', 'CWN2', '30f', 'SWN', 'VSS'),
+        ('WIRE ESTIMATES', w.get('note_wire', ''), [
+            ('c', 'CWP1', w.get('wc', '30f'), 'GP', 'VSS'),
+            ('r', 'RWP', w.get('wr', '120'), 'GP', 'SWP'),
+            ('c', 'CWP2', w.get('wc', '30f'), 'SWP', 'VSS'),
+            ('c', 'CWN1', w.get('wc', '30f'), 'GN', 'VSS'),
+            ('r', 'RWN', w.get('wr', '120'), 'GN', 'SWN'),
+            ('c', 'CWN2', w.get('wc', '30f'), 'SWN', 'VSS'),
             ('r', 'RSP', w.get('rs', '400'), 'SWP', 'SENSEP'),
             ('c', 'CSP', w.get('cs', '15f'), 'SENSEP', 'VSS'),
             ('r', 'RSN', w.get('rs', '400'), 'SWN', 'SENSEN'),

@@ -1,9 +1,10 @@
-* olistep driver path: clock buffer, retimer and switch driver into 16 switch pairs
+* olistep driver path: clock buffer, retimer and switch driver into the drawn switch-gate lines
 
-.lib cornerMOSlv.lib mos_tt
-.temp 25
-.param vdda=1.2
+.param vdda={vdd}
 .param iunit=31.4u
+* drawn line: wire of the heaviest extracted line less the complement coupling, metal resistance of
+* its Metal2 bus and Metal3 row tracks, which the capacitance-only extraction leaves out
+.param cwire=355f cpair=11.6f rline=226
 .option reltol=1e-4 method=gear klu
 
 .include build/netlist/olistep_clkbuf.spice
@@ -66,22 +67,35 @@ xmsn outn swn cs vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.
 xmcas cs vbc x vss sg13_lv_nmos w=3u l=0.2u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmcs x vbn vss vss sg13_lv_nmos w=7.2u l=1.1u ng=4 m=1 as=1.908p ad=1.368p ps=12.92u pd=8.72u
 .ends
-xu1 swp swn outp outn cs1 vbn vbc 0 unitload
-xu2 swp swn outp outn cs2 vbn vbc 0 unitload
-xu3 swp swn outp outn cs3 vbn vbc 0 unitload
-xu4 swp swn outp outn cs4 vbn vbc 0 unitload
-xu5 swp swn outp outn cs5 vbn vbc 0 unitload
-xu6 swp swn outp outn cs6 vbn vbc 0 unitload
-xu7 swp swn outp outn cs7 vbn vbc 0 unitload
-xu8 swp swn outp outn cs8 vbn vbc 0 unitload
-xu9 swp swn outp outn cs9 vbn vbc 0 unitload
-xu10 swp swn outp outn cs10 vbn vbc 0 unitload
-xu11 swp swn outp outn cs11 vbn vbc 0 unitload
-xu12 swp swn outp outn cs12 vbn vbc 0 unitload
-xu13 swp swn outp outn cs13 vbn vbc 0 unitload
-xu14 swp swn outp outn cs14 vbn vbc 0 unitload
-xu15 swp swn outp outn cs15 vbn vbc 0 unitload
-xu16 swp swn outp outn cs16 vbn vbc 0 unitload
+
+* DRAWN LINES
+* each line in two sections from the array edge (swp, swn) to its far end, half the units at each node
+.subckt drawnline edge middle far vss
+cedge edge vss {cwire/4}
+rnear edge middle {rline/2}
+cmiddle middle vss {cwire/2}
+rfar middle far {rline/2}
+cfar far vss {cwire/4}
+.ends
+xlinep swp swpm swpf 0 drawnline
+xlinen swn swnm swnf 0 drawnline
+cpair swpf swnf {cpair}
+xu1 swpm swnm outp outn cs1 vbn vbc 0 unitload
+xu2 swpm swnm outp outn cs2 vbn vbc 0 unitload
+xu3 swpm swnm outp outn cs3 vbn vbc 0 unitload
+xu4 swpm swnm outp outn cs4 vbn vbc 0 unitload
+xu5 swpm swnm outp outn cs5 vbn vbc 0 unitload
+xu6 swpm swnm outp outn cs6 vbn vbc 0 unitload
+xu7 swpm swnm outp outn cs7 vbn vbc 0 unitload
+xu8 swpm swnm outp outn cs8 vbn vbc 0 unitload
+xu9 swpf swnf outp outn cs9 vbn vbc 0 unitload
+xu10 swpf swnf outp outn cs10 vbn vbc 0 unitload
+xu11 swpf swnf outp outn cs11 vbn vbc 0 unitload
+xu12 swpf swnf outp outn cs12 vbn vbc 0 unitload
+xu13 swpf swnf outp outn cs13 vbn vbc 0 unitload
+xu14 swpf swnf outp outn cs14 vbn vbc 0 unitload
+xu15 swpf swnf outp outn cs15 vbn vbc 0 unitload
+xu16 swpf swnf outp outn cs16 vbn vbc 0 unitload
 voutp outp 0 {vdda-0.2}
 voutn outn 0 {vdda-0.2}
 
@@ -91,6 +105,9 @@ ibn vdda vbn {iunit}
 xmbc vbc vbc xbc 0 sg13_lv_nmos w=3u l=0.2u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 ibc vdda vbc {iunit}
 vxbc xbc 0 0.25
+* the share of the array's 23 pF VBN line and 4 pF VBC line that sixteen units do not bring themselves
+cvbn vbn 0 0.15p
+cvbc vbc 0 0.15p
 
 * REFERENCE SWITCHES FOR VGS(I) AND VGS(I/2)
 xmr1 outp vdda rs1 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -98,9 +115,9 @@ ir1 rs1 0 {iunit}
 xmr2 outp vdda rs2 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ir2 rs2 0 {iunit/2}
 
-bmax gmax 0 v=max(v(swp),v(swn))
+bmax gmax 0 v=max(v(swpf),v(swnf))
 
-.save v(clk) v(ck) v(q) v(qb) v(swp) v(swn) v(gmax) v(cs1) v(vdda) v(rs1) v(rs2)
+.save v(clk) v(ck) v(q) v(qb) v(swp) v(swn) v(swpf) v(swnf) v(gmax) v(cs1) v(cs16) v(vbn) v(vdda) v(rs1) v(rs2)
 + i(vclk) i(vret) i(vdrv) i(vrest) i(voutp)
 
 .control
@@ -118,18 +135,37 @@ meas tran clk_ck_rise trig v(clk) val=$&half fall=1 td=16.3n targ v(ck) val=$&ha
 meas tran clk_ck_fall trig v(clk) val=$&half fall=1 td=21.3n targ v(ck) val=$&half rise=1 td=21.3n
 meas tran t_ck_rise when v(ck)=$&half rise=1 td=16.3n
 meas tran t_ck_fall when v(ck)=$&half rise=1 td=21.3n
-meas tran t_x_rise when v(swp)=v(swn) td=16.8n
-meas tran t_x_fall when v(swp)=v(swn) td=21.8n
+meas tran t_x_rise when v(swpf)=v(swnf) td=16.8n
+meas tran t_x_fall when v(swpf)=v(swnf) td=21.8n
 let ck_x_rise = t_x_rise - t_ck_rise
 let ck_x_fall = t_x_fall - t_ck_fall
 let clk_x_rise = ck_x_rise + clk_ck_rise
 let clk_x_fall = ck_x_fall + clk_ck_fall
 meas tran v_x_rise min v(gmax) from=16.8n to=18.3n
 meas tran v_x_fall min v(gmax) from=21.8n to=23.3n
-meas tran vcs_static find v(cs1) at=16.5n
-meas tran vcs_min_rise min v(cs1) from=16.8n to=18.3n
-meas tran vcs_min_fall min v(cs1) from=21.8n to=23.3n
-meas tran vcs_max_rise max v(cs1) from=16.8n to=18.3n
+
+* COMMON-SOURCE NODES AND VBN
+* cs1 sits at the middle of the line and cs16 at its far end. The bench's VBN has not settled from the
+* steps before, so only its swing in each step is read; the VBN error is the settling bench's.
+meas tran vcs_static find v(cs16) at=16.5n
+meas tran vcs1_min_rise min v(cs1) from=16.8n to=18.3n
+meas tran vcs1_max_rise max v(cs1) from=16.8n to=18.3n
+meas tran vcs1_min_fall min v(cs1) from=21.8n to=23.3n
+meas tran vcs1_max_fall max v(cs1) from=21.8n to=23.3n
+meas tran vcs_min_rise min v(cs16) from=16.8n to=18.3n
+meas tran vcs_max_rise max v(cs16) from=16.8n to=18.3n
+meas tran vcs_min_fall min v(cs16) from=21.8n to=23.3n
+meas tran vcs_max_fall max v(cs16) from=21.8n to=23.3n
+meas tran vbn_peak_rise max v(vbn) from=16.8n to=18.3n
+meas tran vbn_dip_rise min v(vbn) from=16.8n to=18.3n
+meas tran vbn_peak_fall max v(vbn) from=21.8n to=23.3n
+meas tran vbn_dip_fall min v(vbn) from=21.8n to=23.3n
+let vbn_swing_rise = (vbn_peak_rise - vbn_dip_rise)*1e3
+let vbn_swing_fall = (vbn_peak_fall - vbn_dip_fall)*1e3
+let vcs_up_rise = (vcs_max_rise - vcs_static)*1e3
+let vcs_down_rise = (vcs_min_rise - vcs_static)*1e3
+let vcs_up_fall = (vcs_max_fall - vcs_static)*1e3
+let vcs_down_fall = (vcs_min_fall - vcs_static)*1e3
 meas tran swp_tr trig v(swp) val=$&lo rise=1 td=16.8n targ v(swp) val=$&hi rise=1 td=16.8n
 meas tran swp_tf trig v(swp) val=$&hi fall=1 td=21.8n targ v(swp) val=$&lo fall=1 td=21.8n
 meas tran swn_tr trig v(swn) val=$&lo rise=1 td=21.8n targ v(swn) val=$&hi rise=1 td=21.8n
@@ -154,8 +190,28 @@ let p_drv = -idrv*vd
 let p_slice = p_ret + p_drv
 let p_rest_each = -irest*vd/18
 print clk_ck_rise clk_ck_fall ck_x_rise ck_x_fall clk_x_rise clk_x_fall
-print v_x_rise v_x_fall vref margin_rise margin_fall vcs_static vcs_min_rise vcs_min_fall vcs_max_rise
+print v_x_rise v_x_fall vref margin_rise margin_fall vcs_static
+print vcs_up_rise vcs_down_rise vcs_up_fall vcs_down_fall vcs1_min_rise vcs1_max_rise vcs1_min_fall vcs1_max_fall
+print vbn_swing_rise vbn_swing_fall
 print swp_tr swp_tf swn_tr swn_tf isw_t x_to_i90 iop_lo iop_hi
 print p_clk p_ret p_drv p_slice p_rest_each
+
+* VERDICT
+* both crossings at the far end at or above V_CS + Vgs(I/2), every common-source node at or above 0.30 V
+let vcs_low = vcs_min_rise
+if vcs_min_fall lt vcs_low
+  let vcs_low = vcs_min_fall
+end
+if vcs1_min_rise lt vcs_low
+  let vcs_low = vcs1_min_rise
+end
+if vcs1_min_fall lt vcs_low
+  let vcs_low = vcs1_min_fall
+end
+if (margin_rise ge 0) and (margin_fall ge 0) and (vcs_low ge 0.3)
+  echo "BLOCK PASS drive_path, margins $&margin_rise $&margin_fall V, lowest V_CS $&vcs_low V"
+else
+  echo "BLOCK FAIL drive_path, margins $&margin_rise $&margin_fall V, lowest V_CS $&vcs_low V"
+end
 .endc
 .end
