@@ -170,8 +170,20 @@ driver final pull-up 16 um instead of 32 um    1.79            0.004, settling 1
 =============================================  ==============  ==========================================
 
 The VBC replica has an output conductance of only about 0.33 mS, so a VBC capacitor recovers with a
-time constant near 20 ns and spoils wake-up; no capacitor was fitted. The net VBN tail comes from
-unequal make and break kicks, which the driver's timing sets (see Driver path).
+time constant near 20 ns and spoils wake-up; no capacitor was fitted. On the schematic the net VBN tail
+comes from unequal make and break kicks, which the driver's timing sets.
+
+On the extracted array the VBN error at 2 ns is 1.13 to 1.16 mV at every corner, against 0.2 mV, and
+the excursion 3.3 to 5.3 mV. The extraction couples the binary switch-gate lines into VBN: SWN18, SWN17
+and SWN16 put 12.8, 8.2 and 3.1 fF onto it, in proportion to the units of B3, B2 and B1, while every
+other line couples about 0.4 fF. SWN and SWP do not cancel (30.0 fF from the SWN side against 6.6 fF),
+so each full-scale step puts about 28 fC onto VBN, which recovers with a time constant near 15 to
+20 ns. Moving those capacitors of the extraction to VSS took the error from 1.16 to 0.29 mV (and to
+0.21 mV with the VBC couplings moved too). A KLayout search of the drawn nets found no Metal1 to Metal4
+shape of VBN within 1 um of SWN18 and only 0.96 um2 of overlap with it, so the coupling lies in the
+device layers of the binary units and is not yet located. The same tail explains the function row's
+miss on the extraction (1.39 LSB at tt, one clock per code): the codes reached by switching the binary
+lines read high by an amount that grows with the code.
 
 Driver path
 -----------
@@ -180,34 +192,66 @@ olistep_clkbuf is NOR(CLK, PD) followed by two skewed inverters, so CK stays low
 olistep_retimer gates its data with PD in its first stage (a NAND with PDB), so data that keeps
 toggling in power-down draws no VDDA charge, and then captures on CK rising in a static master and a
 CK-footed slave. olistep_swdrive gives SWP = D or not SWN and SWN = DB or not SWP: the rising gate
-starts at once, and the falling gate waits until a sense tap at the array end of the other line has
-seen it high, so both gates are high through every transition (make-before-break).
+starts at once, and the falling gate waits until a sense tap of the other line has seen it high, so
+both gates are high through every transition (make-before-break). In power-down a foot under both
+X-stage pull-downs and two small pull-ups hold both switch gates low, so no unit conducts.
 
-Figures from ``benches/blocks/drive_path.sp``:
+Since the array is drawn, the driver carries a wire estimate only for the route from the driver row to
+the array's bus (a pi of 15 fF, 60 ohm and 15 fF, and a 60 ohm, 10 fF sense return); the line inside
+the array comes from the extraction (284 to 367 fF of wire and 133 fF of switch gates).
+
+Figures from ``benches/blocks/drive_path.sp`` with the earlier whole-line estimate (208 fF, schematic):
 
 ==================================  =======  =======  =======
 figure                              tt       ss_cold  ff_hot
 ==================================  =======  =======  =======
-CLK fall to switch-gate crossing    465 ps   711 ps   346 ps
-crossing voltage                    1.182 V  1.068 V  1.289 V
-V_CS + Vgs(I/2) of the switches     1.168 V  1.051 V  1.286 V
-lowest V_CS in a transition         0.621 V  0.449 V  0.804 V
+CLK fall to switch-gate crossing    475 ps   728 ps   352 ps
+crossing voltage                    1.1824 V 1.0679 V 1.2885 V
+V_CS + Vgs(I/2) of the switches     1.1683 V 1.0510 V 1.2856 V
+lowest V_CS in a transition         0.621 V  0.449 V  0.803 V
 ==================================  =======  =======  =======
+
+The same bench with mismatch (``mos_ff_mismatch`` and ``mos_ss_mismatch``, seeds 1 to 5, the bench's
+reference devices kept nominal) gave a worst crossing margin of +0.89 mV at ff_hot (0.89 to 4.58 mV,
+347 to 353 ps) and +16.7 mV at ss_cold (16.7 to 17.2 mV, 720 to 736 ps). No sample fell below, so the
+driver was not changed for mismatch, although 0.9 mV is thin.
+
+``benches/blocks/drive_path.sp`` now drives the drawn line (355 fF of wire, 11.6 fF to its complement
+and 226 ohm of metal, which the capacitance-only extraction leaves out) and runs at any corner through
+``scripts/run_block.py``. On it the driver crosses 83 mV (tt), 18.7 mV (ss_cold) and 155 mV (ff_hot)
+below V_CS + Vgs(I/2) at the line's far end, because its sense sees the array edge while the far end
+lags through the line's resistance. On the extracted array, which has no line resistance, the rows
+hold: settling 0.98/0.94 ns at tt, 1.30/1.52 ns at ss_cold and 0.84/0.68 ns at ff_hot, lowest
+common-source voltage 0.555, 0.402 and 0.731 V.
 
 Design failures met:
 
 - A first cut with a NAND latch and deliberately slowed falling edges took 1.24 ns at ss_cold against
-  0.75 ns. Every stage was made fast and the crossing is now set by the sense loop at the array end.
+  0.75 ns. Every stage was made fast and the crossing is now set by the sense loop.
 - A transmission-gate slave gave 300 ps from CK to Q. It was replaced by a CK-footed NMOS pull-down
   slave with gated pull-ups, which also removed a slow rise of its other node through the keeper.
 - At ff_hot an early, low-threshold sense put the crossing 14 mV below V_CS + Vgs(I/2), because the
   line's RC does not speed up with the corner. A higher sense threshold and a larger final PMOS fixed
-  it, with 3.8 mV of margin left. No mismatch run of that margin has been made.
-- Open: the drivers' dynamic power (about 165 uW a slice at 133 MHz toggling, tt) puts the 19 slices
-  near 2.7 mW against 2.2 mW budgeted.
-- Open: power-down leakage of the 19 drivers and retimers and the clock buffer is 8.4 uA at ff_hot,
-  from the subthreshold leakage of the 0.13 um final stages at 105 C, so the power-down row is missed.
-  A PD-gated header in olistep_swdrive (a new port) or longer final devices are the candidate fixes.
+  it on the whole-line estimate.
+- Retune for the drawn line, three attempts, each judged on the extraction with the settling bench's
+  own deck and the driver swapped:
+
+  ============================================  ===============================================================
+  attempt                                       result
+  ============================================  ===============================================================
+  final PMOS 48 um, NMOS 8 um, 0.5/40 um rppd   crossing -1.6 (tt), +13.6 (ss_cold), -34.7 mV (ff_hot);
+  in each sense input                           vbn_error 1.19 mV at tt; pd_current 19.95 uA at ff_hot
+  final PMOS 32 um, NMOS 8 um, higher sense     crossing +9.3, +14.8, +1.9 mV; settling 2.55/2.35 ns at
+  threshold, 0.5/60 um rppd                     ss_cold, past 2.0 ns; vbn_error 1.20 to 1.23 mV
+  route-only wire estimate, sizes unchanged     crossing -83, -18.7, -155 mV on the drawn-line bench;
+  (the design)                                  rows as above; vbn_error 1.13 to 1.16 mV; pd_current 15.46 uA
+  ============================================  ===============================================================
+
+  Delaying the break restores the crossing but the output only completes its step when the old switch
+  opens, so settling grows. No driver change moved vbn_error by more than 0.07 mV (see VBN kick).
+- Open: the crossing at the far end of the drawn line. A centre-fed or wider bus, or a sense return from
+  each line's far end, would let the sense track the real line.
+- Open: the drivers' dynamic power (about 165 uW a slice at 133 MHz toggling, tt).
 
 Decoder
 -------
@@ -322,21 +366,12 @@ the five crossings with the 52-finger bias: the unit current wakes in 46.5 to 54
 The driver-path block bench is not yet converted to the runner, so the driver was not run at the
 crossings.
 
-Open items from the runs
-------------------------
+Open items
+----------
 
-- Power-down current, attempt 1 (this release): the whole core draws 16.3 uA at ff_hot in power-down
-  with the reference off and 16.3 uA with it on, against 5 uA. The bias takes 0.13 uA of it; the rest
-  is subthreshold leakage of the switch drivers' 0.13 um final stages and of the retimers at 105 C.
-  The row stays unmet and pending until a fix is made and recorded as attempt 2.
-- The transients of the whole DAC (function at ss_cold and ff_hot, wake at tt, power at tt) did not
-  finish within the sign-off's 30-minute run limit. About 2,300 PSP devices and a clock edge every
-  1.25 ns hold ngspice near 40 timepoints a nanosecond. The step-size tolerance was already loosened
-  (trtol 20, Newton tolerance kept at reltol 1e-4); shorter patterns or fewer devices in these benches
-  are next.
-- At ss_cold the operating point of olistep_core fails (ngspice reports trouble at node iref), so the
-  settling and wake benches give no value there. olistep_source alone converges at ss_cold (rout).
-
-- The settling bench at tt moves VBN by 2.2 mV during a full-scale step, against the 0.2 mV that the
-  plan allowed for a bias line with no tail. Settling is still 1.07 ns at tt, so the kick is not yet
-  a row failure, but it must be found and cut before the extracted array is judged.
+- The VBN coupling of the binary switch-gate lines in the drawn array must be located and cut; it sets
+  the vbn_error and function rows on the extraction (VBN kick).
+- The make-before-break crossing at the far end of the drawn line (Driver path).
+- Power-down current: unmet after three attempts (Power-down current).
+- The whole-DAC and core transients take 12 to 16 minutes a run on one thread with the extraction,
+  near the 15 minutes that a run may take while eight run at once.
