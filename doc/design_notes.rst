@@ -326,7 +326,13 @@ Benches and sign-off budget
   come from the unlimited PSP exponentials as a logic stage flips, not from the size of the step. Raising
   or lowering itl2, source stepping in place of gmin stepping, a looser abstol and rshunt of 1e10 to
   1e12 ohm changed little. rshunt of 1e9 halved the iterations but shifted OUTN by 50 uV, so it is not
-  used.
+  used for speed.
+- In a clean-clone sign-off run, six of the ten ss_cold linearity samples ran past 25 minutes and
+  ended in ngspice's transient fallback, with a singular matrix at a ring pad's common-source node.
+  That node floats whenever both of the pad's switches are off, and at -40 C its leakage no longer
+  keeps the matrix regular. The linearity and sweep decks now give every node a 1 Tohm shunt
+  (rshunt 1e12), which moves the outputs by far less than 1e-6 LSB; eight ss_cold samples then ran in
+  6.5 minutes on 8 cores (INL 0.15 to 0.42 LSB, DNL 0.12 to 0.26 LSB, ``signoff sim``).
 - The rout operating point failed every homotopy at ss_cold and ended in ngspice's transient fallback.
   KLU was the cause: with both outputs held by ideal sources the default solver converges by gmin
   stepping, to the same figure (66.37 kohm). The bench no longer uses KLU.
