@@ -54,33 +54,53 @@ of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice.
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and estimated wire loads);
-none comes from an extracted layout or from a model yet. Each was made by `signoff run
-signoff/olistep.toml` on this tree (the bench named in the first column, at the corner given); the
-mismatch rows ran ten fixed-seed samples at tt, the sign-off's sampling corner. The whole run took
-57 minutes for its spec check on 8 cores (three runs stopped at the 30-minute limit), against the 30 minutes aimed at; the DC code sweep and the 200 ns
-transients of the whole DAC dominate it.
+The array figures come from its extraction (capacitance only); the other leaf cells are schematics
+with junction areas and estimated wire loads. No figure comes from a model. The clean-clone sign-off
+run of this release was stopped after 50 minutes, because six ss_cold linearity samples hung at a
+singular matrix (mended since, see `doc/design_notes.rst`, Benches and sign-off budget), so each
+figure below names the run that made it: CI is that interrupted clean-clone run, sim is
+`signoff sim signoff/olistep.toml BENCH --corner C`, and own is the settling deck run directly with the
+present driver.
 
-| row (bench) | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| function_tt, code error (function) | at most 1.0 LSB | 0.021 LSB | | | met |
-| full_scale_tt (function) | 384 to 416 mV | 407.2 mV | | | met |
-| function, full_scale at every corner (function) | 1.0 LSB, 360 to 440 mV | as above | no result (30-minute limit) | no result (30-minute limit) | pending |
-| inl, differential (linearity, 10 samples) | at most 0.75 LSB | 0.15 to 0.32 LSB | | | met |
-| inl_single_ended (linearity, 10 samples) | at most 0.75 LSB | 0.17 to 0.34 LSB | | | met |
-| dnl, differential (linearity, 10 samples) | at most 0.5 LSB | 0.11 to 0.19 LSB | | | met |
-| dnl_single_ended (linearity, 10 samples) | at most 0.5 LSB | 0.11 to 0.19 LSB | | | met |
-| rout_outp, rout_outn (rout) | at least 20 kohm | 54.3 kohm | 66.7 kohm | 46.8 kohm | met |
-| settling_rise, settling_fall (settling) | at most 2.0 ns | 1.05 ns | no result | 0.93 ns | pending (extracted array needed) |
-| wake (wake) | at most 100 ns | no result (30-minute limit) | no result (operating point) | 46.9 ns | pending |
-| pd_current, reference off (pd_current) | at most 5 uA | | | 16.3 uA (16.3 uA with the reference on) | unmet, pending |
-| power (power) | at most 24 mW | no result (30-minute limit) | | | pending |
-| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.30 to 1.51 % | 1.56 to 1.81 % (signoff sim) | | met |
+| row (bench) | limit | tt | ss_cold | ff_hot | run | state |
+|---|---|---|---|---|---|---|
+| function_tt, function, code error (function) | at most 1.0 LSB | 1.38 LSB | 2.06 LSB | 1.04 LSB | CI | missed, pending |
+| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 399.7 mV | 400.9 mV | 399.2 mV | CI | met |
+| inl (linearity, mismatch) | at most 0.75 LSB | 0.08 to 0.35 (9 samples) | 0.15 to 0.42 (8 samples) | 0.11 to 0.19 (3 samples) | CI, sim at ss_cold | met where run |
+| inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.16 to 0.45 | 0.14 to 0.21 | as above | met where run |
+| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.10 to 0.12 | as above | met where run |
+| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.11 to 0.12 | as above | met where run |
+| rout_outp, rout_outn (rout) | at least 20 kohm | 54.1 kohm | 66.4 kohm | 46.7 kohm | sim | met |
+| array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | signoff run of that configuration | met |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.98 / 0.94 ns | 1.30 / 1.52 ns | 0.84 / 0.68 ns | own | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 1.16 mV | 1.13 mV | 1.14 mV | own | missed, pending |
+| cs_min, project row (settling) | at least 0.30 V | 0.555 V | 0.402 V | 0.731 V | own | met |
+| wake (wake) | at most 100 ns | 38.7 ns | 37.5 ns | 47.4 ns | sim, driver before its power-down change | met |
+| pd_current (pd_current) | at most 5 uA | | | 15.48 uA (15.49 with the reference on) | sim | unmet after three attempts, pending |
+| power (power) | at most 24 mW | 14.29 mW | | | sim | met |
+| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | | 1.56 to 1.81 % | | sim | met |
 
-The settling bench also reports the lowest common-source voltage (0.60 V at tt, 0.78 V at ff_hot,
-against at least 0.30 V) and the VBN excursion during a full-scale step (2.1 mV at tt, 2.6 mV at
-ff_hot, against the 0.2 mV that the plan allows), which is open in `doc/design_notes.rst`. The ss_cold
-runs of the core transients stopped at their operating point (see `signoff/pending`).
+The drawn array passes DRC and LVS (``signoff run signoff/olistep_array.toml`` ended SIGNOFF PASS), its
+VSS segment means agree within 0.061 mV (``make vss-drop``, limit 0.15 mV), and the project's own rule
+script finds no LU.b or wide-line spacing violation (``make rules``).
+
+### Time of the sign-off runs
+
+From the interrupted clean-clone CI run on 8 cores, eight runs at once (``scripts/ci_times.py``):
+
+| bench | corner | runs | minutes a run (mean, longest) | core-minutes |
+|---|---|---|---|---|
+| function | tt, ss_cold, ff_hot | 3 | 19.1, 20.3 | 57.2 |
+| linearity | tt | 10 | 7.5, 8.4 | 75.3 |
+| linearity | ss_cold, before the shunt | 10 | hung past 25 minutes | not counted |
+| linearity | ss_cold, with the shunt (sim, eight at once) | 8 | 5.8 | 46 |
+
+The rest of the run was not reached. One run at a time, the same benches took: function 15.6 minutes,
+wake 11.8 minutes (ff_hot), power 14.9 minutes, linearity 3.1 minutes, settling 3 minutes, rout 1 to
+1.5 minutes, unit_mismatch under 1 minute. Under eight-way load a run takes up to twice as long, so the
+whole-DAC and whole-core transients exceed the 15 minutes a run may take then, and the sign-off exceeds
+its 200 core-minute budget. Those three benches set ``minutes = 60`` so that the verdict does not
+depend on the load.
 
 ## Set-up
 
