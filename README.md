@@ -72,13 +72,13 @@ present driver.
 | dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.11 to 0.12 | as above | met where run |
 | rout_outp, rout_outn (rout) | at least 20 kohm | 54.1 kohm | 66.4 kohm | 46.7 kohm | sim | met |
 | array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | signoff run of that configuration | met |
-| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.98 / 0.94 ns | 1.30 / 1.52 ns | 0.84 / 0.68 ns | own | met |
-| vbn_error, project row (settling) | at most 0.2 mV | 1.16 mV | 1.13 mV | 1.14 mV | own | missed, pending |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.98 / 0.94 ns | 1.30 / 1.26 ns (sim) | 0.84 / 0.68 ns | own, sim at ss_cold | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 1.16 mV | 1.13 mV (sim) | 1.14 mV | own, sim at ss_cold | missed, pending |
 | cs_min, project row (settling) | at least 0.30 V | 0.555 V | 0.402 V | 0.731 V | own | met |
 | wake (wake) | at most 100 ns | 38.7 ns | 37.5 ns | 47.4 ns | sim, driver before its power-down change | met |
 | pd_current (pd_current) | at most 5 uA | | | 15.48 uA (15.49 with the reference on) | sim | unmet after three attempts, pending |
 | power (power) | at most 24 mW | 14.29 mW | | | sim | met |
-| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | | 1.56 to 1.81 % | | sim | met |
+| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | | 1.56 to 1.81 % | 1.05 to 1.23 % | sim | met |
 
 The drawn array passes DRC and LVS (``signoff run signoff/olistep_array.toml`` ended SIGNOFF PASS), its
 VSS segment means agree within 0.061 mV (``make vss-drop``, limit 0.15 mV), and the project's own rule
