@@ -75,7 +75,7 @@ present driver.
 | settling_rise / settling_fall (settling) | at most 2.0 ns | 0.98 / 0.94 ns | 1.30 / 1.26 ns (sim) | 0.84 / 0.68 ns | own, sim at ss_cold | met |
 | vbn_error, project row (settling) | at most 0.2 mV | 1.16 mV | 1.13 mV (sim) | 1.14 mV | own, sim at ss_cold | missed, pending |
 | cs_min, project row (settling) | at least 0.30 V | 0.555 V | 0.402 V | 0.731 V | own | met |
-| wake (wake) | at most 100 ns | 38.7 ns | 37.5 ns | 47.4 ns | sim, driver before its power-down change | met |
+| wake (wake) | at most 100 ns | 38.7 ns | 42.9 ns | 47.4 ns | sim; tt and ff_hot with the driver before its power-down change | met |
 | pd_current (pd_current) | at most 5 uA | | | 15.48 uA (15.49 with the reference on) | sim | unmet after three attempts, pending |
 | power (power) | at most 24 mW | 14.29 mW | | | sim | met |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | | 1.56 to 1.81 % | 1.05 to 1.23 % | sim | met |
