@@ -278,8 +278,11 @@ def step_edges(t, clk, vdda, rise_at, fall_at, stop):
 def settling(path, vdda, rise_at, fall_at, stop):
     """Full-scale steps: the retimer inputs rise at rise_at and fall at fall_at, each timed from its capture edge."""
     t, columns = read_table(path, ["vdiff", "clk"])
-    v = columns["vdiff"]
     rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
+    return step_settling(t, columns["vdiff"], rise_edge, fall_edge, stop)
+
+
+def step_settling(t, v, rise_edge, fall_edge, stop):
     low = window_mean(t, v, rise_edge - 1e-9, rise_edge)
     high = window_mean(t, v, fall_edge - 1e-9, fall_edge)
     lsb = abs(high - low) / (CODES - 1)
@@ -334,7 +337,7 @@ def settling_bias(path, rise_edge, fall_edge, stop):
 def settling_bench(folder, vdda, rise_at, fall_at, stop):
     t, columns = read_table(folder / "settling.dat", ["vdiff", "clk"])
     rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
-    figures = settling(folder / "settling.dat", vdda, rise_at, fall_at, stop)
+    figures = step_settling(t, columns["vdiff"], rise_edge, fall_edge, stop)
     figures.update(settling_bias(folder / "settling_bias.dat", rise_edge, fall_edge, stop))
     return figures
 
