@@ -15,8 +15,9 @@ set shield_track 2
 set swp_track 3
 set swn_track 13
 set last_track 22
-set vbn_y 4.0
-set low_vss_y 4.6
+set vbn_y 3.4
+set low_vss_y 4.0
+set top_vss_y 31.8
 set vss_track_w 0.4
 set rail_w 1.2
 set strap_x 0.4
@@ -121,8 +122,14 @@ set gate_top [expr {[track_y $last_track] + 0.2}]
 foreach {name y top} [list vbc 8.125 [expr {[track_y $vbc_track] + 0.2}] swp 9.125 $gate_top swn 9.125 $gate_top \
                           vbn 3.73 [expr {$low_vss_y + 0.25}]] {
     via via1 $stub($name) $y
-    rect metal2 [expr {$stub($name) - 0.15}] [expr {$y - 0.15}] [expr {$stub($name) + 0.15}] $top
+    set bottom [expr {$name eq "vbn" ? $vbn_y - 0.15 : $y - 0.15}]
+    rect metal2 [expr {$stub($name) - 0.15}] $bottom [expr {$stub($name) + 0.15}] $top
 }
+
+# VSS shield between the VBC and SWP stubs. Alone beside SWP, VBC took 0.1 fF a unit from it and none
+# from SWN, so each full-scale step kicked VBC by 6 mV with a 5 ns tail.
+rect metal2 1.96 7.9 2.24 10.8
+via via2 2.1 [track_y $vss_track]
 
 # drain stubs, each with its via to the switch drain
 foreach name {outp outn} {
@@ -139,6 +146,17 @@ hline metal3 0 $unit_w [track_y $vbc_track] $track_w
 hline metal3 0 $unit_w [track_y $shield_track] $vss_track_w
 via via2 $strap_x [track_y $vss_track]
 
+# Metal4 VSS cover over VBN, kept 0.85 um from OUTP so that both outputs keep equal loads. Without it
+# the OUTP line's edge coupled 28 fF into VBN against 9 fF from OUTN, so every full-scale step left a
+# net charge on VBN.
+rect metal4 0 [expr {$vbn_y - 0.3}] $unit_w [expr {$low_vss_y + 0.15}]
+via via3 $strap_x $low_vss_y
+
+# Top shield: without it the highest gate track of a row faces the VBN track of the row above across
+# open Metal3 and couples about 1.7 fF a row into VBN.
+hline metal3 0 $unit_w $top_vss_y $track_w
+via via2 $strap_x $top_vss_y
+
 # ARRAY
 load olistep_array
 set right [expr {18 * $unit_w}]
@@ -154,6 +172,7 @@ for {set r 0} {$r < 18} {incr r} {
 # SWP tracks grouped below the SWN tracks so that no line runs beside its own complement
 set bus_x0 -3.2
 set bus_pitch 1.0
+set bus_w 0.3
 proc bus_x {driver side} {
     global bus_x0 bus_pitch
     return [expr {$bus_x0 - $bus_pitch * ($driver + 19 * ($side eq "n"))}]
@@ -175,7 +194,7 @@ for {set r 0} {$r < 18} {incr r} {
         dict set slot $driver $index
         foreach side {p n} offset [list $swp_track $swn_track] {
             set y [expr {$y0 + [track_y [expr {$offset + $index}]]}]
-            hline metal3 [expr {[bus_x $driver $side] - 0.15}] [expr {$right - 0.3}] $y $track_w
+            hline metal3 [expr {[bus_x $driver $side] - $bus_w / 2}] [expr {$right - 0.3}] $y $track_w
             via via2 [bus_x $driver $side] $y
         }
     }
@@ -217,8 +236,12 @@ for {set r 0} {$r < 18} {incr r} {
 # bias lines joined at both ends
 set bar_bottom 9.0
 set bar_top [expr {$top - 0.2}]
-foreach {name offset bottom left right_x} [list vbc [track_y $vbc_track] $bar_bottom -0.7 [expr {$right + 0.7}] \
-                                                 vbn $vbn_y [expr {$vbn_y - 1.0}] -1.4 [expr {$right + 1.4}]] {
+# A VSS bar runs between the VBN and VBC bars, because side by side they coupled 0.17 pF.
+set vbc_bar 0.4
+set vss_bar 1.1
+set vbn_bar 1.8
+foreach {name offset bottom left right_x} [list vbc [track_y $vbc_track] $bar_bottom -$vbc_bar [expr {$right + $vbc_bar}] \
+                                                 vbn $vbn_y [expr {$vbn_y - 1.0}] -$vbn_bar [expr {$right + $vbn_bar}]] {
     rect metal2 [expr {$left - 0.2}] $bottom [expr {$left + 0.2}] $bar_top
     rect metal2 [expr {$right_x - 0.2}] $bottom [expr {$right_x + 0.2}] $bar_top
     for {set r 0} {$r < 18} {incr r} {
@@ -230,14 +253,19 @@ foreach {name offset bottom left right_x} [list vbc [track_y $vbc_track] $bar_bo
     }
 }
 
+foreach x [list -$vss_bar [expr {$right + $vss_bar}]] {
+    rect metal2 [expr {$x - 0.15}] $bar_bottom [expr {$x + 0.15}] $bar_top
+    for {set r 0} {$r < 18} {incr r} { via via2 $x [expr {(17 - $r) * $unit_h + [track_y $vss_track]}] }
+}
+
 # switch-gate buses, kept apart from the bias bars by a VSS line
-set bus_shield_x -2.2
+set bus_shield_x -2.6
 rect metal2 [expr {$bus_shield_x - 0.15}] $bar_bottom [expr {$bus_shield_x + 0.15}] $bar_top
 for {set r 0} {$r < 18} {incr r} { via via2 $bus_shield_x [expr {(17 - $r) * $unit_h + [track_y $vss_track]}] }
 for {set driver 0} {$driver < 19} {incr driver} {
     foreach side {p n} {
         set x [bus_x $driver $side]
-        rect metal2 [expr {$x - 0.15}] $bar_bottom [expr {$x + 0.15}] $bar_top
+        rect metal2 [expr {$x - $bus_w / 2}] $bar_bottom [expr {$x + $bus_w / 2}] $bar_top
     }
 }
 
@@ -282,7 +310,7 @@ for {set r 0} {$r < 18} {incr r} {
     set y [expr {$y0 + [track_y $vss_track]}]
     hline metal3 [expr {$ring_left - 1.0}] 0 $y $vss_track_w
     hline metal3 $right [expr {$ring_right + 1.0}] $y $vss_track_w
-    set shields [list [expr {$y0 + $low_vss_y}] [expr {$y0 + [track_y $shield_track]}]]
+    set shields [list [expr {$y0 + $low_vss_y}] [expr {$y0 + [track_y $shield_track]}] [expr {$y0 + $top_vss_y}]]
     foreach shield_y $shields { hline metal3 [expr {$ring_left - 1.0}] [expr {$ring_right + 1.0}] $shield_y $vss_track_w }
     foreach y [list $y {*}$shields] {
         rect via2 [expr {$ring_left - 0.8}] [expr {$y - 0.15}] [expr {$ring_left - 0.2}] [expr {$y + 0.15}]
@@ -297,9 +325,12 @@ for {set c 0} {$c < 18} {incr c} {
 
 # PORTS, in the order of spice/olistep_array.spice
 set ports [list OUTP metal5 -5.0 100 OUTN metal5 -8.0 100]
-for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWP$driver metal2 [bus_x $driver p] [expr {$bar_top - 0.5}] }
-for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWN$driver metal2 [bus_x $driver n] [expr {$bar_top - 0.5}] }
-lappend ports VBN metal2 -1.4 [expr {$bar_top - 0.5}] VBC metal2 -0.7 [expr {$bar_top - 0.5}] VSS metal1 [expr {$ring_left - 1.5}] 100
+# The switch-gate ports sit at the middle of their buses, so that no row is more than half the bus
+# away from its driver.
+set bus_middle [expr {($bar_bottom + $bar_top) / 2}]
+for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWP$driver metal2 [bus_x $driver p] $bus_middle }
+for {set driver 0} {$driver < 19} {incr driver} { lappend ports SWN$driver metal2 [bus_x $driver n] $bus_middle }
+lappend ports VBN metal2 -$vbn_bar [expr {$bar_top - 0.5}] VBC metal2 -$vbc_bar [expr {$bar_top - 0.5}] VSS metal1 [expr {$ring_left - 1.5}] 100
 set number 0
 foreach {name layer x y} $ports {
     box values [um $x] [um $y] [um $x] [um $y]
