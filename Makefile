@@ -76,8 +76,8 @@ sweep: build
 # CROSSINGS, outside CI: each block's short bench once at every crossing of the ranges, one run at a time
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := rout array_rout full_scale_dc
-# block decks that take their corner from scripts/run_block.py; drive_path joins once converted
-CROSSING_BLOCKS := decoder bias_wake
+# block decks that take their corner from scripts/run_block.py
+CROSSING_BLOCKS := decoder bias_wake drive_path
 
 # Every run goes on after a failure, so the table shows them all; the table script sets the exit status.
 crossings: build

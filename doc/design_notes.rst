@@ -34,18 +34,18 @@ units on the real bias, three fixed-seed draws) measured 1.56 to 1.81 % at ss_co
 Operating point of the unit at full scale, from ``benches/blocks/bias_wake.sp`` (switch gate at VDDA,
 drain at the corner's lowest output voltage, bias from olistep_bias):
 
-==========================  =======  =======  =======
-figure                      tt       ss_cold  ff_hot
-==========================  =======  =======  =======
-output voltage (V)          0.99     0.86     1.11
-VBN (V)                     0.421    0.484    0.356
-VBC (V)                     0.776    0.814    0.741
-node X (V)                  0.260    0.212    0.320
-V_CS (V)                    0.657    0.470    0.854
-X less Vdsat(MCS) (mV)      74       58       90
-V_CS less X less Vdsat(MCAS) (mV)  236  116   347
-unit current (uA)           31.99    30.89    33.35
-==========================  =======  =======  =======
+=================================  =======  =======  =======
+figure                             tt       ss_cold  ff_hot
+=================================  =======  =======  =======
+output voltage (V)                 0.99     0.86     1.11
+VBN (V)                            0.421    0.484    0.356
+VBC (V)                            0.776    0.814    0.741
+node X (V)                         0.260    0.212    0.320
+V_CS (V)                           0.657    0.470    0.854
+X less Vdsat(MCS) (mV)             74       58       90
+V_CS less X less Vdsat(MCAS) (mV)  236      116      347
+unit current (uA)                  31.99    30.89    33.35
+=================================  =======  =======  =======
 
 The switch at ss_cold has about 0.39 V across it and stays saturated. The full-array output impedance
 from ``rout`` is 54 kohm per side at tt, against the 20 kohm limit.
@@ -64,25 +64,34 @@ Floorplan:
 - The unit pitch is 8.4 um by 32.0 um. The cell is 208.2 um by 584.0 um (121,589 um2) with its buses
   and VSS ring.
 - Each unit has, from the bottom up, a Metal1 VSS rail over a continuous p+ tie strip, MCS, a Metal3
-  VBN track with a VSS track above it, MCAS and the switches, OUTP and OUTN in 1.2 um Metal4 over the
-  switches, a VSS grid track, the VBC track, a VSS shield and 20 switch-gate tracks at 1.0 um pitch.
+  VBN track at 3.4 um with a VSS track above it at 4.0 um, both under a Metal4 VSS cover, MCAS and the
+  switches, OUTP and OUTN in 1.2 um Metal4 over the switches, a VSS grid track, the VBC track, a VSS
+  shield, 20 switch-gate tracks at 1.0 um pitch and a Metal3 VSS shield at the top (31.8 um), which
+  parts the highest gate track from the VBN track of the row above. A Metal2 VSS shield parts the VBC
+  gate stub from the SWP stub.
 - In each row the SWP tracks sit below the SWN tracks, thermometer drivers first, so no line runs
-  beside its own complement. The 38 bus lines run down the left edge, where the ports are labelled.
+  beside its own complement. The 38 bus lines (0.3 um Metal2) run down the left edge, and each port is
+  labelled at the middle of its bus, so a line is fed from its centre: the farthest unit is 83 ohm of
+  bus and 70 ohm of row track away (153 ohm, counted from the drawn widths at typical sheet resistance).
 - VBN and VBC are joined at both ends of every row, and OUTP and OUTN at both ends of the array in
-  Metal5. VSS is a Metal2 strap in every column, a Metal1 and Metal2 ring and the rails.
+  Metal5. On each side the VBC bar lies 0.4 um from the array edge, a VSS bar 1.1 um and the VBN bar
+  1.8 um, so no two bias bars face each other. VSS is a Metal2 strap in every column, a Metal1 and
+  Metal2 ring and the rails.
 - The farthest N+ area is 8.0 um from its row's substrate tie.
 - Every unit's common-source node carries a label (``xu_R_C_cs``), so that benches can probe it on
   the extraction. These labels are not ports.
 
-Extracted wiring capacitance against the schematic's estimates:
+Extracted wiring capacitance against the schematic's estimates (Magic extraction of the GDS of
+``make layout``, flattened, read from its .ext file):
 
 =========================  ====================================  =============================
 line                       extracted                             schematic estimate
 =========================  ====================================  =============================
-OUTP, OUTN                 1130 fF, 1067 fF (238 fF between)     2 fF a unit, 608 fF each
-switch-gate lines          284 to 367 fF, mean 317 fF            60 fF in olistep_swdrive
-VBN                        1625 fF (174 fF to VBC)               1.0 pF in olistep_bias
-VBC                        1375 fF                               0.8 pF in olistep_bias
+OUTP, OUTN                 1169 fF, 1089 fF (244 fF between)     2 fF a unit, 608 fF each
+switch-gate lines          285 to 381 fF, mean 324 fF            60 fF in olistep_swdrive
+VBN                        1704 fF (2.1 fF to VBC, 12.1 and      1.0 pF in olistep_bias
+                           11.3 fF to OUTP and OUTN)
+VBC                        1510 fF                               0.8 pF in olistep_bias
 =========================  ====================================  =============================
 
 The VSS grid drop (``make vss-drop``, the layout script's count at typical sheet resistance and the
@@ -99,6 +108,16 @@ Design failures met:
 - OUTP and OUTN 0.4 um apart had 0.49 pF between them. 1.2 um lines with a 1.4 um gap have 0.24 pF.
 - VBN first picked up 131 fF from OUTN on a track beside the output lines. It now runs below the
   switches behind a VSS track (37 fF to both outputs).
+- The VBN error on the extraction (1.16 mV at 2 ns, see VBN kick) came from four drawn couplings, each
+  found by extracting a copy of the GDS with the vias of SWN18, VBN or VBC removed and reading which
+  fragment carried the capacitance: the highest gate track of each row faced the VBN track of the row
+  above across open Metal3 (SWN18 12.8 fF to VBN), the VBN and VBC bars ran side by side (174 fF), the
+  edge of OUTP's Metal4 lay 0.9 um from VBN (28 fF against 9 fF from OUTN), and the VBC gate stub ran
+  beside the SWP stub (0.1 fF a unit; 41 fF from SWP against 17 fF from SWN), which kicked VBC by 6 mV
+  with a 5 ns tail. The fixes are the top Metal3 shield, the VSS bar between the bias bars, the VBN
+  track lowered under a Metal4 VSS cover and the Metal2 shield between the stubs (figures above).
+  A top shield at 31.6 um broke M3.b and M3.e; a first Metal4 cover from 3.55 to 4.7 um raised OUTP to
+  1475 fF; a 0.5 um bus added 35 fF a line for 30 ohm less. All three were dropped.
 - Magic drops a label that lies only on a subcell's paint, so the probe labels first named one node
   of 324. Each label now sits on a small patch of top-cell metal.
 - Trial to cut simulation time: MCS drawn as one 7.2/1.1 um finger (6 devices a unit instead of 9)
@@ -180,10 +199,27 @@ other line couples about 0.4 fF. SWN and SWP do not cancel (30.0 fF from the SWN
 so each full-scale step puts about 28 fC onto VBN, which recovers with a time constant near 15 to
 20 ns. Moving those capacitors of the extraction to VSS took the error from 1.16 to 0.29 mV (and to
 0.21 mV with the VBC couplings moved too). A KLayout search of the drawn nets found no Metal1 to Metal4
-shape of VBN within 1 um of SWN18 and only 0.96 um2 of overlap with it, so the coupling lies in the
-device layers of the binary units and is not yet located. The same tail explains the function row's
-miss on the extraction (1.39 LSB at tt, one clock per code): the codes reached by switching the binary
-lines read high by an amount that grows with the code.
+shape of VBN within 1 um of SWN18 and only 0.96 um2 of overlap with it. The same tail explained the
+function row's miss on the extraction (1.39 LSB at tt, one clock per code): the codes reached by
+switching the binary lines read high by an amount that grows with the code.
+
+The search by overlap missed the coupling because it lay between tracks of different rows and between
+the bias bars; extracting copies with one net's vias cut located it (Drawn array, design failures).
+With the four layout fixes the extraction gives (``signoff sim signoff/olistep.toml settling`` and
+``function``, one corner a run, extracted array, other cells schematic):
+
+==========================  =======  =======  =======
+figure                      tt       ss_cold  ff_hot
+==========================  =======  =======  =======
+VBN error at 2 ns (mV)      0.112    0.113    0.105
+VBN excursion (mV)          2.79     2.18     3.31
+settling rise, fall (ns)    0.97     1.29     0.82
+                            0.97     1.29     0.81
+lowest V_CS (V)             0.562    0.406    0.739
+function code error (LSB)   0.220    0.662    0.119
+==========================  =======  =======  =======
+
+The driver was not changed for it.
 
 Driver path
 -----------
@@ -202,27 +238,47 @@ the array comes from the extraction (284 to 367 fF of wire and 133 fF of switch 
 
 Figures from ``benches/blocks/drive_path.sp`` with the earlier whole-line estimate (208 fF, schematic):
 
-==================================  =======  =======  =======
-figure                              tt       ss_cold  ff_hot
-==================================  =======  =======  =======
-CLK fall to switch-gate crossing    475 ps   728 ps   352 ps
-crossing voltage                    1.1824 V 1.0679 V 1.2885 V
-V_CS + Vgs(I/2) of the switches     1.1683 V 1.0510 V 1.2856 V
-lowest V_CS in a transition         0.621 V  0.449 V  0.803 V
-==================================  =======  =======  =======
+==================================  ========  ========  ========
+figure                              tt        ss_cold   ff_hot
+==================================  ========  ========  ========
+CLK fall to switch-gate crossing    475 ps    728 ps    352 ps
+crossing voltage                    1.1824 V  1.0679 V  1.2885 V
+V_CS + Vgs(I/2) of the switches     1.1683 V  1.0510 V  1.2856 V
+lowest V_CS in a transition         0.621 V   0.449 V   0.803 V
+==================================  ========  ========  ========
 
 The same bench with mismatch (``mos_ff_mismatch`` and ``mos_ss_mismatch``, seeds 1 to 5, the bench's
 reference devices kept nominal) gave a worst crossing margin of +0.89 mV at ff_hot (0.89 to 4.58 mV,
 347 to 353 ps) and +16.7 mV at ss_cold (16.7 to 17.2 mV, 720 to 736 ps). No sample fell below, so the
 driver was not changed for mismatch, although 0.9 mV is thin.
 
-``benches/blocks/drive_path.sp`` now drives the drawn line (355 fF of wire, 11.6 fF to its complement
-and 226 ohm of metal, which the capacitance-only extraction leaves out) and runs at any corner through
-``scripts/run_block.py``. On it the driver crosses 83 mV (tt), 18.7 mV (ss_cold) and 155 mV (ff_hot)
-below V_CS + Vgs(I/2) at the line's far end, because its sense sees the array edge while the far end
-lags through the line's resistance. On the extracted array, which has no line resistance, the rows
-hold: settling 0.98/0.94 ns at tt, 1.30/1.52 ns at ss_cold and 0.84/0.68 ns at ff_hot, lowest
-common-source voltage 0.555, 0.402 and 0.731 V.
+``benches/blocks/drive_path.sp`` drives the drawn line, fed from the middle of its bus: 369 fF of
+wire (the worst line, 381 fF less 11.7 fF to its complement), 11.7 fF to the complement and 153 ohm of
+metal to the farthest unit, which the capacitance-only extraction leaves out, in two RC sections with
+half the units at each node. It runs at any corner through ``scripts/run_block.py``. The design's
+driver crosses below V_CS + Vgs(I/2) at the line's far end, because its sense sees the feed point while
+the far end lags through the line's resistance (``python3 scripts/run_block.py
+benches/blocks/drive_path.sp CORNER``, schematic driver, no mismatch):
+
+==============  ====================  ===============  ===========  ==========================
+corner          crossing margin (mV)  clock to         V_CS static  lowest V_CS in a
+                                      crossing (ps)    (V)          transition (V)
+==============  ====================  ===============  ===========  ==========================
+tt              -55.5                 581              0.662        0.599
+ss_cold         -5.0                  865              0.475        0.447
+ff_hot          -114.5                439              0.859        0.762
+ss_hot_low      -8.3                  854              0.544        0.516
+ff_cold_high    -121.3                416              0.788        0.679
+ff_hot_low      -45.9                 583              0.637        0.585
+ss_cold_bcs     -5.0                  865              0.475        0.447
+ff_hot_wcs      -114.5                439              0.859        0.762
+==============  ====================  ===============  ===========  ==========================
+
+The design's driver path holds no kit passive, so the bcs and wcs crossings repeat ss_cold and ff_hot.
+The common-source node dips by 28 to 108 mV in a transition and stays at least 0.14 V above the
+0.30 V of cs_min at every corner, so the miss costs glitch, not headroom; the crossing rule of review
+case L6 is still missed (pending key far_end_crossing). On the extracted array, which has no line
+resistance, the settling rows hold (VBN kick, table).
 
 Design failures met:
 
@@ -248,9 +304,19 @@ Design failures met:
   ============================================  ===============================================================
 
   Delaying the break restores the crossing but the output only completes its step when the old switch
-  opens, so settling grows. No driver change moved vbn_error by more than 0.07 mV (see VBN kick).
-- Open: the crossing at the far end of the drawn line. A centre-fed or wider bus, or a sense return from
-  each line's far end, would let the sense track the real line.
+  opens, so settling grows.
+- Retune for the centre-fed 153 ohm line, judged on the block bench (branch work outside the product,
+  eight trials; only the last was kept with its figures). Last trial: a 0.5/17.5 um rppd delay and a
+  high-threshold inverter (NMOS 1.2 um, PMOS 7.0 um) in each sense input, X stage PMOS 14 and 20 um and
+  NMOS 10 um, final PMOS 64 um. Crossing +11.9 (tt), +16.8 (ss_cold) and +4.0 mV (ff_hot); five
+  mismatch samples each, worst +2.89 mV at ff_hot and +16.6 mV at ss_cold; at the crossings all pass
+  but ff_cold_high (-3.3 mV). It was not adopted: clock to crossing grew to 1051 ps at ss_cold
+  (+186 ps, past the driver path's 0.75 ns share), 726 ps at tt and 572 ps at ff_hot, and the doubled
+  final PMOS raised the drivers' power-down leakage from 9.93 to 18.97 uA at ff_hot (pd_current
+  24.5 uA against 15.5 uA). The remaining levers are less line resistance (wider row tracks or bus,
+  which add capacitance: a 0.5 um bus added 35 fF a line) or a sense return from each line's far end. No driver change moved vbn_error by more than 0.07 mV (see VBN kick).
+- Open: the crossing at the far end of the drawn line, after the three attempts of the table, the
+  centre-fed bus and the last trial above.
 - Open: the drivers' dynamic power (about 165 uW a slice at 133 MHz toggling, tt).
 
 Decoder
@@ -270,7 +336,7 @@ Note that the kit's slow Liberty is at 125 C while our slow corner is -40 C, whe
 slower for this path, so the flow's timing at the slow corner alone would flatter it.
 
 Power-down current
------------------
+------------------
 
 The row asks for at most 5 uA from VDDA at ff_hot in power-down with the bench reference off.
 ``benches/blocks/pd_blocks.sp`` gives each block its own VDDA source and averages a transient with the
@@ -322,6 +388,25 @@ Benches and sign-off budget
   moves one driver a step, binary Gray order inside a thermometer level with each level walked the
   other way, and ``scripts/compare_sweep.py`` sets each sample beside the linearity bench's sample of
   the same seed.
+  Record of ``make sweep`` at tt, ten samples (``benches/sweep.toml`` sweep and ``signoff/olistep.toml``
+  linearity, both ``signoff sim`` on the schematic cells with the extracted array as drawn before the VSS
+  shields of the floorplan, which changed only capacitance). Every sample agrees within
+  0.0005 LSB, against the 0.02 LSB allowed:
+
+  ======  =========  =========  =========  =========  ===========  ===========  ===========  ===========
+  sample  INL sweep  INL cells  DNL sweep  DNL cells  INL se swp   INL se cell  DNL se swp   DNL se cell
+  ======  =========  =========  =========  =========  ===========  ===========  ===========  ===========
+  1       0.1228     0.1229     0.1068     0.1064     0.1395       0.1396       0.1071       0.1070
+  2       0.2319     0.2321     0.1719     0.1723     0.2551       0.2553       0.1720       0.1725
+  3       0.2051     0.2052     0.1467     0.1470     0.2311       0.2313       0.1470       0.1470
+  4       0.2691     0.2691     0.1898     0.1901     0.2883       0.2884       0.1903       0.1906
+  5       0.2049     0.2049     0.1816     0.1816     0.2310       0.2311       0.1816       0.1816
+  6       0.1505     0.1505     0.1016     0.1015     0.1655       0.1655       0.1019       0.1019
+  7       0.2245     0.2246     0.1185     0.1182     0.2463       0.2466       0.1196       0.1191
+  8       0.3506     0.3509     0.2116     0.2119     0.3775       0.3778       0.2121       0.2126
+  9       0.0828     0.0829     0.0797     0.0800     0.1021       0.1023       0.0801       0.0805
+  10      0.1546     0.1547     0.1604     0.1601     0.1772       0.1773       0.1608       0.1604
+  ======  =========  =========  =========  =========  ===========  ===========  ===========  ===========
 - Stepping the DC sweep finer (0.05 of a step, ramped inputs) did not remove the gmin fallbacks; they
   come from the unlimited PSP exponentials as a logic stage flips, not from the size of the step. Raising
   or lowering itl2, source stepping in place of gmin stepping, a looser abstol and rshunt of 1e10 to
@@ -369,15 +454,16 @@ decoder clock to output     0.490       0.206         0.307       0.498        0
 The full-scale miss at ff_hot_wcs is mended (Bias). ``benches/blocks/bias_wake.sp`` was then run at
 the five crossings with the 52-finger bias: the unit current wakes in 46.5 to 54.4 ns, reads 30.3 to
 32.8 uA, and its source and cascode keep 58 to 99 mV and 65 to 402 mV above their saturation voltages.
-The driver-path block bench is not yet converted to the runner, so the driver was not run at the
-crossings.
+``benches/blocks/drive_path.sp`` then joined ``make crossings`` (its runs were made one at a time with
+``scripts/run_block.py``, the array drawn with its VSS shields): it misses the far-end crossing at every
+crossing, as at the three corners (Driver path, table), and that miss stays listed under
+``corner_crossings`` and ``far_end_crossing``.
 
 Open items
 ----------
 
-- The VBN coupling of the binary switch-gate lines in the drawn array must be located and cut; it sets
-  the vbn_error and function rows on the extraction (VBN kick).
-- The make-before-break crossing at the far end of the drawn line (Driver path).
+- The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
+  crossing, after three recorded attempts and the trials since.
 - Power-down current: unmet after three attempts (Power-down current).
 - The whole-DAC and core transients take 12 to 16 minutes a run on one thread with the extraction,
   near the 15 minutes that a run may take while eight run at once.

@@ -9,41 +9,42 @@ and the specification. No limit was eased for any of them.
 ======  ============================================================  ========  ===========================================================  ==========================================================
 id      failing case                                                  severity  fix                                                          test or run
 ======  ============================================================  ========  ===========================================================  ==========================================================
-DR1     A DC code sweep through the retiming flops lands each         serious   The driver is split into olistep_retimer and olistep_swdrive.  ``linearity`` and ``rout`` fail any run in which a switch
-        operating point on a held latch state, so codes come out                 DC benches run olistep_steer, which stores nothing, with all   gate sits more than 50 mV from its level
-        at random. A clocked staircase would cost up to two hours              256 points in one ngspice session.                           (``olistep_measure.measure.check_gates``)
-        on 8 cores.
-DR2     A helper diode fed by an NMOS copy of VBN itself forms a      serious   IREF enters its own reference diode. The VBN diode is fed     ``wake`` at every corner, from VBN at VSS
+DR1     A DC code sweep through the retiming flops lands each         serious   The driver is split into olistep_retimer and                 ``linearity`` and ``rout`` fail any run in which a switch
+        operating point on a held latch state, so codes come out at             olistep_swdrive. DC benches run olistep_steer, which stores  gate sits more than 50 mV from its level
+        random. A clocked staircase would cost up to two hours on 8             nothing, with all 256 points in one ngspice session.         (``olistep_measure.measure.check_gates``)
+        cores.
+DR2     A helper diode fed by an NMOS copy of VBN itself forms a      serious   IREF enters its own reference diode. The VBN diode is fed    ``wake`` at every corner, from VBN at VSS
         positive loop, so VBN recovers with one diode's gm and                  four times the reference by a PMOS mirror of an NMOS copy,
         wake-up takes 105 to 155 ns.                                            with no loop through VBN.
-DR3     A switch-gate crossing at 0.7 VDDA turns both switches off    serious   olistep_swdrive is make-before-break, with the crossing at or  ``settling`` at every corner; it reports the lowest
-        on every transition. The common-source node collapses and               above V_CS + Vgs(I/2) at ss_cold.                              common-source voltage (cs_min_v) and the VBN excursion
-        VBN is kicked by about 8 mV.                                                                                                           (vbn_excursion_mv)
-DR4     The two power-down rows were met in different states, one     serious   Power-down turns off every VDDA branch whatever the            ``pd_current`` with the reference off (the row) and on
-        with the reference off and one with it on.                              reference does and pulls VBN and VBC to VSS.                   (ipd_ref_on_ua); ``wake`` from VBN at VSS with the
-                                                                                                                                               reference on
-DR5     The INL share took the sigma of one code as the maximum over  serious   sigma_u at most 1.9 % from the all-code formula.               ``doc/error_budget.rst``; ``linearity`` with ten samples;
-        all codes, so the yield was eight times worse than stated.                                                                             ``unit_mismatch``
-DR6     The ss_cold headroom used the typical switch Vgs, which left  serious   Switch 8/0.13 um, current-source saturation voltage 0.15 V.    ``rout`` at ss_cold; the unit's ss_cold operating point
-        between -22 and +20 mV of slack.                                                                                                       in ``doc/design_notes.rst``
-DR7     A bias budget of 0.5 mW left the VBC branch too little        minor     VBC branch at least 200 uA, bias budget 0.85 mW.               ``wake``; ``power``
+DR3     A switch-gate crossing at 0.7 VDDA turns both switches off    serious   olistep_swdrive is make-before-break, with the crossing at   ``settling`` at every corner; it reports the lowest
+        on every transition. The common-source node collapses and               or above V_CS + Vgs(I/2) at ss_cold.                         common-source voltage (cs_min_v) and the VBN excursion
+        VBN is kicked by about 8 mV.                                                                                                         (vbn_excursion_mv)
+DR4     The two power-down rows were met in different states, one     serious   Power-down turns off every VDDA branch whatever the          ``pd_current`` with the reference off (the row) and on
+        with the reference off and one with it on.                              reference does and pulls VBN and VBC to VSS.                 (ipd_ref_on_ua); ``wake`` from VBN at VSS with the
+                                                                                                                                             reference on
+DR5     The INL share took the sigma of one code as the maximum over  serious   sigma_u at most 1.9 % from the all-code formula.             ``doc/error_budget.rst``; ``linearity`` with ten samples;
+        all codes, so the yield was eight times worse than stated.                                                                           ``unit_mismatch``
+DR6     The ss_cold headroom used the typical switch Vgs, which left  serious   Switch 8/0.13 um, current-source saturation voltage 0.15 V.  ``rout`` at ss_cold; the unit's ss_cold operating point in
+        between -22 and +20 mV of slack.                                                                                                     ``doc/design_notes.rst``
+DR7     A bias budget of 0.5 mW left the VBC branch too little        minor     VBC branch at least 200 uA, bias budget 0.85 mW.             ``wake``; ``power``
         current to charge its line within the wake-up budget.
-DR8     The settling budget undercounted the output capacitance and   minor     Output 1.7 pF, driver path 0.75 ns, and a bound on the VBN     ``settling`` at every corner
+DR8     The settling budget undercounted the output capacitance and   minor     Output 1.7 pF, driver path 0.75 ns, and a bound on the VBN   ``settling`` at every corner
         the driver path, and counted on a bias-line tail.                       excursion in place of a tail.
-DR9     A wake-up final value taken too soon after release hides a    minor     The wake bench runs 200 ns after release and its measurement   ``tests/test_measure.py::test_wake_with_a_slow_tail_fails``
-        slow tail.                                                              fails when the last 50 ns drift by more than 0.1 LSB.
-R1      The settling rows can pass on a schematic array while the     serious   Both settling rows stay in ``signoff/pending`` until the       pending rows ``olistep:spec:settling_rise`` and
-        specification asks for the extracted one.                               array is drawn and ``settling`` runs on its extraction.        ``settling_fall``; the drawn array is not built yet
-R2      Nothing holds the routed decoder to the half-cycle launch     serious   The decoder's flow will limit every THERM and BIN output to    not built yet; pending as ``decoder_output_budget``
+DR9     A wake-up final value taken too soon after release hides a    minor     The wake bench runs 200 ns after release and its             ``tests/test_measure.py::test_wake_with_a_slow_tail_fails``
+        slow tail.                                                              measurement fails when the last 50 ns drift by more than
+                                                                                0.1 LSB.
+R1      The settling rows can pass on a schematic array while the     serious   Both settling rows stay in ``signoff/pending`` until the     pending rows ``olistep:spec:settling_rise`` and
+        specification asks for the extracted one.                               array is drawn and ``settling`` runs on its extraction.      ``settling_fall``; the drawn array is not built yet
+R2      Nothing holds the routed decoder to the half-cycle launch     serious   The decoder's flow will limit every THERM and BIN output to  not built yet; pending as ``decoder_output_budget``
         that the retimers need; slack can be positive while the                 0.6 ns after the CLK pin's rising edge at the slow corner.
         retimers capture old codes.
-R3      Data that keeps toggling in power-down draws VDDA current     serious   Each retimer gates its data input with PD in its first stage,  ``pd_current`` with all 19 retimer inputs toggling at
-        in the retimers' input stages (about 17 uA at ff_hot).                  and the bench toggles every input.                            133 MHz
-R4      No bench measured the unit sigma, and ten INL samples cannot  serious   The project's own row ``unit_sigma`` holds 300 units of each   ``unit_mismatch`` at every corner, three draws
-        show a 99.7 % yield.                                                    fixed-seed draw to sigma_u at most 1.9 %.
-R5      A 5 mV VSS drop allows a bowl-shaped error of about 0.4 LSB   serious   The segment map balances each segment's sums of x squared      the map's moments in ``tests/test_segment_map.py``; the
-        of DNL for a segment placed at the centre, and a                        and y squared. The drawn grid's resistance is counted by the   drawn grid's drop by ``make vss-drop`` (see B2)
-        capacitance-only extraction would hide it.                              layout script (see B2).
+R3      Data that keeps toggling in power-down draws VDDA current in  serious   Each retimer gates its data input with PD in its first       ``pd_current`` with all 19 retimer inputs toggling at 133
+        the retimers' input stages (about 17 uA at ff_hot).                     stage, and the bench toggles every input.                    MHz
+R4      No bench measured the unit sigma, and ten INL samples cannot  serious   The project's own row ``unit_sigma`` holds 300 units of      ``unit_mismatch`` at every corner, three draws
+        show a 99.7 % yield.                                                    each fixed-seed draw to sigma_u at most 1.9 %.
+R5      A 5 mV VSS drop allows a bowl-shaped error of about 0.4 LSB   serious   The segment map balances each segment's sums of x squared    the map's moments in ``tests/test_segment_map.py``; the
+        of DNL for a segment placed at the centre, and a                        and y squared. The drawn grid's resistance is counted by     drawn grid's drop by ``make vss-drop`` (see B2)
+        capacitance-only extraction would hide it.                              the layout script (see B2).
 ======  ============================================================  ========  ===========================================================  ==========================================================
 
 Review of the first release
@@ -55,28 +56,31 @@ clean-clone CI run with its run folders). The cases below were found there.
 ======  ============================================================  ========  ===========================================================  ==========================================================
 id      failing case                                                  severity  fix                                                          test or run
 ======  ============================================================  ========  ===========================================================  ==========================================================
-L1      A row with ten samples and no corners is sampled at tt only,  serious   The inl, dnl and single-ended rows name tt, ss_cold and        ``linearity``, ten samples at each corner
+L1      A row with ten samples and no corners is sampled at tt only,  serious   The inl, dnl and single-ended rows name tt, ss_cold and      ``linearity``, ten samples at each corner
         so mismatch was never judged at ss_cold.                                ff_hot.
-L2      The whole sign-off took 330 core-minutes, and a met row ran   serious   KLU in every DC and transient bench, reltol 1e-3 where the     the README's time table from a clean-clone CI run
-        past the 30-minute limit under load, so the verdict                     figures hold, one clock per function code, a 32-sample power
-        depended on the machine's load.                                         sine, and INL and DNL from 21 operating points (B1).
-L3      The transient operating point of olistep_core failed at       serious   With KLU the operating point converges through gmin stepping;  ``settling`` and ``wake`` at ss_cold give values
-        ss_cold, so settling and wake had no slow-corner figure.                no bench change was needed at the reference.
-L4      Power-down current 16.3 uA at ff_hot against 5 uA. The array  serious   Both switches of every unit are turned off in power-down, so   ``pd_current``; attempts recorded in ``doc/design_notes.rst``
-        leaks through each unit's on switch, and the drivers'                   the array has no path from its outputs; the drivers' leakage
-        final stages leak at 105 C.                                             is then cut (see the design notes).
-L5      A full-scale step moves VBN by about 2 mV against the 0.2 mV  serious   The settling bench reports the VBN error left 2.0 ns after     project rows ``vbn_error`` (at most 0.2 mV) and ``cs_min``
-        that the settling budget allowed for a bias line with no                each step and the lowest common-source voltage, every corner,  (at least 0.30 V) at every corner
-        tail.                                                                   on the extracted array.
-L6      The make-before-break crossing had 3.8 mV of margin at        minor     The driver-path block bench was run with mismatch samples at   table in ``doc/design_notes.rst``
-        ff_hot with no mismatch run.                                            ff_hot and ss_cold.
-L7      unit_sigma named no corners, so it ran at tt while the bound  minor     The row names tt, ss_cold and ff_hot.                          ``unit_mismatch`` at every corner
+L2      The whole sign-off took 330 core-minutes, and a met row ran   serious   KLU in every DC and transient bench, reltol 1e-3 where the   the README's time table from a clean-clone CI run
+        past the 30-minute limit under load, so the verdict depended            figures hold, one clock per function code, a 32-sample
+        on the machine's load.                                                  power sine, and INL and DNL from 21 operating points (B1).
+L3      The transient operating point of olistep_core failed at       serious   With KLU the operating point converges through gmin          ``settling`` and ``wake`` at ss_cold give values
+        ss_cold, so settling and wake had no slow-corner figure.                stepping; no bench change was needed at the reference.
+L4      Power-down current 16.3 uA at ff_hot against 5 uA. The array  serious   Both switches of every unit are turned off in power-down,    ``pd_current``; attempts recorded in
+        leaks through each unit's on switch, and the drivers' final             so the array has no path from its outputs; the drivers'      ``doc/design_notes.rst``
+        stages leak at 105 C.                                                   leakage is then cut (see the design notes).
+L5      A full-scale step moves VBN by about 2 mV against the 0.2 mV  serious   The settling bench reports the VBN error left 2.0 ns after   project rows ``vbn_error`` (at most 0.2 mV) and ``cs_min``
+        that the settling budget allowed for a bias line with no                each step and the lowest common-source voltage, every        (at least 0.30 V) at every corner
+        tail.                                                                   corner, on the extracted array.
+L6      The make-before-break crossing had 3.8 mV of margin at        minor     The driver-path block bench was run with mismatch samples    table in ``doc/design_notes.rst`` and key
+        ff_hot with no mismatch run.                                            at ff_hot and ss_cold, and then on the drawn line at every   ``far_end_crossing`` of ``signoff/pending``
+                                                                                corner and crossing: the far end of the line crosses up to
+                                                                                121 mV below, so the case stays open.
+L7      unit_sigma named no corners, so it ran at tt while the bound  minor     The row names tt, ss_cold and ff_hot.                        ``unit_mismatch`` at every corner
         binds at ss_cold.
-L8      Four leaf schematics are typed out by scripts as unwired      serious   Hand-drawn schematics come with the next release; until then   not built yet
-        grids with net labels.                                  for reuse       the generators and their rebuilt checks stay.
-L9      The 38 switch-gate names were written five times, and the     minor     One list in ``benches/include/gates.inc``; one decoder deck    the benches; ``scripts/run_block.py``
+L8      Four leaf schematics are typed out by scripts as unwired      serious   Hand-drawn schematics come with the next release; until      not built yet
+        grids with net labels.                                        for       then the generators and their rebuilt checks stay.
+                                                                      reuse
+L9      The 38 switch-gate names were written five times, and the     minor     One list in ``benches/include/gates.inc``; one decoder deck  the benches; ``scripts/run_block.py``
         decoder block bench was copied for each corner.                         that ``scripts/run_block.py`` runs at any corner.
-L10     The output-impedance operating point was reported to          minor     KLU in the bench; the operating point is checked in each       ``rout`` at every corner
+L10     The output-impedance operating point was reported to          minor     KLU in the bench; the operating point is checked in each     ``rout`` at every corner
         converge through the transient fallback.                                run's log.
 ======  ============================================================  ========  ===========================================================  ==========================================================
 
@@ -86,17 +90,17 @@ Review of the sign-off budget and the drawn array
 ======  ============================================================  ========  ===========================================================  ==========================================================
 id      failing case                                                  severity  fix                                                          test or run
 ======  ============================================================  ========  ===========================================================  ==========================================================
-B1      Priced from measured runs the sign-off reached 250 to 300     serious   Each linearity sample comes from DC operating points at the    ``linearity`` at every corner with ten samples; ``make
-        core-minutes, past what two cores give in 120 minutes.                  21 codes 0, 1, 2, 4, 8, 16 t and 255 and the output            sweep`` sets the full sweep beside it
-                                                                                impedance at codes 0 and 255; every other code is the sum of
-                                                                                its cells. The full sweep is a make target.
-B2      A 5 mV VSS bound allows 0.88 LSB of DNL, a capacitance-only   serious   The segment means of the source voltage must agree within      ``make vss-drop`` on the drawn grid; centroid and drop
-        extraction hides the drop, and a swap of two units of                   0.15 mV at ff_hot. The layout script counts the drawn grid's   tests with two placement slips in
-        different segments passes LVS.                                          resistance and a solver finds the drop.                        ``tests/test_segment_map.py``
-B3      The VBN kick cannot be decoupled to 0.2 mV within the wake    serious   The bound is put on what settling needs, the VBN error at      project row ``vbn_error`` at every corner
+B1      Priced from measured runs the sign-off reached 250 to 300     serious   Each linearity sample comes from DC operating points at the  ``linearity`` at every corner with ten samples; ``make
+        core-minutes, past what two cores give in 120 minutes.                  21 codes 0, 1, 2, 4, 8, 16 t and 255 and the output          sweep`` sets the full sweep beside it
+                                                                                impedance at codes 0 and 255; every other code is the sum
+                                                                                of its cells. The full sweep is a make target.
+B2      A 5 mV VSS bound allows 0.88 LSB of DNL, a capacitance-only   serious   The segment means of the source voltage must agree within    ``make vss-drop`` on the drawn grid; centroid and drop
+        extraction hides the drop, and a swap of two units of                   0.15 mV at ff_hot. The layout script counts the drawn        tests with two placement slips in
+        different segments passes LVS.                                          grid's resistance and a solver finds the drop.               ``tests/test_segment_map.py``
+B3      The VBN kick cannot be decoupled to 0.2 mV within the wake    serious   The bound is put on what settling needs, the VBN error at    project row ``vbn_error`` at every corner
         budget.                                                                 2.0 ns after the step, on the extracted array.
-B4      The model was priced as a 3-minute run although its           minor     Priced as a sweep; the model's cells are the 19 switched       model bench (next release)
+B4      The model was priced as a 3-minute run although its           minor     Priced as a sweep; the model's cells are the 19 switched     model bench (next release)
         transistor side is a full sweep.                                        cells.
-B5      The ss_cold settling budget sits close to the schematic's     minor     The driver-path share is taken from the ss_cold run on the     ``settling`` at ss_cold on the extracted array
+B5      The ss_cold settling budget sits close to the schematic's     minor     The driver-path share is taken from the ss_cold run on the   ``settling`` at ss_cold on the extracted array
         figure.                                                                 extracted array.
 ======  ============================================================  ========  ===========================================================  ==========================================================

@@ -30,11 +30,11 @@ The INL of a unary current-source array, fitted to its end points, is a random w
 ends. Chang treats the INL and DNL of current-source DACs and of segmented arrays in this way
 (*A Top-Down, Constraint-Driven Design Methodology for Analog Integrated Circuits*, Section 2.2). For
 N = 255 units with relative sigma sigma_u the walk is a Brownian bridge, and its largest excursion
-obeys
+obeys::
 
     P(max |INL| > x) ~ 2 exp(-2 x^2 / (N sigma_u^2))
 
-A yield Y over all codes therefore needs
+A yield Y over all codes therefore needs::
 
     sigma_u <= x / ( sqrt(N) sqrt(ln(2 / (1 - Y)) / 2) )
 
@@ -51,7 +51,7 @@ DNL bound and the choice of split
 The worst DNL sits at a segment boundary, where one thermometer segment replaces the whole binary
 section and a unit. At 4/4 sixteen units replace fifteen, so the step has sigma sqrt(31) sigma_u =
 5.57 sigma_u. Fifteen such boundaries must all hold for a 99.7 % yield, so each may fail with
-probability 2e-4 and must hold to 3.72 sigma. The DNL share of 0.42 LSB then gives
+probability 2e-4 and must hold to 3.72 sigma. The DNL share of 0.42 LSB then gives::
 
     sigma_u <= 0.42 / (5.57 x 3.72) = 2.0 %
 
@@ -76,7 +76,7 @@ Output impedance bound
 
 Each output carries 25 ohm (the on-chip 50 ohm beside the bench's 50 ohm). The specification asks for
 at least 20 kohm of full-array output impedance per side at full scale, loads excluded. With all 255
-units on one side in parallel, the unit must have
+units on one side in parallel, the unit must have::
 
     R_unit >= 255 x 20 kohm = 5.1 Mohm
 
@@ -103,7 +103,7 @@ Mismatch data
 
 The kit's statistical models give, for sg13_lv_nmos, a threshold mismatch A_VT of 3.9 mV um and a
 current-factor mismatch A_beta of 0.5 % um for one device (IHP SG13G2 ngspice model library,
-low-voltage MOS mismatch parameters delvto_mm and factuo_mm). The unit sigma is then
+low-voltage MOS mismatch parameters delvto_mm and factuo_mm). The unit sigma is then::
 
     sigma_u = sqrt((gm/I x A_VT)^2 + A_beta^2) / sqrt(W L)
 

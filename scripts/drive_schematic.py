@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Schematic and symbol writer for the driver-path cells."""
+import json
 import os
 import sys
 

@@ -2,9 +2,10 @@
 
 .param vdda={vdd}
 .param iunit=31.4u
-* drawn line: wire of the heaviest extracted line less the complement coupling, metal resistance of
-* its Metal2 bus and Metal3 row tracks, which the capacitance-only extraction leaves out
-.param cwire=355f cpair=11.6f rline=226
+* drawn line, centre-fed: wire of the worst line less the complement coupling, and metal resistance from
+* the bus middle to the farthest unit (83 ohm of Metal2 bus, 70 ohm of Metal3 row track), which the
+* capacitance-only extraction leaves out
+.param cwire=369f cpair=11.7f rline=153
 .option reltol=1e-4 method=gear klu
 
 .include build/netlist/olistep_clkbuf.spice
@@ -69,10 +70,11 @@ xmcs x vbn vss vss sg13_lv_nmos w=7.2u l=1.1u ng=4 m=1 as=1.908p ad=1.368p ps=12
 .ends
 
 * DRAWN LINES
-* each line in two sections from the array edge (swp, swn) to its far end, half the units at each node
-.subckt drawnline edge middle far vss
-cedge edge vss {cwire/4}
-rnear edge middle {rline/2}
+* each line in two sections from its feed point at the bus middle (swp, swn) to its far end, half the
+* units at each node
+.subckt drawnline feed middle far vss
+cfeed feed vss {cwire/4}
+rnear feed middle {rline/2}
 cmiddle middle vss {cwire/2}
 rfar middle far {rline/2}
 cfar far vss {cwire/4}

@@ -64,17 +64,17 @@ present driver.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| function_tt, function, code error (function) | at most 1.0 LSB | 1.38 LSB | 2.06 LSB | 1.04 LSB | CI | missed, pending |
-| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 399.7 mV | 400.9 mV | 399.2 mV | CI | met |
+| function_tt, function, code error (function) | at most 1.0 LSB | 0.220 LSB | 0.662 LSB | 0.119 LSB | sim | met |
+| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.4 mV | 402.1 mV | 399.6 mV | sim | met |
 | inl (linearity, mismatch) | at most 0.75 LSB | 0.08 to 0.35 (9 samples) | 0.15 to 0.42 (8 samples) | 0.11 to 0.19 (3 samples) | CI, sim at ss_cold | met where run |
 | inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.16 to 0.45 | 0.14 to 0.21 | as above | met where run |
 | dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.10 to 0.12 | as above | met where run |
 | dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.11 to 0.12 | as above | met where run |
 | rout_outp, rout_outn (rout) | at least 20 kohm | 54.1 kohm | 66.4 kohm | 46.7 kohm | sim | met |
 | array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | signoff run of that configuration | met |
-| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.98 / 0.94 ns | 1.30 / 1.26 ns (sim) | 0.84 / 0.68 ns | own, sim at ss_cold | met |
-| vbn_error, project row (settling) | at most 0.2 mV | 1.16 mV | 1.13 mV (sim) | 1.14 mV | own, sim at ss_cold | missed, pending |
-| cs_min, project row (settling) | at least 0.30 V | 0.555 V | 0.402 V | 0.731 V | own | met |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | sim | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | sim | met |
+| cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | sim | met |
 | wake (wake) | at most 100 ns | 38.7 ns | 42.9 ns | 47.4 ns | sim; tt and ff_hot with the driver before its power-down change | met |
 | pd_current (pd_current) | at most 5 uA | | | 15.48 uA (15.49 with the reference on) | sim | unmet after three attempts, pending |
 | power (power) | at most 24 mW | 14.29 mW | | | sim | met |
@@ -118,7 +118,8 @@ make test       # the decoder's Icarus bench and the measurement, generator and 
 array's rule script (`make rules`) and its VSS drop (`make vss-drop`), and then `signoff run` whole on
 every configuration in `signoff/`. Items not met or not built yet are listed in `signoff/pending`,
 which CI prints. Longer runs stay out of CI as make targets: `make sweep` (the full 256-code DC sweep
-beside the linearity bench) and `make crossings` (the short benches at the crossings of the ranges).
+beside the linearity bench; its ten tt samples agree with the linearity bench within 0.0005 LSB, recorded
+in `doc/design_notes.rst`) and `make crossings` (the short benches at the crossings of the ranges).
 
 ## Documents
 
