@@ -19,7 +19,10 @@ xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18
 * KLU; this deck runs no .noise. The ring pads' common-source nodes float whenever both of their
 * switches are off, and at -40 C their leakage is too small for a regular matrix, so every node gets a
 * 1 Tohm shunt (10 pA at 10 V, about 1e-8 LSB).
-.options klu rshunt=1e12
+* A step that flips a driver needs gmin stepping whatever the step, so the sweep takes whole codes (no
+* make states between them), skips the operating-point retry (noopiter) and gives up plain Newton after
+* 20 iterations (itl2): half the iterations of the default, with the same levels.
+.options klu rshunt=1e12 noopiter itl2=20
 
 .control
 set num_threads=1
@@ -28,7 +31,7 @@ save v(outp) v(outn) $gates
 
 * CELL OUTPUTS
 * code 0, each binary weight alone, one thermometer segment more at each step, then code 255
-dc vindex 0 20 0.5
+dc vindex 0 20 1
 wrdata linearity.dat v(outp) v(outn) $gates
 
 * OUTPUT IMPEDANCE at codes 0 and 255

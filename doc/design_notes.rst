@@ -379,11 +379,17 @@ Benches and sign-off budget
 ---------------------------
 
 - INL and DNL come from 21 DC operating points of olistep_steer (codes 0, 1, 2, 4, 8, 16 t and 255,
-  visited with a make state between steps) and one AC point at codes 0 and 255, which gives each
+  swept in whole steps) and one AC point at codes 0 and 255, which gives each
   side's impedance with none and with all of the units on it. Each side's drop is u = W / (1 + rho n),
   where n units steer into it and rho is one unit's output conductance times the load, so every code's
   W is the sum of its cells'. ``closure_lsb`` is the distance between code 255 as measured and as summed
   (0.0003 LSB at tt). A linearity run takes about 3 minutes on the extraction.
+- Every step that flips a driver falls back to gmin stepping (33 of the 41 points of the first sweep
+  with make states between codes at tt, sample 1). Whole steps, no operating-point retry (noopiter)
+  and plain Newton given up after 20 iterations (itl2) cut the iterations from 10055 to 3782 and the
+  time from 298 to 143 s (one run of that sample, two runs at once), with INL, DNL and the gate check
+  equal to six digits. A gmin factor of 100 (7316 iterations) or 1000 (gmin stepping failed, source
+  stepping), source stepping alone (failed) and itl2 of 500 (slower) were worse.
 - The full 256-code sweep (``make sweep``, ``benches/sweep.toml``) visits the codes in an order that
   moves one driver a step, binary Gray order inside a thermometer level with each level walked the
   other way, and ``scripts/compare_sweep.py`` sets each sample beside the linearity bench's sample of

@@ -19,8 +19,9 @@ def gates_for(code, vdda):
     return [vdda if on else 0.0 for on in states] + [0.0 if on else vdda for on in states]
 
 
-def sweep_table(path, order, outp, outn, vdda=1.2, gate_fault=None):
-    """A DC sweep table as the benches write it: the codes of an order, with a make state between two steps."""
+def sweep_table(path, order, outp, outn, vdda=1.2, gate_fault=None, make_states=True):
+    """A DC sweep table as the benches write it: the codes of an order, with or without a make state
+    between two steps (the sweep deck visits them, the linearity deck steps whole codes)."""
     visited = codes.ORDERS[order]()
     gates = {code: gates_for(code, vdda) for code in visited}
     if gate_fault:
@@ -30,7 +31,7 @@ def sweep_table(path, order, outp, outn, vdda=1.2, gate_fault=None):
     for step, code in enumerate(visited):
         x.append(step)
         rows.append(code)
-        if step < len(visited) - 1:
+        if make_states and step < len(visited) - 1:
             # make states between two steps carry junk that must not count
             x.append(step + 0.5)
             rows.append(None)
@@ -78,9 +79,9 @@ class ModelDac:
     def impedance(self, code):
         return self.load / (1 + self.rho * code), self.load / (1 + self.rho * (255 - code))
 
-    def write_cell_run(self, folder, gate_fault=None):
+    def write_cell_run(self, folder, gate_fault=None, make_states=True):
         outp, outn = self.levels()
-        sweep_table(folder / "linearity.dat", "cell", outp, outn, self.vdda, gate_fault)
+        sweep_table(folder / "linearity.dat", "cell", outp, outn, self.vdda, gate_fault, make_states)
         for code in (0, 255):
             zp, zn = self.impedance(code)
             write_table(folder / f"impedance_{code}.dat", [1e3], [[zp], [zn]])
@@ -174,6 +175,16 @@ def test_cell_levels_rebuild_every_code(tmp_path):
     assert max(abs(a - b) for a, b in zip(built_p + built_n, outp + outn)) < 1e-9
     assert figures == pytest.approx({**measure.linearity_figures(outp, outn), "gate_error_mv": 0.0,
                                      "closure_lsb": 0.0}, abs=1e-6)
+
+
+def test_whole_steps_read_like_steps_with_make_states(tmp_path):
+    dac = ModelDac(errors={7: 0.3, 2: -0.1})
+    (tmp_path / "half").mkdir()
+    (tmp_path / "whole").mkdir()
+    with_make = measure.linearity(dac.write_cell_run(tmp_path / "half"), dac.vdda)
+    whole = measure.linearity(dac.write_cell_run(tmp_path / "whole", make_states=False), dac.vdda)
+    assert whole == pytest.approx(with_make, abs=1e-12)
+    assert whole["dnl_lsb"] > 0.1
 
 
 def test_one_heavy_segment_gives_its_dnl(tmp_path):
