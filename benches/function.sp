@@ -31,8 +31,9 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
-* KLU; this deck runs no .noise. trtol loosens only the step-size control
-.options klu method=gear reltol=1e-3 trtol=20
+* KLU; this deck runs no .noise. trtol loosens only the step-size control: 40 takes 2467 time points
+* against 3904 with 20, and moves the code error by 0.002 LSB at tt
+.options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
 save v(outp) v(outn)

@@ -433,7 +433,16 @@ Benches and sign-off budget
 - The transients of the core and the whole DAC use KLU, reltol 1e-3 and trtol 20, and wake trtol 60,
   which moved a 60 ns wake trial by under 10 uV and took a quarter less time. With trtol 60 the power
   bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function keep
-  trtol 20. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
+  trtol 20.
+- The function transient took 16.6 minutes at tt with trtol 20 (one run, three at once), and 18 to
+  19.4 minutes a run in the clean-clone CI run with eight at once, past the 15 minutes allowed. Trials
+  at tt, one run each: abstol 1e-10 and vntol 1e-5 changed nothing (1006 s against 999 s, the same
+  3904 time points); trapezoidal integration took 685 s and moved the code error from 0.2195 to
+  0.2255 LSB; trtol 40 took 721 s (2467 time points) and gave 0.2217 LSB and 400.338 mV against
+  400.352 mV. The function deck now uses trtol 40. At the other corners (one run each, two at once) it
+  took 612 s at ss_cold and 609 s at ff_hot and gave 0.703 and 0.121 LSB against 0.662 and 0.119 LSB
+  with trtol 20: the coarser steps read the ss_cold code error 0.04 LSB higher, toward the limit, not
+  away from it. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
 - The function pattern holds each code one clock period and the power sine has 32 coherent samples.
 - Removing the VSS mesh and the unit's output capacitors from the array netlist, and simulating the
   extraction, cut the linearity run from about 3.9 to 3.1 minutes at tt, although the extraction writes
