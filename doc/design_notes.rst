@@ -480,5 +480,8 @@ Open items
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
 - Power-down current: unmet after three attempts (Power-down current).
-- The whole-DAC and core transients take 12 to 16 minutes a run on one thread with the extraction,
-  near the 15 minutes that a run may take while eight run at once.
+- Sign-off budget: a clean-clone CI run took 226.7 core-minutes (README, time table), under the
+  ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 99 and the
+  function transient from 55 to 42 core-minutes (Benches and sign-off budget). The whole-DAC and core
+  transients take 12 to 15 minutes a run while eight run at once; the power transient took 15.0
+  minutes in that run and 13.3 in the one before, at the limit of 15.

@@ -55,52 +55,58 @@ of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice.
 ## Results
 
 The array figures come from its extraction (capacitance only); the other leaf cells are schematics
-with junction areas and estimated wire loads. No figure comes from a model. The clean-clone sign-off
-run of this release was stopped after 50 minutes, because six ss_cold linearity samples hung at a
-singular matrix (mended since, see `doc/design_notes.rst`, Benches and sign-off budget), so each
-figure below names the run that made it: CI is that interrupted clean-clone run, sim is
-`signoff sim signoff/olistep.toml BENCH --corner C`, and own is the settling deck run directly with the
-present driver.
+with junction areas and estimated wire loads. No figure comes from a model. Every figure below comes
+from a clean-clone run of `bash .ci/run` (empty HOME, 8 cores, eight runs at once) on 2026-12-24,
+except where the run column names another.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| function_tt, function, code error (function) | at most 1.0 LSB | 0.220 LSB | 0.662 LSB | 0.119 LSB | sim | met |
-| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.4 mV | 402.1 mV | 399.6 mV | sim | met |
-| inl (linearity, mismatch) | at most 0.75 LSB | 0.08 to 0.35 (9 samples) | 0.15 to 0.42 (8 samples) | 0.11 to 0.19 (3 samples) | CI, sim at ss_cold | met where run |
-| inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.16 to 0.45 | 0.14 to 0.21 | as above | met where run |
-| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.10 to 0.12 | as above | met where run |
-| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.12 to 0.26 | 0.11 to 0.12 | as above | met where run |
-| rout_outp, rout_outn (rout) | at least 20 kohm | 54.1 kohm | 66.4 kohm | 46.7 kohm | sim | met |
-| array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | signoff run of that configuration | met |
-| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | sim | met |
-| vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | sim | met |
-| cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | sim | met |
-| wake (wake) | at most 100 ns | 38.7 ns | 42.9 ns | 47.4 ns | sim; tt and ff_hot with the driver before its power-down change | met |
-| pd_current (pd_current) | at most 5 uA | | | 15.48 uA (15.49 with the reference on) | sim | unmet after three attempts, pending |
-| power (power) | at most 24 mW | 14.29 mW | | | sim | met |
-| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | | 1.56 to 1.81 % | 1.05 to 1.23 % | sim | met |
+| function_tt, function, code error (function) | at most 1.0 LSB | 0.222 LSB | 0.703 LSB | 0.121 LSB | CI | met |
+| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.3 mV | 402.3 mV | 399.6 mV | CI | met |
+| inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.08 to 0.35 | 0.10 to 0.42 | 0.08 to 0.28 | CI | met |
+| inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.12 to 0.45 | 0.10 to 0.31 | CI | met |
+| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
+| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
+| rout_outp, rout_outn (rout) | at least 20 kohm | 55.1 kohm | 67.5 kohm | 47.7 kohm | CI | met |
+| array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | CI | met |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | CI | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | CI | met |
+| cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | CI | met |
+| wake (wake) | at most 100 ns | 43.9 ns | 40.5 ns | 41.7 ns | CI | met |
+| pd_current (pd_current) | at most 5 uA | | | 15.46 uA (15.47 with the reference on) | CI | unmet after three attempts, pending |
+| power (power) | at most 24 mW | 13.93 mW | | | CI | met |
+| unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
 
-The drawn array passes DRC and LVS (``signoff run signoff/olistep_array.toml`` ended SIGNOFF PASS), its
-VSS segment means agree within 0.061 mV (``make vss-drop``, limit 0.15 mV), and the project's own rule
-script finds no LU.b or wide-line spacing violation (``make rules``).
+The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml` ended SIGNOFF PASS), its
+VSS segment means agree within 0.061 mV (`make vss-drop`, limit 0.15 mV), and the project's own rule
+script finds no LU.b or wide-line spacing violation (`make rules`). `signoff run signoff/olistep.toml`
+ends SIGNOFF OPEN: every failing item is on `signoff/pending`, which also lists the review case still
+open on the drawn line (the make-before-break crossing at the far end of a switch-gate line, judged
+on the driver-path block bench) and the parts of the next release.
 
 ### Time of the sign-off runs
 
-From the interrupted clean-clone CI run on 8 cores, eight runs at once (``scripts/ci_times.py``):
+From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_times.py`, printed by
+`.ci/run`); CI took 37 minutes in all.
 
 | bench | corner | runs | minutes a run (mean, longest) | core-minutes |
 |---|---|---|---|---|
-| function | tt, ss_cold, ff_hot | 3 | 19.1, 20.3 | 57.2 |
-| linearity | tt | 10 | 7.5, 8.4 | 75.3 |
-| linearity | ss_cold, before the shunt | 10 | hung past 25 minutes | not counted |
-| linearity | ss_cold, with the shunt (sim, eight at once) | 8 | 5.8 | 46 |
+| function | tt, ss_cold, ff_hot | 3 | 14.1, 14.4 | 42.3 |
+| linearity | tt | 10 | 2.9, 3.3 | 29.4 |
+| linearity | ss_cold | 10 | 4.0, 4.6 | 39.8 |
+| linearity | ff_hot | 10 | 3.0, 3.2 | 29.7 |
+| wake | tt, ss_cold, ff_hot | 3 | 12.2, 12.4 | 36.6 |
+| power | tt | 1 | 15.0 | 15.0 |
+| pd_current | ff_hot | 1 | 12.3 | 12.3 |
+| settling | tt, ss_cold, ff_hot | 3 | 4.0, 4.2 | 12.0 |
+| rout | tt, ss_cold, ff_hot | 3 | 1.1, 1.1 | 3.3 |
+| unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.2, 0.2 | 1.8 |
+| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.5, 0.7 | 1.6 |
+| planted fault bias_replica_source (rout) | tt, ss_cold, ff_hot | 3 | 0.9, 1.0 | 2.8 |
+| total | | 59 | longest 15.0 | 226.7 |
 
-The rest of the run was not reached. One run at a time, the same benches took: function 15.6 minutes,
-wake 11.8 minutes (ff_hot), power 14.9 minutes, linearity 3.1 minutes, settling 3 minutes, rout 1 to
-1.5 minutes, unit_mismatch under 1 minute. Under eight-way load a run takes up to twice as long, so the
-whole-DAC and whole-core transients exceed the 15 minutes a run may take then, and the sign-off exceeds
-its 200 core-minute budget. Those three benches set ``minutes = 60`` so that the verdict does not
-depend on the load.
+The whole sign-off took 226.7 core-minutes: under the ceiling of 240, over the target of 200. The
+power transient took 15.0 minutes, at the limit of 15 minutes a run while eight run at once.
 
 ## Set-up
 
