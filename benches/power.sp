@@ -32,7 +32,8 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
 * KLU; this deck runs no .noise. trtol loosens only the step-size control
-.options klu method=gear reltol=1e-3 trtol=20
+* trtol 40 gave 13.976 mW against 13.930 mW with 20 at tt, in 10 minutes alone against about 13
+.options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
 save i(vdda)

@@ -432,7 +432,7 @@ Benches and sign-off budget
   supply failed the same way in the rout bench).
 - The transients of the core and the whole DAC use KLU, reltol 1e-3 and trtol 20, and wake trtol 60,
   which moved a 60 ns wake trial by under 10 uV and took a quarter less time. With trtol 60 the power
-  bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function keep
+  bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function first kept
   trtol 20.
 - The function transient took 16.6 minutes at tt with trtol 20 (one run, three at once), and 18 to
   19.4 minutes a run in the clean-clone CI run with eight at once, past the 15 minutes allowed. Trials
@@ -442,7 +442,8 @@ Benches and sign-off budget
   400.352 mV. The function deck now uses trtol 40. At the other corners (one run each, two at once) it
   took 612 s at ss_cold and 609 s at ff_hot and gave 0.703 and 0.121 LSB against 0.662 and 0.119 LSB
   with trtol 20: the coarser steps read the ss_cold code error 0.04 LSB higher, toward the limit, not
-  away from it. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
+  away from it. The power transient took 13.3 and 15.0 minutes in two CI runs with trtol 20; with
+  trtol 40 it took 606 s alone at tt and gave 13.976 mW against 13.930 mW, and now uses it. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
 - The function pattern holds each code one clock period and the power sine has 32 coherent samples.
 - Removing the VSS mesh and the unit's output capacitors from the array netlist, and simulating the
   extraction, cut the linearity run from about 3.9 to 3.1 minutes at tt, although the extraction writes
@@ -484,4 +485,4 @@ Open items
   ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 99 and the
   function transient from 55 to 42 core-minutes (Benches and sign-off budget). The whole-DAC and core
   transients take 12 to 15 minutes a run while eight run at once; the power transient took 15.0
-  minutes in that run and 13.3 in the one before, at the limit of 15.
+  minutes in that run and 13.3 in the one before, at the limit of 15, and then moved to trtol 40.
