@@ -274,6 +274,11 @@ ss_cold_bcs     -5.0                  865              0.475        0.447
 ff_hot_wcs      -114.5                439              0.859        0.762
 ==============  ====================  ===============  ===========  ==========================
 
+A settling run on an RC extraction of the array (the cell's ``parasitics = "rc"`` in a copy of
+``signoff/olistep.toml``, 48,046 resistors) was stopped by signoff at 30 minutes at tt without a value,
+and a direct run of the same deck was stopped unfinished to free the cores, so the line's resistance
+is judged on this block bench alone.
+
 The design's driver path holds no kit passive, so the bcs and wcs crossings repeat ss_cold and ff_hot.
 The common-source node dips by 28 to 108 mV in a transition and stays at least 0.14 V above the
 0.30 V of cs_min at every corner, so the miss costs glitch, not headroom; the crossing rule of review
@@ -432,8 +437,8 @@ Benches and sign-off budget
   supply failed the same way in the rout bench).
 - The transients of the core and the whole DAC use KLU, reltol 1e-3 and trtol 20, and wake trtol 60,
   which moved a 60 ns wake trial by under 10 uV and took a quarter less time. With trtol 60 the power
-  bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function first kept
-  trtol 20.
+  bench stopped at 94 ns with a timestep too small at a bench clock buffer, so power and function
+  first kept trtol 20.
 - The function transient took 16.6 minutes at tt with trtol 20 (one run, three at once), and 18 to
   19.4 minutes a run in the clean-clone CI run with eight at once, past the 15 minutes allowed. Trials
   at tt, one run each: abstol 1e-10 and vntol 1e-5 changed nothing (1006 s against 999 s, the same
@@ -443,7 +448,9 @@ Benches and sign-off budget
   took 612 s at ss_cold and 609 s at ff_hot and gave 0.703 and 0.121 LSB against 0.662 and 0.119 LSB
   with trtol 20: the coarser steps read the ss_cold code error 0.04 LSB higher, toward the limit, not
   away from it. The power transient took 13.3 and 15.0 minutes in two CI runs with trtol 20; with
-  trtol 40 it took 606 s alone at tt and gave 13.976 mW against 13.930 mW, and now uses it. The settling bench keeps reltol 1e-4, because reltol 1e-3 moved settling by 0.04 to 0.05 ns.
+  trtol 40 it took 606 s alone at tt and gave 13.976 mW against 13.930 mW, and now uses it (12.1
+  minutes in the last CI run). The settling bench keeps reltol 1e-4, because reltol 1e-3 moved
+  settling by 0.04 to 0.05 ns.
 - The function pattern holds each code one clock period and the power sine has 32 coherent samples.
 - Removing the VSS mesh and the unit's output capacitors from the array netlist, and simulating the
   extraction, cut the linearity run from about 3.9 to 3.1 minutes at tt, although the extraction writes
@@ -481,8 +488,8 @@ Open items
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
 - Power-down current: unmet after three attempts (Power-down current).
-- Sign-off budget: a clean-clone CI run took 226.7 core-minutes (README, time table), under the
-  ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 99 and the
-  function transient from 55 to 42 core-minutes (Benches and sign-off budget). The whole-DAC and core
-  transients take 12 to 15 minutes a run while eight run at once; the power transient took 15.0
-  minutes in that run and 13.3 in the one before, at the limit of 15, and then moved to trtol 40.
+- Sign-off budget: the last clean-clone CI run took 222.4 core-minutes (README, time table), under
+  the ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 98 and the
+  function transient from 55 to 43 core-minutes (Benches and sign-off budget). The whole-DAC and core
+  transients take 12 to 14.7 minutes a run while eight run at once; the power transient, 15.0 minutes
+  in the run before with trtol 20, took 12.1 with trtol 40.

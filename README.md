@@ -74,7 +74,7 @@ except where the run column names another.
 | cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | CI | met |
 | wake (wake) | at most 100 ns | 43.9 ns | 40.5 ns | 41.7 ns | CI | met |
 | pd_current (pd_current) | at most 5 uA | | | 15.46 uA (15.47 with the reference on) | CI | unmet after three attempts, pending |
-| power (power) | at most 24 mW | 13.93 mW | | | CI | met |
+| power (power) | at most 24 mW | 13.98 mW | | | CI | met |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
 
 The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml` ended SIGNOFF PASS), its
@@ -87,26 +87,27 @@ on the driver-path block bench) and the parts of the next release.
 ### Time of the sign-off runs
 
 From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_times.py`, printed by
-`.ci/run`); CI took 37 minutes in all.
+`.ci/run`); CI took 34 minutes in all.
 
 | bench | corner | runs | minutes a run (mean, longest) | core-minutes |
 |---|---|---|---|---|
-| function | tt, ss_cold, ff_hot | 3 | 14.1, 14.4 | 42.3 |
-| linearity | tt | 10 | 2.9, 3.3 | 29.4 |
-| linearity | ss_cold | 10 | 4.0, 4.6 | 39.8 |
-| linearity | ff_hot | 10 | 3.0, 3.2 | 29.7 |
-| wake | tt, ss_cold, ff_hot | 3 | 12.2, 12.4 | 36.6 |
-| power | tt | 1 | 15.0 | 15.0 |
-| pd_current | ff_hot | 1 | 12.3 | 12.3 |
-| settling | tt, ss_cold, ff_hot | 3 | 4.0, 4.2 | 12.0 |
-| rout | tt, ss_cold, ff_hot | 3 | 1.1, 1.1 | 3.3 |
+| function | tt, ss_cold, ff_hot | 3 | 14.4, 14.7 | 43.3 |
+| linearity | tt | 10 | 3.2, 3.4 | 31.9 |
+| linearity | ss_cold | 10 | 3.8, 4.3 | 37.8 |
+| linearity | ff_hot | 10 | 2.9, 3.1 | 28.6 |
+| wake | tt, ss_cold, ff_hot | 3 | 11.9, 12.1 | 35.8 |
+| power | tt | 1 | 12.1 | 12.1 |
+| pd_current | ff_hot | 1 | 12.6 | 12.6 |
+| settling | tt, ss_cold, ff_hot | 3 | 3.7, 4.0 | 11.0 |
+| rout | tt, ss_cold, ff_hot | 3 | 1.0, 1.1 | 3.0 |
 | unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.2, 0.2 | 1.8 |
-| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.5, 0.7 | 1.6 |
+| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.6, 0.7 | 1.7 |
 | planted fault bias_replica_source (rout) | tt, ss_cold, ff_hot | 3 | 0.9, 1.0 | 2.8 |
-| total | | 59 | longest 15.0 | 226.7 |
+| total | | 59 | longest 14.7 | 222.4 |
 
-The whole sign-off took 226.7 core-minutes: under the ceiling of 240, over the target of 200. The
-power transient took 15.0 minutes, at the limit of 15 minutes a run while eight run at once.
+The whole sign-off took 222.4 core-minutes: under the ceiling of 240, over the target of 200. No run
+passed the 15 minutes a run may take while eight run at once (the longest, function at ff_hot, took
+14.7).
 
 ## Set-up
 
