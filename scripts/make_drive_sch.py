@@ -109,7 +109,7 @@ def side(x, other_sense, data):
             sense_delay(x, other_sense) +
             inv('Y' + x, sense, 'Y' + x, w.get('yn', 0.3), w.get('yp', 1.0), ln=w.get('yl', 0.13)) + [
             p('MX%s1' % x, w.get('xp', 4.0), 'H' + x, data, 'VDDA'),
-            p('MX%s2' % x, w.get('xps', w.get('xp', 4.0)), 'X' + x, 'Y' + x, 'H' + x),
+            p('MX%s2' % x, w.get('xp', 4.0), 'X' + x, 'Y' + x, 'H' + x),
             p('MX%s5' % x, w.get('xpd', 0.5), 'X' + x, 'PDB', 'VDDA'),
             n('MX%s3' % x, w.get('xn', 3.0), 'X' + x, data, 'F'),
             n('MX%s4' % x, w.get('xyn', 0.5), 'X' + x, 'Y' + x, 'F')] +
