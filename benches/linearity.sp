@@ -30,7 +30,7 @@ set num_threads=1
 save v(outp) v(outn) $gates
 
 * CELL OUTPUTS
-* code 0, each binary weight alone, one thermometer segment more at each step, then code 255
+* one driver more a step: codes 0, 1, 3, 7, 15, then 31 to 255 one thermometer segment at a time, then 254
 dc vindex 0 20 1
 wrdata linearity.dat v(outp) v(outn) $gates
 
@@ -38,7 +38,7 @@ wrdata linearity.dat v(outp) v(outn) $gates
 alter vindex dc = 0
 ac lin 1 1k 1k
 wrdata impedance_0.dat real(v(outp)) imag(v(outn))
-alter vindex dc = 20
+alter vindex dc = 19
 ac lin 1 1k 1k
 wrdata impedance_255.dat real(v(outp)) imag(v(outn))
 .endc

@@ -61,13 +61,13 @@ save i(vdda)
 
 * REFERENCE OFF, the row's state
 alter iref dc = 0
-tran 200p 40n
+tran 200p 25n
 wrdata pd_off.dat i(vdda)
 
 * REFERENCE ON, reported beside it
 reset
 alter iref dc = 100u
-tran 200p 40n
+tran 200p 25n
 wrdata pd_on.dat i(vdda)
 .endc
 .end

@@ -60,9 +60,9 @@ xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 .control
 set num_threads=1
 save v(outp) v(outn) v(pd) v(xdut.xsteer.xsource.vbc)
-tran 200p 220n
+tran 200p 170n
 wrdata wake.dat v(outp) v(outn) v(pd)
 meas tran release when v(pd)=0.6 fall=1
-meas tran vbc_final avg v(xdut.xsteer.xsource.vbc) from=200n to=220n
+meas tran vbc_final avg v(xdut.xsteer.xsource.vbc) from=150n to=170n
 .endc
 .end

@@ -383,12 +383,17 @@ total                 16.316     15.480     8.756
 Benches and sign-off budget
 ---------------------------
 
-- INL and DNL come from 21 DC operating points of olistep_steer (codes 0, 1, 2, 4, 8, 16 t and 255,
-  swept in whole steps) and one AC point at codes 0 and 255, which gives each
-  side's impedance with none and with all of the units on it. Each side's drop is u = W / (1 + rho n),
-  where n units steer into it and rho is one unit's output conductance times the load, so every code's
-  W is the sum of its cells'. ``closure_lsb`` is the distance between code 255 as measured and as summed
-  (0.0003 LSB at tt). A linearity run takes about 3 minutes on the extraction.
+- INL and DNL come from 21 DC operating points of olistep_steer, swept in whole steps with one driver
+  more at each step (codes 0, 1, 3, 7, 15, then 31 to 255 one thermometer segment at a time, then 254),
+  and one AC point at codes 0 and 255, which gives each side's impedance with none and with all of the
+  units on it. Each side's drop is u = W / (1 + rho n), where n units steer into it and rho is one unit's
+  output conductance times the load, so every code's W is the sum of its cells'. A cell's W is the step
+  that it adds to the code before it. ``closure_lsb`` is the distance between code 254 as measured and
+  as summed (0.00002 LSB at tt without mismatch). A linearity run takes about 3 minutes on the extraction.
+- The first cell order (codes 0, 1, 2, 4, 8, 16 t and 255) moved up to four drivers in a step, 27 moves
+  in 20 steps. At tt without mismatch, run side by side with the order above, its DC sweep took 114 s
+  against 104 s, and the 256 levels of the two orders differ by at most 0.0005 LSB on either side
+  (differential INL 0.00056 against 0.00055 LSB).
 - Every step that flips a driver falls back to gmin stepping (33 of the 41 points of the first sweep
   with make states between codes at tt, sample 1). Whole steps, no operating-point retry (noopiter)
   and plain Newton given up after 20 iterations (itl2) cut the iterations from 10055 to 3782 and the
@@ -452,6 +457,12 @@ Benches and sign-off budget
   minutes in the last CI run). The settling bench keeps reltol 1e-4, because reltol 1e-3 moved
   settling by 0.04 to 0.05 ns.
 - The function pattern holds each code one clock period and the power sine has 32 coherent samples.
+- The power-down current is averaged from 10 to 25 ns, two periods of the toggling data and six of
+  the clock, in place of 10 to 40 ns: 15.472 uA (15.478 with the reference on) against 15.463 uA at
+  ff_hot, in 7.1 minutes alone for both transients. Looser tolerances (reltol 1e-3, trtol 60) read
+  15.313 uA, 1 % lower, and were not taken.
+- The wake record ends at 170 ns in place of 220 ns, 150 ns after PD falls: wake 43.873 ns at tt
+  against 43.877 ns, in 8.6 minutes alone. The final value is still judged over the last 50 ns.
 - Removing the VSS mesh and the unit's output capacitors from the array netlist, and simulating the
   extraction, cut the linearity run from about 3.9 to 3.1 minutes at tt, although the extraction writes
   9 devices a unit (every finger) against 4 in the schematic.

@@ -7,8 +7,12 @@ DRIVERS = THERMOMETER + BINARY
 
 
 def cell_codes():
-    """Code 0, each binary weight alone, one thermometer segment more at each step, then code 255."""
-    return [0] + [1 << bit for bit in range(BINARY)] + [16 * level for level in range(1, 16)] + [CODES - 1]
+    """One driver more at each step: code 0, the binary weights added one by one (1, 3, 7, 15), one
+    thermometer segment more at each step with every binary weight on (31 to 255), then code 254, which
+    checks the sum."""
+    binary = [(1 << bit) - 1 for bit in range(BINARY + 1)]
+    thermometer = [16 * level + 15 for level in range(1, 16)]
+    return binary + thermometer + [CODES - 2]
 
 
 def gray_codes():

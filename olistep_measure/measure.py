@@ -156,11 +156,12 @@ def impedances(path):
 
 
 def cell_levels(measured, impedance_zero, impedance_full, vdda):
-    """Every code's output levels from the 21 cell codes and each side's output conductance.
+    """Every code's output levels from the cell codes and each side's output conductance.
 
     Each side's drop is u = W / (1 + rho n), where n units steer into it, rho is one unit's output conductance
     times the side's load, and W is the drop that the steered currents would give at zero output conductance.
-    W adds up cell by cell, so every code follows from the cells' W."""
+    W adds up cell by cell, so every code follows from the cells' W. Each cell's W is the step that it adds
+    to the code before it; code 254, summed and measured, gives the closure."""
     lsb_units = CODES - 1
     (zp_zero, zn_zero), (zp_full, zn_full) = impedance_zero, impedance_full
     rho = {"p": (zp_zero / zp_full - 1) / lsb_units, "n": (zn_full / zn_zero - 1) / lsb_units}
@@ -177,8 +178,8 @@ def cell_levels(measured, impedance_zero, impedance_full, vdda):
 
     cells = {}
     for side in "pn":
-        weights = [drop_free(side, 1 << bit) - drop_free(side, 0) for bit in range(BINARY)]
-        weights += [drop_free(side, 16 * (level + 1)) - drop_free(side, 16 * level) for level in range(THERMOMETER)]
+        weights = [drop_free(side, (2 << bit) - 1) - drop_free(side, (1 << bit) - 1) for bit in range(BINARY)]
+        weights += [drop_free(side, 16 * level + 31) - drop_free(side, 16 * level + 15) for level in range(THERMOMETER)]
         cells[side] = weights
     levels = {"p": [], "n": []}
     for code in range(CODES):
@@ -187,7 +188,8 @@ def cell_levels(measured, impedance_zero, impedance_full, vdda):
         for side in "pn":
             drop = drop_free(side, 0) + sum(weight for weight, state in zip(cells[side], on) if state)
             levels[side].append(vdda - drop / (1 + rho[side] * units(side, code)))
-    closure = max(abs(levels[side][lsb_units] - measured[lsb_units][side_index[side]]) for side in "pn")
+    check = CODES - 2
+    closure = max(abs(levels[side][check] - measured[check][side_index[side]]) for side in "pn")
     return levels["p"], levels["n"], closure / SIDE_LSB_V
 
 

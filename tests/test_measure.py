@@ -212,7 +212,7 @@ def test_worse_side_is_taken_in_both_orders(tmp_path):
     dac = ModelDac()
     base = measure.linearity(dac.write_cell_run(tmp_path), dac.vdda)["inl_se_lsb"]
     outp, outn = dac.levels()
-    bump = [0.3 * measure.SIDE_LSB_V if code == 96 else 0.0 for code in range(256)]
+    bump = [0.3 * measure.SIDE_LSB_V if code == 95 else 0.0 for code in range(256)]
     sweep_table(tmp_path / "linearity.dat", "cell", outp, [a + b for a, b in zip(outn, bump)])
     on_n = measure.linearity(tmp_path, dac.vdda)["inl_se_lsb"]
     sweep_table(tmp_path / "linearity.dat", "cell", [a + b for a, b in zip(outp, bump)], outn)
@@ -221,10 +221,10 @@ def test_worse_side_is_taken_in_both_orders(tmp_path):
     assert on_n > base + 0.2
 
 
-def test_closure_reports_a_code_255_off_the_cell_sum(tmp_path):
+def test_closure_reports_a_code_254_off_the_cell_sum(tmp_path):
     dac = ModelDac()
     outp, outn = dac.levels()
-    outp[255] -= 0.25 * measure.SIDE_LSB_V
+    outp[254] -= 0.25 * measure.SIDE_LSB_V
     sweep_table(tmp_path / "linearity.dat", "cell", outp, outn)
     dac.write_cell_run(tmp_path)
     sweep_table(tmp_path / "linearity.dat", "cell", outp, outn)
@@ -275,7 +275,7 @@ def test_sweep_in_the_wrong_order_fails(tmp_path):
 
 def test_stray_switch_gate_fails_the_sweep(tmp_path):
     dac = ModelDac()
-    dac.write_cell_run(tmp_path, gate_fault=(80, 3, 0.3))
+    dac.write_cell_run(tmp_path, gate_fault=(79, 3, 0.3))
     with pytest.raises(MeasureError, match="switch gate"):
         measure.linearity(tmp_path, dac.vdda)
 
@@ -289,7 +289,7 @@ def test_swapped_switch_gates_fail():
 
 def test_gate_within_tolerance_passes(tmp_path):
     dac = ModelDac()
-    dac.write_cell_run(tmp_path, gate_fault=(80, 3, 1.16))
+    dac.write_cell_run(tmp_path, gate_fault=(79, 3, 1.16))
     assert measure.linearity(tmp_path, dac.vdda)["gate_error_mv"] == pytest.approx(40, rel=1e-6)
 
 
@@ -306,7 +306,10 @@ def test_code_orders_move_one_driver_a_step():
     assert sorted(gray) == list(range(256))
     for before, after in zip(gray, gray[1:]):
         assert sum(a != b for a, b in zip(codes.driver_states(before), codes.driver_states(after))) == 1
-    assert codes.cell_codes() == [0, 1, 2, 4, 8] + [16 * t for t in range(1, 16)] + [255]
+    cell = codes.cell_codes()
+    assert cell == [0, 1, 3, 7, 15] + [16 * t + 15 for t in range(1, 16)] + [254]
+    for before, after in zip(cell, cell[1:]):
+        assert sum(a != b for a, b in zip(codes.driver_states(before), codes.driver_states(after))) == 1
 
 
 # SETTLING
