@@ -1,0 +1,141 @@
+Olistep datasheet
+=================
+
+Olistep is an 8-bit, 400 MS/s current-steering DAC for the transmit line driver of an energy-efficient
+Ethernet PHY, built on IHP SG13G2 with 1.2 V devices. It steers 8 mA between two outputs, each with an
+on-chip 50 ohm load to VDDA, so that it drives a 50 ohm termination on each side without an external
+bias network. During low-power idle it powers down to a leakage state and gives a settled output within
+100 ns of wake-up.
+
+Features
+--------
+
+- 8 bits at 400 MS/s, offset-binary input, two-cycle decoder latency
+- segmented array: fifteen thermometer segments of sixteen units and binary segments of 8, 4, 2 and 1
+  unit, 255 cascoded units of 31.4 uA in a common-centroid array with a ring of dummies
+- differential full-scale swing of 400 mV (200 mV on each side) into 50 ohm on chip beside 50 ohm
+  termination
+- INL below 0.45 LSB and DNL below 0.26 LSB over corners and mismatch samples
+- settling to 0.5 LSB within 1.3 ns of the retiming edge at every corner
+- power-down with the reference on or off; wake-up within 44 ns
+- a real-number SystemVerilog model for chip simulation, with parameters taken from the transistor benches
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   D[7:0], RST_N -> olistep_decoder -> THERM[14:0], BIN[3:0] -> 19 retimers -> 19 switch drivers
+                         ^ rising CLK                            ^ falling CLK        |
+   CLK --------------------+------------> olistep_clkbuf (gated by PD) ---+          v
+   IREF (100 uA) -> olistep_bias -> VBN, VBC -----------------------> olistep_array -> OUTP, OUTN
+   PD -----------> olistep_bias, olistep_clkbuf, retimers                        |
+                                                                     olistep_load (50 ohm to VDDA)
+
+The decoder is synthesised to the kit's standard cells on VDDD. Every other block is a transistor
+circuit on VDDA: the bias generator, the clock buffer, nineteen retimers and switch drivers, the unit
+array and the loads. The drawn array is shown below; the other blocks are schematics.
+
+.. image:: plots/olistep_array_layout.png
+   :width: 60%
+
+Pins
+----
+
+=======  =========  ===========================================================================
+pin      direction  description
+=======  =========  ===========================================================================
+VDDA     supply     analog supply, 1.2 V nominal
+VDDD     supply     decoder supply, 1.2 V nominal
+VSS      ground     common ground and substrate
+CLK      input      400 MHz sample clock; the decoder samples on the rising edge, the retimers on
+                    the falling edge
+RST_N    input      decoder reset, low active, asserted asynchronously
+D[7:0]   input      offset-binary code; code 0 steers all current into OUTN
+PD       input      power-down, high active
+IREF     input      100 uA reference current sunk into the IP
+OUTP     output     positive current output, 50 ohm on chip to VDDA
+OUTN     output     negative current output, 50 ohm on chip to VDDA
+=======  =========  ===========================================================================
+
+Operating conditions
+--------------------
+
+==============================  ============  ==========  ============
+parameter                       min           typ         max
+==============================  ============  ==========  ============
+VDDA, VDDD                      1.08 V        1.2 V       1.32 V
+junction temperature            -40 C         25 C        105 C
+sample rate                                               400 MS/s
+IREF                                          100 uA
+termination on each output                    50 ohm
+==============================  ============  ==========  ============
+
+The characteristics below are judged at three corners: tt (typical process, 1.2 V, 25 C), ss_cold
+(slow process, 1.08 V, -40 C, worst-case passives) and ff_hot (fast process, 1.32 V, 105 C, best-case
+passives). The shorter benches were also run at the five crossings of these ranges (design notes,
+Corner crossings).
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from the sign-off run named in the table's first line. Min and max are taken over
+the corners and the fixed-seed mismatch samples that each row runs, and typ is the tt figure (the mean
+of its samples where there are several). A source of "schematic, extracted array" means that the
+array is simulated from its extracted layout (capacitance) and the other blocks from their schematics
+with junction areas and estimated wire loads; "model" marks a figure of the real-number model.
+
+.. include:: characteristics.rst
+
+The power-down current misses its limit of 5 uA after three recorded attempts (design notes,
+Power-down current); it is listed as open in ``signoff/pending``.
+
+.. image:: plots/inl_dnl.png
+   :width: 80%
+
+.. image:: plots/settling.png
+   :width: 80%
+
+Timing
+------
+
+D[7:0] is sampled on the rising edge of CLK. The decoder's second register updates THERM and BIN on
+the next rising edge, and the retimers pass them to the switch drivers on the falling edge that
+follows, so the output starts to move one and a half clock periods (3.75 ns at 400 MHz) after the
+edge that sampled the code, and settles within 2 ns of that falling edge. The decoder's outputs
+reach the retimers within 0.6 ns of the rising edge at the slow corner, which leaves the retimers
+0.65 ns of setup before the falling edge.
+
+RST_N clears both decoder registers at once, whatever the clock does, so the output goes to code 0 (all
+current in OUTN) at the first falling edge after reset is asserted.
+
+Power-down and wake-up
+----------------------
+
+With PD high every branch that draws VDDA current is off, whatever the reference does: the bias
+copy opens, VBN and VBC are pulled to VSS and the retimers' clock stops, so both outputs rest at VDDA.
+The decoder on VDDD keeps running and is not part of the power-down figure. IREF may stay on or be
+switched off during power-down. It must be present before PD falls.
+
+After PD falls the bias recharges VBN and VBC from VSS and the output reaches 0.5 LSB of its final
+value within the wake-up time. The curve below is the wake bench at code 128.
+
+.. image:: plots/wake.png
+   :width: 80%
+
+Application notes
+-----------------
+
+Reference. IREF sinks 100 uA. The bench feeds it from an ideal 100 uA source with 1 Mohm and 2 pF in
+parallel, and the bias needs no more compliance than a real source on a 1.2 V supply gives. The array
+current follows IREF by ratio (80 times), so full scale tracks the reference's accuracy and
+temperature coefficient one for one.
+
+Termination. Each output has its own 50 ohm load to VDDA. With a 50 ohm termination to VDDA on each
+line at the far end, a side sees 25 ohm and swings 200 mV, and the output's common mode sits 100 mV
+below VDDA at mid-scale. The characteristics above hold for this termination only. A higher
+termination raises the swing and takes headroom from the units, which was not simulated.
+
+Model. ``model/olistep_model.sv`` is a real-number model of the whole DAC for chip-level simulation in
+Icarus or Verilator. It takes a parameter file written by the model bench at a corner and sample (cell
+currents, load, output conductance, settling time constant and wake-up delay).
