@@ -16,11 +16,9 @@ build/netlist/%.spice: xschem/%.sch scripts/netlist_xschem.sh
 
 # GENERATED SOURCES, rebuilt beside the committed copies
 generated:
-	mkdir -p build/array build/xschem build/benches
+	mkdir -p build/array build/benches
 	$(PYTHON) scripts/make_segment_map.py build/array/segment_map.txt
 	$(PYTHON) scripts/make_array.py build/array/segment_map.txt build/array/olistep_array.spice
-	$(PYTHON) scripts/make_bias_sch.py build/xschem/olistep_bias.sch
-	$(PYTHON) scripts/make_drive_sch.py build/xschem
 	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
 	$(PYTHON) scripts/make_static_drivers.py cell build/benches/cell_drivers.inc
 	$(PYTHON) scripts/make_static_drivers.py gray build/benches/gray_drivers.inc

@@ -4,10 +4,11 @@ Design notes
 These notes record how each block was sized, the operating points that the sizing rests on, and every
 design failure met on the way with its cause and fix. The unit-cell array is drawn (``layout/``), and
 every row bench of ``signoff/olistep.toml`` simulates its extraction (capacitance only). The other leaf
-cells are schematics with junction areas and estimated wire loads. Each figure below says which it
-comes from. Block benches live in ``benches/blocks`` and run at any corner through
-``scripts/run_block.py``; the row benches run through ``signoff sim signoff/olistep.toml BENCH --corner
-C``.
+cells are schematics with junction areas and estimated wire loads, drawn by hand in xschem with the
+reason for each size beside the devices (the bias and driver cells also note their operating point at
+tt). Each figure below says which it comes from. Block benches live in ``benches/blocks`` and run at
+any corner through ``scripts/run_block.py``; the row benches run through ``signoff sim
+signoff/olistep.toml BENCH --corner C``.
 
 Unit cell
 ---------

@@ -75,9 +75,10 @@ L6      The make-before-break crossing had 3.8 mV of margin at        minor     
                                                                                 121 mV below, so the case stays open.
 L7      unit_sigma named no corners, so it ran at tt while the bound  minor     The row names tt, ss_cold and ff_hot.                        ``unit_mismatch`` at every corner
         binds at ss_cold.
-L8      Four leaf schematics are typed out by scripts as unwired      serious   Hand-drawn schematics come with the next release; until      not built yet
-        grids with net labels.                                        for       then the generators and their rebuilt checks stay.
-                                                                      reuse
+L8      Four leaf schematics are typed out by scripts as unwired      serious   The four cells are drawn by hand in xschem, wired and boxed  ``make netlists``: each netlist holds the devices of the
+        grids with net labels.                                        for       by function, with the reason for each size and the           typed-out one, line for line
+                                                                      reuse     operating point at tt. The generators and their rebuilt
+                                                                                checks are removed.
 L9      The 38 switch-gate names were written five times, and the     minor     One list in ``benches/include/gates.inc``; one decoder deck  the benches; ``scripts/run_block.py``
         decoder block bench was copied for each corner.                         that ``scripts/run_block.py`` runs at any corner.
 L10     The output-impedance operating point was reported to          minor     KLU in the bench; the operating point is checked in each     ``rout`` at every corner

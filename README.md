@@ -30,8 +30,11 @@ PD ------------> olistep_bias, olistep_clkbuf, olistep_retimer
 | olistep_core | spice/olistep_core.spice | clock buffer, 19 retimers, olistep_steer |
 | olistep_dac | spice/olistep_dac.spice | decoder and olistep_core |
 
-Leaf cells are xschem schematics in `xschem/`, netlisted at build time. olistep_array is typed out by
-`scripts/make_array.py` from `array/segment_map.txt`, which `scripts/make_segment_map.py` types out.
+Leaf cells are xschem schematics in `xschem/`, drawn by hand and netlisted at build time. Each gives the
+reason for its device sizes beside the devices, the bias and driver cells also note their operating
+point at tt, and MOS junction areas follow the kit's formula in `scripts/junctions.py`. olistep_array
+is typed out by `scripts/make_array.py` from `array/segment_map.txt`, which `scripts/make_segment_map.py`
+types out.
 `layout/olistep_array.tcl` draws the same array from the same map in Magic (`make layout`); a picture of
 it is `doc/plots/olistep_array_layout.png`. `signoff/olistep_array.toml` checks its DRC, LVS and output
 impedance alone, and `signoff/olistep.toml` simulates its extraction in every bench of the DAC.
