@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test rules vss-drop sweep crossings signoff clean
+.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep crossings signoff clean
 
 all: build
 
@@ -50,7 +50,7 @@ layout-plot: build/layout/olistep_array.gds
 	klayout -b -r doc/plots/olistep_array_layout.py -rd gds=$< -rd png=doc/plots/olistep_array_layout.png -rd size=500
 
 # CHECKS
-test: logic-test
+test: logic-test model-lint model-test
 	$(PYTHON) -m pytest -q tests
 
 # the bench's last line must be BENCH PASS
@@ -59,6 +59,18 @@ logic-test:
 	iverilog -g2012 -o build/logic/olistep_decoder_tb rtl/olistep_decoder.sv tb/olistep_decoder_tb.sv
 	vvp -n build/logic/olistep_decoder_tb > build/logic/olistep_decoder_tb.log
 	tail -n 1 build/logic/olistep_decoder_tb.log | grep -qx 'BENCH PASS' || { cat build/logic/olistep_decoder_tb.log; exit 1; }
+
+# REAL-NUMBER MODEL
+# The model's output delays depend on its parameter file, so Verilator is told that a zero delay is legal.
+MODEL_LINT := verilator --lint-only --timing --sched-zero-delay --timescale 1ns/1ps
+
+model-lint:
+	$(MODEL_LINT) --top-module olistep_model model/olistep_model.sv rtl/olistep_decoder.sv
+	$(MODEL_LINT) --top-module olistep_model_tb model/olistep_model_tb.sv model/olistep_model.sv rtl/olistep_decoder.sv
+
+# nominal parameters counted from the array netlist, every code played through the decoder
+model-test:
+	$(PYTHON) -m olistep_measure.model alone build/model
 
 # drawn array: the kit's LU.b and wide-line spacing rules, and the VSS drop of the drawn grid
 rules: layout
