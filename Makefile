@@ -2,11 +2,11 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep crossings signoff clean
+.PHONY: all build netlists generated decoder flow logic stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep crossings signoff clean
 
 all: build
 
-build: netlists generated decoder stimulus layout
+build: netlists generated decoder flow logic stimulus layout
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -28,6 +28,14 @@ generated:
 # DECODER, synthesised to kit cells and written as SPICE
 decoder:
 	synth/build.sh
+
+# the stock OpenROAD flow, placed and routed into build/flow
+flow:
+	flow/run.sh
+
+# nominal model parameters and the compiled bench of the logic command bench
+logic:
+	$(PYTHON) scripts/logic_bench.py --build-only --out build/logic
 
 stimulus:
 	$(PYTHON) -m olistep_measure.measure stimulus build/stimulus

@@ -340,6 +340,79 @@ sg13g2_buf_8.
 Note that the kit's slow Liberty is at 125 C while our slow corner is -40 C, where the transistors are
 slower for this path, so the flow's timing at the slow corner alone would flatter it.
 
+Decoder flow
+------------
+
+``make flow`` runs the stock OpenROAD flow scripts (``flow/run.sh`` with ``flow/config.mk`` and
+``flow/constraint.sdc``) on ``rtl/olistep_decoder.sv`` into ``build/flow``. It stops at the final
+database and its reports, because the flow's ``lvs`` target fails as installed. The flow repairs at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5 % derate early
+and late. The clock is 2.5 ns. Every THERM and BIN output must settle 0.6 ns after the rising edge at
+the CLK pin (an output delay of 1.9 ns), so CLK has an edge rate of 0.15 ns at the pin and no driving
+cell, whose delay would fall ahead of the pin. Each output is loaded with one retimer D input, 2.4 fF.
+That figure was measured in ngspice as the charge drawn by D on a 100 ps step of the schematic
+retimer, with CK high and low alike: 2.16 fF at ss_cold, 2.27 fF at tt, 2.38 fF at ff_hot and 2.16 fF
+at ss and 125 C.
+
+The routed block has 78 cells on a 4834 um2 core (40 % utilisation): 27 sg13g2_dfrbpq_1, a clock tree
+of five sg13g2_inv_16 in two levels, nine input buffers, eight hold delay cells on the D inputs, and the
+decode. The whole flow took 179 s on one core (``NUM_CORES=1``, 2 min 59 s wall time).
+
+The command bench ``flow`` (``scripts/flow_figures.py``) times ``6_final.odb`` with the flow's SPEF in
+one openroad session for each corner, with that corner's Liberty alone, and reads the detailed
+router's violation count from its metrics. Figures of ``signoff sim signoff/olistep.toml flow``
+(routed, extracted by the flow):
+
+===============================  ============  ============
+figure                           slow corner   fast corner
+===============================  ============  ============
+worst setup slack (ns)           0.124         0.370
+worst hold slack (ns)            0.284         0.103
+latest output after CLK (ns)     0.476         0.230
+detailed-route violations        0
+===============================  ============  ============
+
+The worst setup path at the slow corner is the output budget itself: 0.186 ns of clock tree and
+0.289 ns from CLK to Q.
+
+We compared the slow corner with transistors. ``python3 scripts/run_block.py
+benches/blocks/decoder.sp ss_cold`` gives 0.498 ns (rise) and 0.487 ns (fall) for the synthesised
+netlist of ``synth/`` with 20 fF loads. A copy of that deck with the routed netlist (``6_final.v``
+written as SPICE, without wiring) and 2.4 fF loads gave 0.520 ns rise and 0.511 ns fall at ss_cold, and
+0.491 ns and 0.485 ns at ss, 1.08 V and 105 C. The flow's slow corner (0.476 ns, derated and with
+wiring) is therefore about 45 ps below the transistors of the same netlist at ss_cold. The kit's slow
+Liberty is at 125 C, and this path is slower in the cold, so the 5 % derate does not cover ss_cold. The
+0.6 ns budget holds at ss_cold by 80 ps in the transistor run.
+
+Design failures met in the flow, each figure from the slow corner of one whole run:
+
+- The first run missed the output budget by 0.222 ns. A buf_1 driver on CLK, a tree of two buf_4
+  levels (0.42 ns at the registers) and the flow's buffer on each output (0.10 ns) came ahead of
+  0.29 ns of CLK to Q. Outputs now get no port buffer, because each output register drives its retimer
+  line itself (-0.122 ns).
+- A tree of buf_8 gave -0.062 ns, and the CLK edge rate in place of a driving cell gave -0.008 ns.
+  buf_16 gave +0.010 ns. A buffer level costs two stages, so the tree is now built of sg13g2_inv_16, two
+  levels on every path so that the clock keeps its sense (+0.124 ns). A register behind an odd number
+  of levels would launch on the falling edge, and the output budget would fail by half a period.
+
+Logic bench
+-----------
+
+The command bench ``logic`` (``scripts/logic_bench.py``) compiles ``tb/olistep_logic_tb.sv`` around
+``model/olistep_model.sv`` and the decoder RTL in Icarus, with nominal model parameters counted from
+``spice/olistep_array.spice``. The bench plays every code up and down and 1000 seeded random codes
+at 400 MHz, and checks the decoder's outputs against a two-stage reference pipeline every half cycle,
+so that a code arriving one edge early or late fails. It checks the isolated-code latency, and it reads
+OUTP and OUTN 10 ps before each retimer edge, where each must lie within 0.5 LSB of the model's own
+``transfer_p`` and ``transfer_n`` of the retimed code. Every code must be seen there. Every unknown
+output bit at every check from the first reset on counts as a reset failure. Reset is asserted with
+an unknown input at power-up, between clock edges while running, and for a quarter period.
+
+``signoff sim signoff/olistep.toml logic`` gives 0 bench failures and 0 reset unknowns in 3237 output
+checks and 1574 level checks, in about 5 s. The planted fault ``decoder_therm_compare`` (``>=`` in
+place of ``>`` in the thermometer compare) gave 4779 failures in ``signoff run signoff/olistep.toml
+--only faults``.
+
 Power-down current
 ------------------
 
