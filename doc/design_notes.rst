@@ -349,7 +349,10 @@ database and its reports, because the flow's ``lvs`` target fails as installed. 
 kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with a 5 % derate early
 and late. The clock is 2.5 ns. Every THERM and BIN output must settle 0.6 ns after the rising edge at
 the CLK pin (an output delay of 1.9 ns), so CLK has an edge rate of 0.15 ns at the pin and no driving
-cell, whose delay would fall ahead of the pin. Each output is loaded with one retimer D input, 2.4 fF.
+cell, whose delay would fall ahead of the pin. The pin carries about 50 fF (the root inverter of the
+tree and its wire). At the slow corner the sg13g2_buf_8 that drives CLK in the whole-DAC benches gives
+it a 0.056 ns edge, a buf_4 0.100 ns and a buf_1 0.32 ns, so the 0.15 ns edge asks for a clock driver
+of at least buf_4 strength. Each output is loaded with one retimer D input, 2.4 fF.
 That figure was measured in ngspice as the charge drawn by D on a 100 ps step of the schematic
 retimer, with CK high and low alike: 2.16 fF at ss_cold, 2.27 fF at tt, 2.38 fF at ff_hot and 2.16 fF
 at ss and 125 C.

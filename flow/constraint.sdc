@@ -5,8 +5,9 @@ create_clock -name clk -period $clk_period [get_ports CLK]
 
 # DRIVERS AND LOADS
 # CLK gets an edge rate, not a driving cell, because the output budget counts from the edge at the pin
-# and a driving cell would add its own delay ahead of it. 0.15 ns is slower than the 0.11 ns that a
-# buf_1 gives the pin at the slow corner with the tree's root buffer as its load.
+# and a driving cell would add its own delay ahead of it. The pin carries about 50 fF (the root
+# inverter and its wire), which the benches' sg13g2_buf_8 clock driver brings up in 0.056 ns at the
+# slow corner. A buf_1 would take 0.32 ns.
 set_input_transition 0.15 [get_ports CLK]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {D[*] RST_N}]
 # Each output drives one retimer D input, 2.4 fF at most over the corners in ngspice.
