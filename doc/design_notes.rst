@@ -384,13 +384,13 @@ total                 16.316     15.480     8.756
 Benches and sign-off budget
 ---------------------------
 
-- INL and DNL come from 21 DC operating points of olistep_steer, swept in whole steps with one driver
-  more at each step (codes 0, 1, 3, 7, 15, then 31 to 255 one thermometer segment at a time, then 254),
-  and one AC point at codes 0 and 255, which gives each side's impedance with none and with all of the
-  units on it. Each side's drop is u = W / (1 + rho n), where n units steer into it and rho is one unit's
-  output conductance times the load, so every code's W is the sum of its cells'. A cell's W is the step
-  that it adds to the code before it. ``closure_lsb`` is the distance between code 254 as measured and
-  as summed (0.00002 LSB at tt without mismatch). A linearity run takes about 3 minutes on the extraction.
+- INL and DNL come from the DC levels of olistep_steer at 21 codes, with one driver more at each step
+  (codes 0, 1, 3, 7, 15, then 31 to 255 one thermometer segment at a time, then 254), and one AC point at
+  codes 0 and 255, which gives each side's impedance with none and with all of the units on it. Each
+  side's drop is u = W / (1 + rho n), where n units steer into it and rho is one unit's output conductance
+  times the load, so every code's W is the sum of its cells'. A cell's W is the step that it adds to the
+  code before it. ``closure_lsb`` is the distance between code 254 as measured and as summed (0.0005 LSB
+  at tt without mismatch). A linearity run takes about 2 minutes on the extraction.
 - The first cell order (codes 0, 1, 2, 4, 8, 16 t and 255) moved up to four drivers in a step, 27 moves
   in 20 steps. At tt without mismatch, run side by side with the order above, its DC sweep took 114 s
   against 104 s, and the 256 levels of the two orders differ by at most 0.0005 LSB on either side
@@ -429,6 +429,48 @@ Benches and sign-off budget
   or lowering itl2, source stepping in place of gmin stepping, a looser abstol and rshunt of 1e10 to
   1e12 ohm changed little. rshunt of 1e9 halved the iterations but shifted OUTN by 50 uV, so it is not
   used for speed.
+- The DC sweep's fallback restarts gmin stepping from zero at every step whose Newton fails, so it
+  gains nothing from the code before. The deck now reaches each code by a transient from the one before:
+  vindex moves to the next step in 20 ps, every code is held until the next 300 ns mark and read there,
+  and trtol 1e6 leaves the time step to Newton alone. The step then doubles from about 2 ps to 100 ns,
+  22 time points a code with no rejected step. Trials at tt, each an ``ngspice -b`` run on a copy of
+  the ``signoff sim`` run folder (extracted array, no mismatch, two runs at once), with iterations in
+  parentheses and both AC points in the analysis time:
+
+  ========================  ==============  =========  ==============================
+  control block             analysis        wall       largest change of a level
+  ========================  ==============  =========  ==============================
+  DC sweep (before)         131.2 s (3603)  143.5 s    none
+  20 ps ramp, 300 ns hold   96.5 s (2359)   111.0 s    0.43 uV
+  1 ns ramp, 300 ns hold    69.4 s (1959)   80.4 s     0.44 uV
+  2.5 ns ramp, 300 ns hold  75.5 s (1959)   87.4 s     0.43 uV
+  5 ns ramp, 300 ns hold    86.4 s (2405)   101.9 s    0.43 uV
+  20 ps ramp, 100 ns hold   83.1 s (2041)   96.4 s     1.44 uV (no AC points)
+  20 ps ramp, 200 ns hold   103.0 s (2302)  119.6 s    0.76 uV
+  ========================  ==============  =========  ==============================
+
+  The DC sweep and the 20 ps ramp were run the same way at ss_cold: 123.2 s (3504) against 90.0 s
+  (2222) of analysis, 139.9 s against 105.8 s of wall time, with levels within 0.26 uV. As single
+  ``signoff sim`` runs the 20 ps ramp took 99.8 s at tt, 123.2 s at ss_cold and 120.5 s at ff_hot,
+  against 143.6 s, 165.1 s and 172.6 s with the DC sweep, with levels within 0.43, 0.05 and 0.06 uV
+  and equal impedances. The switch gates stay within 6.1 uV of their DC levels.
+- The 1 ns ramp was the fastest at tt and ran at ss_cold (97 s, levels within 0.02 uV), but stopped at
+  ff_hot 300 ps into the ramp to code 12 with a timestep too small at IREF, with trtol 1e6 and with
+  trtol 1000. The 2.5 ns ramp ran at ff_hot in 121.7 s (levels within 0.09 uV), no faster than 20 ps.
+  With the 20 ps ramp both input changes of a driver fall next to a breakpoint, so the deck keeps it.
+- A read error of 0.4 uV is 0.0005 LSB of a side, and the cells' steps add it up. At tt without mismatch
+  INL went from 0.00055 to 0.00070 LSB, DNL from 0.00033 to 0.00069 LSB and ``closure_lsb`` from 0.00002
+  to 0.00047 LSB. At ss_cold and ff_hot INL and DNL moved by less than 0.00002 LSB. With the default trtol
+  a 1 us hold took 353 s (0.14 uV), and trtol 1000 gave 30 points a code in place of 22. Setting reltol
+  1e-3 in the control block before the transient changed nothing.
+- Other trials at tt, one run each, two at once: ``alter vindex dc`` and ``op`` at every code took about
+  8 s a code against 5.5 s, because every ``op`` starts from zero and plain Newton fails there even with
+  nodedamping. itl1 25 and gmin 1e-10 gave 3422 and 3553 iterations against 3422. ngspice's optran,
+  given in .options or in the control block, never ran while gmin stepping converged. Set in .spiceinit
+  with gmin and source stepping off (gminsteps=0 srcsteps=0), a 10 ps step over 1 ns stopped at code 0
+  with a timestep too small, and a 1 ns step over 200 ns with a 50 ns ramp ended without an error but
+  left OUTN at 1.134 V in place of 0.9996 V at code 0 and every later code at 0 V, so optran is not
+  used.
 - In a clean-clone sign-off run, six of the ten ss_cold linearity samples ran past 25 minutes and
   ended in ngspice's transient fallback, with a singular matrix at a ring pad's common-source node.
   That node floats whenever both of the pad's switches are off, and at -40 C its leakage no longer
@@ -505,3 +547,6 @@ Open items
   function transient from 55 to 43 core-minutes (Benches and sign-off budget). The whole-DAC and core
   transients take 12 to 14.7 minutes a run while eight run at once; the power transient, 15.0 minutes
   in the run before with trtol 20, took 12.1 with trtol 40.
+  The linearity bench has since moved from a DC sweep to transient holds, which took 23 to 31 % less
+  wall time a run in the trials at tt, ss_cold and ff_hot (Benches and sign-off budget). No CI run has
+  been made with it yet.
