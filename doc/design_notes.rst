@@ -453,7 +453,9 @@ Benches and sign-off budget
   (2222) of analysis, 139.9 s against 105.8 s of wall time, with levels within 0.26 uV. As single
   ``signoff sim`` runs the 20 ps ramp took 99.8 s at tt, 123.2 s at ss_cold and 120.5 s at ff_hot,
   against 143.6 s, 165.1 s and 172.6 s with the DC sweep, with levels within 0.43, 0.05 and 0.06 uV
-  and equal impedances. The switch gates stay within 6.1 uV of their DC levels.
+  and equal impedances. With mismatch, samples 1 and 2 at ss_cold (one ``signoff sim``, two runs at
+  once) took 192 s of CPU against 373 s, with levels within 0.05 uV and INL and DNL within 0.00006 LSB.
+  The switch gates stay within 6.1 uV of their DC levels.
 - The 1 ns ramp was the fastest at tt and ran at ss_cold (97 s, levels within 0.02 uV), but stopped at
   ff_hot 300 ps into the ramp to code 12 with a timestep too small at IREF, with trtol 1e6 and with
   trtol 1000. The 2.5 ns ramp ran at ff_hot in 121.7 s (levels within 0.09 uV), no faster than 20 ps.
