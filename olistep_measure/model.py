@@ -2,6 +2,7 @@
 import math
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from olistep_measure import measure
@@ -293,6 +294,111 @@ def model_alone(folder, netlist_path, vdda, root="."):
     return {f"model_alone.{name}": value for name, value in figures.items()}
 
 
+
+# MODEL AGAINST THE TRANSISTORS
+
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DECKS = {"sweep": "benches/model/sweep.sp", "tau": "benches/model/tau.sp", "wake": "benches/model/wake.sp"}
+STEP_RISE_S, STEP_FALL_S, STEP_STOP_S = 1.0e-9, 6.0e-9, 11.0e-9
+STEP_EDGE_S = 25e-12  # half the source edge: the driver inputs' buffers switch at the source's 50 % point
+WAKE_STOP_S = 105e-9
+WAKE_DRIFT_WINDOW_S = 20e-9
+
+
+def run_deck(name, folder, root, timeout):
+    """One ngspice deck in the run folder; its tables are checked by their readers."""
+    import os
+
+    deck = Path(root).resolve() / DECKS[name]
+    log = Path(folder) / f"{name}.log"
+    command = ["ngspice", "-b", str(deck)]
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout,
+                                    env=os.environ.copy())
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"the {name} deck ran past {timeout} s") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text.replace("error:", ""):
+        lines = [line for line in text.splitlines() if "rror" in line]
+        raise MeasureError(f"the {name} deck failed (exit {result.returncode}): {' | '.join(lines[:5])}")
+
+
+def step_times(path, vdda):
+    """Settling times of the two full-scale steps of the tau deck, from the edges of the driver inputs."""
+    t, columns = measure.read_table(path, ["outp", "outn"])
+    vdiff = [p - n for p, n in zip(columns["outp"], columns["outn"])]
+    figures = measure.step_settling(t, vdiff, STEP_RISE_S + STEP_EDGE_S, STEP_FALL_S + STEP_EDGE_S, STEP_STOP_S)
+    return figures["settle_rise_ns"] * 1e-9, figures["settle_fall_ns"] * 1e-9
+
+
+def wake_times(path, vdda, stop, drift_window):
+    """Each output's wake time and its final drop below VDDA, from the PD fall."""
+    figures = measure.wake(path, vdda, stop, drift_window=drift_window)
+    t, columns = measure.read_table(path, ["outp", "outn", "pd"])
+    drops = [vdda - measure.window_mean(t, columns[side], stop - 5e-9, stop) for side in ("outp", "outn")]
+    return [figures["wake_p_ns"] * 1e-9, figures["wake_n_ns"] * 1e-9], drops
+
+
+def transistor_bench(folder, root, vdda, pdk_root):
+    folder = Path(folder)
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise MeasureError(f"{folder / name}: no such file; the bench runs under signoff")
+    stdcell = Path(pdk_root) / STDCELL_SPICE
+    if not stdcell.is_file():
+        raise MeasureError(f"{stdcell}: no such file")
+    link = folder / "sg13g2_stdcell.spice"
+    link.unlink(missing_ok=True)
+    link.symlink_to(stdcell)
+    times = {}
+
+    # FULL SWEEP
+    start = time.monotonic()
+    run_deck("sweep", folder, root, timeout=1500)
+    times["sweep"] = time.monotonic() - start
+    levels, _ = measure.swept_levels(folder / "sweep.dat", "gray", vdda)
+    zero = measure.impedances(folder / "impedance_0.dat")
+    full = measure.impedances(folder / "impedance_255.dat")
+    values = parameters_from_cells({code: levels[code] for code in measure.codes.cell_codes()}, zero, full, vdda)
+
+    # SETTLING AND WAKE-UP
+    start = time.monotonic()
+    run_deck("tau", folder, root, timeout=600)
+    times["tau"] = time.monotonic() - start
+    values["tau_s"] = settling_tau(*step_times(folder / "tau.dat", vdda))
+    start = time.monotonic()
+    run_deck("wake", folder, root, timeout=600)
+    times["wake"] = time.monotonic() - start
+    wakes, drops = wake_times(folder / "wake.dat", vdda, WAKE_STOP_S, WAKE_DRIFT_WINDOW_S)
+    values["wake_s"] = wake_delay(wakes, drops, values["tau_s"], 0.5 * measure.SIDE_LSB_V)
+
+    # MODEL
+    parameters = folder / "olistep.params"
+    write_parameters(parameters, values, "the sweep, tau and wake decks of this run")
+    start = time.monotonic()
+    binary = compile_model(folder, root)
+    codes = list(range(CODES))
+    outp, outn = run_model(binary, parameters, codes, folder, "codes", hold=8)
+    model_levels = [p - n for p, n in zip(outp, outn)]
+    transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
+    sine = sine_codes()
+    sine_p, sine_n = run_model(binary, parameters, sine, folder, "sine", hold=1, check=False)
+    times["model"] = time.monotonic() - start
+    return {
+        "model.inl_error_lsb": inl_error(model_levels, transistor_levels),
+        "model.sfdr_dbc": sfdr_dbc([p - n for p, n in zip(sine_p, sine_n)], SINE_CYCLES),
+        "model.inl_lsb": measure.endpoint_linearity(model_levels)[0],
+        "model.transistor_inl_lsb": measure.endpoint_linearity(transistor_levels)[0],
+        "model.tau_ns": values["tau_s"] * 1e9,
+        "model.wake_ns": values["wake_s"] * 1e9,
+        "model.sweep_s": times["sweep"],
+        "model.tau_deck_s": times["tau"],
+        "model.wake_deck_s": times["wake"],
+        "model.icarus_s": times["model"],
+    }
+
+
 def main(argv):
     import os
     import sys
@@ -305,6 +411,14 @@ def main(argv):
         vdda = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         figures = model_alone(folder, "spice/olistep_array.spice", vdda)
         print("model_alone: model figures, nominal parameters counted from spice/olistep_array.spice")
+    elif command == "bench":
+        folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+        if not os.environ.get("SIGNOFF_DIR"):
+            raise MeasureError("SIGNOFF_DIR is not set; the bench runs under signoff")
+        vdda = measure.environment_vdd()
+        pdk_root = os.environ.get("PDK_ROOT", "")
+        figures = transistor_bench(folder, Path.cwd(), vdda, pdk_root)
+        print("model: model figures (real-number model in Icarus), parameters from this run's transistor decks")
     else:
         raise MeasureError(f"unknown command {command!r}")
     for name, value in figures.items():
