@@ -242,7 +242,7 @@ def compile_model(folder, root="."):
     return binary
 
 
-def run_model(binary, parameters, codes, folder, name, hold, check=True, timeout=600):
+def run_model(binary, parameters, codes, folder, name, hold, check=True):
     """Play codes through the model in Icarus and return the settled levels of each code."""
     folder = Path(folder)
     code_file = folder / f"{name}_codes.txt"
@@ -251,10 +251,7 @@ def run_model(binary, parameters, codes, folder, name, hold, check=True, timeout
     record.unlink(missing_ok=True)
     command = ["vvp", "-n", str(binary), f"+olistep_params={parameters}", f"+codes={code_file}", f"+hold={hold}",
                f"+out={record}"] + (["+check"] if check else [])
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"the model's {name} run took more than {timeout} s") from None
+    result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     lines = result.stdout.strip().splitlines()
     if result.returncode != 0 or not lines or lines[-1] != "MODEL PASS":
@@ -305,19 +302,16 @@ WAKE_STOP_S = 105e-9
 WAKE_DRIFT_WINDOW_S = 20e-9
 
 
-def run_deck(name, folder, root, timeout):
-    """One ngspice deck in the run folder; its tables are checked by their readers."""
+def run_deck(name, folder, root):
+    """One ngspice deck in the run folder; its tables are checked by their readers. The run is bounded by
+    the decks' own iteration limits and by signoff's minutes, not by a timer here."""
     import os
 
     deck = Path(root).resolve() / DECKS[name]
     log = Path(folder) / f"{name}.log"
     command = ["ngspice", "-b", str(deck)]
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=timeout,
-                                    env=os.environ.copy())
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"the {name} deck ran past {timeout} s") from None
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT, env=os.environ.copy())
     text = log.read_text(errors="replace")
     if result.returncode != 0 or "Error" in text.replace("error:", ""):
         lines = [line for line in text.splitlines() if "rror" in line]
@@ -355,7 +349,7 @@ def transistor_bench(folder, root, vdda, pdk_root):
 
     # FULL SWEEP
     start = time.monotonic()
-    run_deck("sweep", folder, root, timeout=1500)
+    run_deck("sweep", folder, root)
     times["sweep"] = time.monotonic() - start
     levels, _ = measure.swept_levels(folder / "sweep.dat", "gray", vdda)
     zero = measure.impedances(folder / "impedance_0.dat")
@@ -364,11 +358,11 @@ def transistor_bench(folder, root, vdda, pdk_root):
 
     # SETTLING AND WAKE-UP
     start = time.monotonic()
-    run_deck("tau", folder, root, timeout=600)
+    run_deck("tau", folder, root)
     times["tau"] = time.monotonic() - start
     values["tau_s"] = settling_tau(*step_times(folder / "tau.dat", vdda))
     start = time.monotonic()
-    run_deck("wake", folder, root, timeout=600)
+    run_deck("wake", folder, root)
     times["wake"] = time.monotonic() - start
     wakes, drops = wake_times(folder / "wake.dat", vdda, WAKE_STOP_S, WAKE_DRIFT_WINDOW_S)
     values["wake_s"] = wake_delay(wakes, drops, values["tau_s"], 0.5 * measure.SIDE_LSB_V)

@@ -19,10 +19,11 @@ iprobe_n 0 outn dc 0 ac 1 90
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vdda 0 olistep_steer
 
-* KLU and the 1 Tohm node shunt of the linearity deck. The sweep keeps the half steps of benches/sweep.sp,
-* each moving one side of one driver: whole steps needed gmin stepping at every step and took about 7.5 s
-* a step, and noopiter with itl2=20 sent more half steps to gmin stepping than it saved.
-.options klu rshunt=1e12
+* KLU, the 1 Tohm node shunt and the Newton settings of the linearity deck, in whole steps of one
+* driver. Every step still falls back to gmin stepping, at about 190 iterations and 7 s a step at tt;
+* the half steps of benches/sweep.sp were slower still (63 half steps past 5.8 minutes against 32 whole
+* steps in 3.8).
+.options klu rshunt=1e12 noopiter itl2=20
 
 .control
 set num_threads=1
@@ -30,7 +31,7 @@ set num_threads=1
 save v(outp) v(outn) $gates
 
 * ALL CODES
-dc vindex 0 255 0.5
+dc vindex 0 255 1
 wrdata sweep.dat v(outp) v(outn) $gates
 
 * OUTPUT IMPEDANCE
