@@ -106,7 +106,7 @@ def test_parameters_from_cells_match_the_linearity_sums():
 
 def test_parameters_from_cells_need_every_cell_code():
     values = known_values()
-    measured = {code: model.transfer(values, code) for code in cell_codes() if code != 8}
+    measured = {code: model.transfer(values, code) for code in cell_codes() if code != 7}
     with pytest.raises(MeasureError):
         model.parameters_from_cells(measured, *impedances_of(values), VDDA)
 
