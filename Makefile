@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all build netlists generated decoder flow logic stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep crossings signoff clean
+.PHONY: all build netlists generated decoder flow logic stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep model-agreement crossings signoff clean
 
 all: build
 
@@ -90,6 +90,10 @@ sweep: build
 	signoff sim benches/sweep.toml sweep --corner tt --samples 10
 	signoff sim signoff/olistep.toml linearity --corner tt --samples 10
 	$(PYTHON) scripts/compare_sweep.py build/signoff/sweep.sim.sweep/spec/sweep build/signoff/olistep.sim.linearity/spec/linearity tt
+
+# MODEL AGAINST THE FULL SWEEP, outside CI: the model bench of each of the five tt samples with its 256-code sweep
+model-agreement: build
+	signoff sim -j 5 benches/model.toml model --corner tt --samples 5
 
 # CROSSINGS, outside CI: each block's short bench once at every crossing of the ranges, one run at a time
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs

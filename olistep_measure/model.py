@@ -168,6 +168,18 @@ def sfdr_dbc(samples, cycles):
     return 20 * math.log10(tone / spur)
 
 
+def write_spectrum(path, samples):
+    """Each bin's level in dB against the largest bin, one line a bin from DC, for the datasheet."""
+    import numpy
+
+    record = numpy.asarray(samples, dtype=float)
+    spectrum = numpy.abs(numpy.fft.rfft(record - record.mean()))
+    if spectrum.max() <= 0:
+        raise MeasureError("the sine record is flat")
+    levels = 20 * numpy.log10(numpy.maximum(spectrum, 1e-300) / spectrum.max())
+    Path(path).write_text("".join(f"{index} {level:.3f}\n" for index, level in enumerate(levels)))
+
+
 # NOMINAL PARAMETERS
 
 UNIT_PATTERN = re.compile(r"^x\S+\s+OUTP\s+OUTN\s+SWP(\d+)\s+SWN(\d+)\s+VBN\s+VBC\s+VSS\s+olistep_unit\s*$")
@@ -296,7 +308,8 @@ def model_alone(folder, netlist_path, vdda, root="."):
 # MODEL AGAINST THE TRANSISTORS
 
 STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-DECKS = {"sweep": "benches/model/sweep.sp", "tau": "benches/model/tau.sp", "wake": "benches/model/wake.sp"}
+DECKS = {"cells": "benches/model/cells.sp", "sweep": "benches/model/sweep.sp", "tau": "benches/model/tau.sp",
+         "wake": "benches/model/wake.sp"}
 STEP_RISE_S, STEP_FALL_S, STEP_STOP_S = 1.0e-9, 6.0e-9, 11.0e-9
 STEP_EDGE_S = 25e-12  # half the source edge: the driver inputs' buffers switch at the source's 50 % point
 WAKE_STOP_S = 105e-9
@@ -335,7 +348,10 @@ def wake_times(path, vdda, stop, drift_window):
     return [figures["wake_p_ns"] * 1e-9, figures["wake_n_ns"] * 1e-9], drops
 
 
-def transistor_bench(folder, root, vdda, pdk_root):
+def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
+    """The model's parameters from this run's transistor decks, and the model's figures. With sweep, the
+    full 256-code DC sweep is run too, its cell codes give the parameters, and the model's INL is held
+    against the sweep's."""
     folder = Path(folder)
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
@@ -348,11 +364,15 @@ def transistor_bench(folder, root, vdda, pdk_root):
     link.symlink_to(stdcell)
     times = {}
 
-    # FULL SWEEP
+    # CELL CODES, alone or within the full sweep
     start = time.monotonic()
-    run_deck("sweep", folder, root)
-    times["sweep"] = time.monotonic() - start
-    levels, _ = measure.swept_levels(folder / "sweep.dat", "gray", vdda)
+    if sweep:
+        run_deck("sweep", folder, root)
+        levels, _ = measure.swept_levels(folder / "sweep.dat", "gray", vdda)
+    else:
+        run_deck("cells", folder, root)
+        levels, _ = measure.swept_levels(folder / "cells.dat", "cell", vdda)
+    times["cells"] = time.monotonic() - start
     zero = measure.impedances(folder / "impedance_0.dat")
     full = measure.impedances(folder / "impedance_255.dat")
     values = parameters_from_cells({code: levels[code] for code in measure.codes.cell_codes()}, zero, full, vdda)
@@ -376,22 +396,23 @@ def transistor_bench(folder, root, vdda, pdk_root):
     codes = list(range(CODES))
     outp, outn = run_model(binary, parameters, codes, folder, "codes", hold=8)
     model_levels = [p - n for p, n in zip(outp, outn)]
-    transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
     sine = sine_codes()
     sine_p, sine_n = run_model(binary, parameters, sine, folder, "sine", hold=1, check=False)
     times["model"] = time.monotonic() - start
-    return {
-        "model.inl_error_lsb": inl_error(model_levels, transistor_levels),
+    figures = {
         "model.sfdr_dbc": sfdr_dbc([p - n for p, n in zip(sine_p, sine_n)], SINE_CYCLES),
         "model.inl_lsb": measure.endpoint_linearity(model_levels)[0],
-        "model.transistor_inl_lsb": measure.endpoint_linearity(transistor_levels)[0],
+        "model.dnl_lsb": measure.endpoint_linearity(model_levels)[1],
         "model.tau_ns": values["tau_s"] * 1e9,
         "model.wake_ns": values["wake_s"] * 1e9,
-        "model.sweep_s": times["sweep"],
-        "model.tau_deck_s": times["tau"],
-        "model.wake_deck_s": times["wake"],
-        "model.icarus_s": times["model"],
     }
+    if sweep:
+        transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
+        figures["model.inl_error_lsb"] = inl_error(model_levels, transistor_levels)
+        figures["model.transistor_inl_lsb"] = measure.endpoint_linearity(transistor_levels)[0]
+    write_spectrum(folder / "spectrum.dat", [p - n for p, n in zip(sine_p, sine_n)])
+    (folder / "times.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in times.items()))
+    return figures
 
 
 def main(argv):
@@ -399,20 +420,20 @@ def main(argv):
     import sys
 
     if not argv:
-        raise MeasureError("usage: python3 -m olistep_measure.model alone|bench [FOLDER]")
+        raise MeasureError("usage: python3 -m olistep_measure.model alone|bench|agreement [FOLDER]")
     command = argv[0]
     if command == "alone":
         folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "build/model"))
         vdda = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         figures = model_alone(folder, "spice/olistep_array.spice", vdda)
         print("model_alone: model figures, nominal parameters counted from spice/olistep_array.spice")
-    elif command == "bench":
+    elif command in ("bench", "agreement"):
         folder = Path(os.environ.get("SIGNOFF_DIR", ""))
         if not os.environ.get("SIGNOFF_DIR"):
             raise MeasureError("SIGNOFF_DIR is not set; the bench runs under signoff")
         vdda = measure.environment_vdd()
         pdk_root = os.environ.get("PDK_ROOT", "")
-        figures = transistor_bench(folder, Path.cwd(), vdda, pdk_root)
+        figures = transistor_bench(folder, Path.cwd(), vdda, pdk_root, sweep=command == "agreement")
         print("model: model figures (real-number model in Icarus), parameters from this run's transistor decks")
     else:
         raise MeasureError(f"unknown command {command!r}")

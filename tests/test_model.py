@@ -377,3 +377,17 @@ def test_record_reader_refuses_a_garbled_record(tmp_path):
     with pytest.raises(MeasureError):
         model.read_record(path, [0, 1])
     assert model.read_record(path, [0]) == ([1.2], [1.0])
+
+
+def test_spectrum_puts_the_tone_at_zero_db(tmp_path):
+    samples = [math.sin(2 * math.pi * 5 * n / 64) + 0.01 * math.sin(2 * math.pi * 15 * n / 64) for n in range(64)]
+    model.write_spectrum(tmp_path / "spectrum.dat", samples)
+    levels = {int(line.split()[0]): float(line.split()[1]) for line in (tmp_path / "spectrum.dat").read_text().splitlines()}
+    assert len(levels) == 33
+    assert levels[5] == pytest.approx(0.0, abs=1e-9)
+    assert levels[15] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_flat_record_has_no_spectrum(tmp_path):
+    with pytest.raises(MeasureError):
+        model.write_spectrum(tmp_path / "spectrum.dat", [0.3] * 64)
