@@ -95,6 +95,32 @@ def plot_wake(spec, out, source):
     save(figure, out / "wake.png", source)
 
 
+def plot_spectrum(spec, out, source):
+    """The model's spectrum of the sample with the lowest SFDR."""
+    runs = sorted((spec / "model").glob("tt_sample_*"))
+    if not runs:
+        raise MeasureError(f"{spec / 'model'}: no tt samples")
+    worst = None
+    for run in runs:
+        path = run / "spectrum.dat"
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such table")
+        bins, levels = np.loadtxt(path, unpack=True)
+        spur = np.max(np.delete(levels[1:], np.argmax(levels[1:])))
+        if worst is None or spur > worst[0]:
+            worst = (spur, run.name.rsplit("_", 1)[1], bins, levels)
+    spur, sample, bins, levels = worst
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    frequency = bins / (2 * (len(bins) - 1)) * 400
+    axis.plot(frequency, levels, lw=0.6, color="tab:blue")
+    axis.set_xlabel("frequency (MHz), 400 MS/s")
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-120, 5)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Model spectrum, tt sample {sample}, SFDR {-spur:.1f} dBc", fontsize=9)
+    save(figure, out / "model_spectrum.png", source + ", model")
+
+
 # CHARACTERISTICS
 # row of values.csv, parameter, conditions, unit, source
 CHARACTERISTICS = [
@@ -114,8 +140,8 @@ CHARACTERISTICS = [
     ("power", "Analog supply power", "400 MS/s sine, output current included", "mW", "circuit"),
     ("pd_current", "Power-down current, VDDA", "reference off, clock running", "uA", "circuit"),
     ("unit_sigma", "Unit current mismatch, sigma", "300 units of each draw", "%", "circuit"),
-    ("model_agreement", "INL difference, model against transistors", "5 samples", "LSB", "model"),
-    ("sfdr", "SFDR", "tone near fs/3, 4096 samples", "dBc", "model"),
+    ("model_dnl", "DNL of the model alone", "nominal units as wired", "LSB", "model"),
+    ("sfdr", "SFDR", "tone near fs/3, 4096 samples, 5 samples", "dBc", "model"),
 ]
 SOURCES = {"circuit": "schematic, extracted array", "model": "model"}
 
@@ -176,6 +202,7 @@ def main(argv=None):
         plot_linearity(args.spec, args.out, args.source)
         plot_settling(args.spec, args.out, args.source)
         plot_wake(args.spec, args.out, args.source)
+        plot_spectrum(args.spec, args.out, args.source)
     except MeasureError as error:
         print(f"make_datasheet_plots: {error}", file=sys.stderr)
         return 1

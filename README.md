@@ -8,10 +8,11 @@ All 255 units are one cascoded cell of 31.4 uA, so full scale is 8 mA. Each outp
 50 ohm rppd load to VDDA beside the 50 ohm bench termination, for 200 mV of swing per side. The DAC
 sleeps in power-down and must settle within 100 ns of wake-up.
 
-This is the second release: every transistor row of the specification is run at tt, ss_cold and ff_hot
+This is the third release. Every transistor row of the specification is run at tt, ss_cold and ff_hot
 with fixed-seed mismatch, and the unit-cell array is drawn in Magic (DRC and LVS clean), so every
-bench simulates its extraction. The real-number model, the decoder's place-and-route flow and the
-datasheet come with the next release.
+bench simulates its extraction. A real-number SystemVerilog model of the whole DAC takes its parameters
+from transistor runs of the same corner and seed, the decoder is placed and routed at 400 MHz by the
+kit's stock OpenROAD flow, and `doc/datasheet.rst` is written for the team that integrates the IP.
 
 ## Block diagram
 
@@ -39,7 +40,15 @@ types out.
 it is `doc/plots/olistep_array_layout.png`. `signoff/olistep_array.toml` checks its DRC, LVS and output
 impedance alone, and `signoff/olistep.toml` simulates its extraction in every bench of the DAC.
 The decoder (`rtl/olistep_decoder.sv`) is synthesised by Yosys to sg13g2_stdcell and written as SPICE
-of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice.
+of the kit's cells (`synth/build.sh`), so it runs as transistors in ngspice. `flow/run.sh` (`make flow`)
+places and routes the same RTL with the stock flow in `$FLOW_HOME` at 400 MHz, with the slow and fast
+corners, a 5 % derate and every output within 0.6 ns of the CLK pin's rising edge at the slow corner.
+
+The real-number model `model/olistep_model.sv` runs the decoder RTL and nineteen segment currents in
+Icarus or Verilator. The command bench `model` writes its parameter file from the transistor decks of
+each sample (the cell codes of the linearity bench, a full-scale step and a release from power-down)
+and prints the model's figures; `make model-agreement` adds the full 256-code DC sweep of each sample
+and holds the model's INL against it.
 
 ## Ports of olistep_dac
 
