@@ -30,14 +30,15 @@ DR7     A bias budget of 0.5 mW left the VBC branch too little        minor     
         current to charge its line within the wake-up budget.
 DR8     The settling budget undercounted the output capacitance and   minor     Output 1.7 pF, driver path 0.75 ns, and a bound on the VBN   ``settling`` at every corner
         the driver path, and counted on a bias-line tail.                       excursion in place of a tail.
-DR9     A wake-up final value taken too soon after release hides a    minor     The wake bench runs 200 ns after release and its             ``tests/test_measure.py::test_wake_with_a_slow_tail_fails``
+DR9     A wake-up final value taken too soon after release hides a    minor     The wake bench runs 150 ns after release and its             ``tests/test_measure.py::test_wake_with_a_slow_tail_fails``
         slow tail.                                                              measurement fails when the last 50 ns drift by more than
                                                                                 0.1 LSB.
-R1      The settling rows can pass on a schematic array while the     serious   Both settling rows stay in ``signoff/pending`` until the     pending rows ``olistep:spec:settling_rise`` and
-        specification asks for the extracted one.                               array is drawn and ``settling`` runs on its extraction.      ``settling_fall``; the drawn array is not built yet
-R2      Nothing holds the routed decoder to the half-cycle launch     serious   The decoder's flow will limit every THERM and BIN output to  not built yet; pending as ``decoder_output_budget``
-        that the retimers need; slack can be positive while the                 0.6 ns after the CLK pin's rising edge at the slow corner.
-        retimers capture old codes.
+R1      The settling rows can pass on a schematic array while the     serious   The array is drawn and every settling run simulates its      ``settling`` at every corner on the extracted array
+        specification asks for the extracted one.                               extraction.
+R2      Nothing holds the routed decoder to the half-cycle launch     serious   The decoder's flow limits every THERM and BIN output to 0.6  ``flow`` bench: ``decoder_setup_slow`` and the printed
+        that the retimers need; slack can be positive while the                 ns after the CLK pin's rising edge at the slow corner        clock-to-output at both corners; the transistor decoder
+        retimers capture old codes.                                             (output delay 1.9 ns of the 2.5 ns clock, retimer load 2.4   bench at ss_cold in ``doc/design_notes.rst``
+                                                                                fF).
 R3      Data that keeps toggling in power-down draws VDDA current in  serious   Each retimer gates its data input with PD in its first       ``pd_current`` with all 19 retimer inputs toggling at 133
         the retimers' input stages (about 17 uA at ff_hot).                     stage, and the bench toggles every input.                    MHz
 R4      No bench measured the unit sigma, and ten INL samples cannot  serious   The project's own row ``unit_sigma`` holds 300 units of      ``unit_mismatch`` at every corner, three draws
@@ -91,17 +92,21 @@ Review of the sign-off budget and the drawn array
 ======  ============================================================  ========  ===========================================================  ==========================================================
 id      failing case                                                  severity  fix                                                          test or run
 ======  ============================================================  ========  ===========================================================  ==========================================================
-B1      Priced from measured runs the sign-off reached 250 to 300     serious   Each linearity sample comes from DC operating points at the  ``linearity`` at every corner with ten samples; ``make
-        core-minutes, past what two cores give in 120 minutes.                  21 codes 0, 1, 2, 4, 8, 16 t and 255 and the output          sweep`` sets the full sweep beside it
-                                                                                impedance at codes 0 and 255; every other code is the sum
-                                                                                of its cells. The full sweep is a make target.
+B1      Priced from measured runs the sign-off reached 250 to 300     serious   Each linearity sample comes from the DC levels at 21 codes,  ``linearity`` at every corner with ten samples; ``make
+        core-minutes, past what two cores give in 120 minutes.                  one driver more at each code (0, 1, 3, 7, 15, 31 to 255 by   sweep`` sets the full sweep beside it
+                                                                                thermometer segment, and 254 as a check), reached by
+                                                                                transient holds, and the output impedance at codes 0 and
+                                                                                255; every other code is the sum of its cells. The full
+                                                                                sweep is a make target.
 B2      A 5 mV VSS bound allows 0.88 LSB of DNL, a capacitance-only   serious   The segment means of the source voltage must agree within    ``make vss-drop`` on the drawn grid; centroid and drop
         extraction hides the drop, and a swap of two units of                   0.15 mV at ff_hot. The layout script counts the drawn        tests with two placement slips in
         different segments passes LVS.                                          grid's resistance and a solver finds the drop.               ``tests/test_segment_map.py``
 B3      The VBN kick cannot be decoupled to 0.2 mV within the wake    serious   The bound is put on what settling needs, the VBN error at    project row ``vbn_error`` at every corner
         budget.                                                                 2.0 ns after the step, on the extracted array.
-B4      The model was priced as a 3-minute run although its           minor     Priced as a sweep; the model's cells are the 19 switched     model bench (next release)
-        transistor side is a full sweep.                                        cells.
+B4      The model was priced as a 3-minute run although its           minor     Priced as a sweep; the model's cells are the 19 switched     ``model`` in CI; ``make model-agreement``, recorded in
+        transistor side is a full sweep.                                        cells. The sweep then took about 30 minutes a sample, so     ``doc/design_notes.rst``; ``model_agreement`` stays in
+                                                                                CI's model bench takes its cells from the linearity codes    ``signoff/pending``
+                                                                                and the full sweep runs as ``make model-agreement``.
 B5      The ss_cold settling budget sits close to the schematic's     minor     The driver-path share is taken from the ss_cold run on the   ``settling`` at ss_cold on the extracted array
         figure.                                                                 extracted array.
 ======  ============================================================  ========  ===========================================================  ==========================================================
