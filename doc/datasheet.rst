@@ -102,9 +102,25 @@ Timing
 D[7:0] is sampled on the rising edge of CLK. The decoder's second register updates THERM and BIN on
 the next rising edge, and the retimers pass them to the switch drivers on the falling edge that
 follows, so the output starts to move one and a half clock periods (3.75 ns at 400 MHz) after the
-edge that sampled the code, and settles within 2 ns of that falling edge. The decoder's outputs
-reach the retimers within 0.6 ns of the rising edge at the slow corner, which leaves the retimers
-0.65 ns of setup before the falling edge.
+edge that sampled the code, and settles within the settling time of that falling edge.
+
+=========================================  ================  ==================================
+parameter                                  value             condition
+=========================================  ================  ==================================
+CLK frequency                              400 MHz           duty cycle 50 %
+CLK edge at the pin                        0.15 ns at most   about 50 fF of pin load
+D[7:0], RST_N valid after CLK rising       0 to 0.5 ns       launched from the same clock
+decoder output after CLK rising (routed)   0.476 ns          slow corner, 5 % derate
+decoder setup slack, slow and fast corner  0.124, 0.370 ns   routed decoder, 5 % derate
+decoder hold slack, slow and fast corner   0.284, 0.103 ns   routed decoder, 5 % derate
+latency, D sampled to output moving        1.5 CLK periods
+=========================================  ================  ==================================
+
+The decoder figures come from the routed decoder of the ``flow`` bench, timed at the kit's slow (125 C)
+and fast Liberty corners. The synthesised decoder simulated as transistors at ss_cold (-40 C) is
+slower, 0.50 ns from CLK to its outputs, which still leaves the retimers 0.75 ns before the falling
+edge (design notes, Decoder flow). A CLK driver of at least sg13g2_buf_4 strength keeps the edge
+within 0.15 ns.
 
 RST_N clears both decoder registers at once, whatever the clock does, so the output goes to code 0 (all
 current in OUTN) at the first falling edge after reset is asserted.
