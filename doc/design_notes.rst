@@ -324,6 +324,16 @@ Design failures met:
 - Open: the crossing at the far end of the drawn line, after the three attempts of the table, the
   centre-fed bus and the last trial above.
 - Open: the drivers' dynamic power (about 165 uW a slice at 133 MHz toggling, tt).
+- The drivers, the retimer and the clock buffer are now drawn in xschem, as is the bias. Their netlists
+  were compared line by line with the ones typed out before and are equal, instance order included, so
+  every mismatch draw is unchanged (``rout`` at tt still reads 55.147 kohm). The operating points on the
+  sheets come from a transient settled after a clock edge, because the latches have no safe DC
+  operating point. The size file of the old generator said that the switch driver's sense inverter fires
+  near 0.7 VDDA; a DC sweep of its two devices at tt puts the trip point at 0.595 V, about half of VDDA,
+  so the sheet says so. Where no reason for a size was ever recorded, the sheet names the device's role
+  only.
+- xschem netlists a schematic with a shorted net and exits 0, so ``scripts/netlist_xschem.sh`` now reads
+  its message window and fails on any message (``tests/test_netlist_xschem.py`` plants a short).
 
 Decoder
 -------
