@@ -482,12 +482,116 @@ the five crossings with the 52-finger bias: the unit current wakes in 46.5 to 54
 crossing, as at the three corners (Driver path, table), and that miss stays listed under
 ``corner_crossings`` and ``far_end_crossing``.
 
+Model
+-----
+
+The real-number model (``model/olistep_model.sv``) instantiates the decoder RTL and retimes its 19
+outputs on the falling edge of CLK, as the transistor retimers do, so a code presented before a rising
+edge reaches the outputs two rising edges and half a period later. Each side sums the currents of the
+cells steered to it (THERM0 to THERM14 carry 16 units, BIN0 to BIN3 carry 1, 2, 4 and 8) and its idle
+current, and gives
+
+    outp = vdda - rload_p I_p / (1 + rload_p gunit_p n_p)
+
+with n_p the units steered to OUTP (255 - n_p on OUTN), the same sums as ``cell_levels`` in
+``olistep_measure/measure.py``. Every new level is approached exponentially with the time constant
+``tau_s`` from wherever the output is. PD high turns every current off, and after PD falls the
+outputs stay at VDDA for ``wake_s`` before they follow the code. ``transfer_p`` and ``transfer_n``
+give the static level of a code from its arithmetic alone, so a bench can hold the decoder-driven
+output against them.
+
+The parameter file is named by ``+olistep_params=FILE``. A missing, repeated, unknown or garbled
+name stops the run with ``$fatal``.
+
+==================  ===============================================================  ==========
+parameter           taken from                                                       unit
+==================  ===============================================================  ==========
+vdda_v              the corner's supply                                              V
+rload_p_ohm         OUTP impedance at code 0 (no unit on OUTP)                       ohm
+rload_n_ohm         OUTN impedance at code 255                                       ohm
+gunit_p_s, _n_s     rho / rload, rho from the impedances at codes 0 and 255          S
+izero_p_a, _n_a     free drop at code 0 less the cells steered there, over rload     A
+cell_p_a[K]         free-drop step of cell K on OUTP over rload, K = 0..18            A
+cell_n_a[K]         the same on OUTN, sign turned                                    A
+tau_s               later full-scale settling time to 0.5 LSB over ln 510            s
+wake_s              wake time less the model's own settling from VDDA, later side    s
+==================  ===============================================================  ==========
+
+Benches
+~~~~~~~
+
+- ``model`` (``python3 -m olistep_measure.model bench``) runs, for each sample, the full 256-code DC
+  sweep of olistep_steer (``benches/model/sweep.sp``, the instances of ``benches/linearity.sp`` in
+  the same order, so sample k draws the mismatch of the linearity bench's sample k) and its AC points
+  at codes 0 and 255, a pair of full-scale steps of olistep_steer with every driver input through a
+  kit buffer (``benches/model/tau.sp``) and a release from power-down at mid-scale
+  (``benches/model/wake.sp``). The parameters come from the 21 cell codes of the sweep and from those
+  two transients. The model then plays all 256 codes (eight periods each) and a coherent sine of
+  4096 samples with 1365 cycles, and the bench prints ``inl_error_lsb`` (largest difference of the
+  endpoint INL of the differential output, model against the sweep) and ``sfdr_dbc``. These are model
+  figures.
+- ``model_alone`` (``python3 -m olistep_measure.model alone``, also ``make model-test``) counts the
+  units wired to each switch-gate pair with their sources on VBN and VBC in
+  ``spice/olistep_array.spice``, gives each 8 mA / 255 into 25 ohm, the 20 kohm full-array impedance
+  of the specification and its settling and wake-up limits, and prints the model's DNL (row
+  ``model_dnl``). It takes about 6 s.
+- The planted fault ``binary_segment_unit`` types DU for one of BIN1's two centre cells in the
+  segment-map generator. The model alone then reads 1.01 LSB of DNL against 0.5.
+
+Results of the model bench at tt (model figures; the sweep, step and wake decks simulate the extracted
+array with the other cells as schematics):
+
+======================================  ===========  ===========  ===========
+figure                                  nominal      sample 1     sample 2
+======================================  ===========  ===========  ===========
+inl_error_lsb (at most 0.15)            0.00036      0.00036      0.00037
+sfdr_dbc (stretch, at least 48)         67.40        67.45        67.24
+INL of the model (LSB)                  0.00056      0.12286      0.23211
+INL of the sweep (LSB)                  0.00049      0.12285      0.23192
+tau_s (ns)                              0.1416       0.1430       0.1408
+wake_s (ns)                             42.90        43.55        42.91
+======================================  ===========  ===========  ===========
+
+The nominal run is ``signoff sim signoff/olistep.toml model --corner tt --samples 0``. Samples 1 and 2
+ran the same code (``transistor_bench`` of ``olistep_measure/model.py``) on the header and cells that
+signoff writes for seeds 1 and 2, because ``signoff sim`` takes no single sample. The model INL of
+samples 1 and 2 equals the linearity bench's samples 1 and 2 (0.12286 and 0.23211 LSB), and the 21
+cell codes of sample 1's sweep lie within 2e-6 LSB of the linearity bench's, so the sweep draws the
+same mismatch.
+
+Run times at tt, two runs at once:
+
+=========================  ===========  ===========  ===========
+piece                      nominal      sample 1     sample 2
+=========================  ===========  ===========  ===========
+sweep and AC points (s)    1633         1792         1631
+step deck (s)              88           74           93
+wake deck (s)              71           66           77
+Icarus, both records (s)   13           10           13
+=========================  ===========  ===========  ===========
+
+Design failures met:
+
+- The whole-step sweep with the linearity deck's Newton settings (``noopiter itl2=20``) falls back to
+  gmin stepping at nearly every step, because every step flips one driver and its input buffers.
+  The first 32 steps took 6026 iterations and 225 s (about 190 iterations and 7 s a step), so the
+  full sweep takes 27 to 30 minutes. That is the fastest we found, and the bench stays far over the
+  7 minutes a sample aimed at (``model_budget`` in ``signoff/pending``).
+- The half steps of ``benches/sweep.sp`` were slower here: 63 half steps (codes 0 to 31) had not
+  finished after 5.8 minutes, and the whole 511-point sweep ran past 25 minutes at both samples of a
+  first trial, which stopped on its own timer. Half steps with ``noopiter itl2=20`` were slower again
+  (115 gmin fallbacks in 13 minutes, unfinished). The model's timers were then removed, and the
+  bench is bounded by the deck's iteration limits and signoff's minutes.
+- ``signoff sim`` refuses ``--samples 1``, so one mismatch sample can only be run with two.
+
 Open items
 ----------
 
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
 - Power-down current: unmet after three attempts (Power-down current).
+- Model bench time: 30 to 32 minutes a sample at tt (Model), so its five samples would add about 160
+  core-minutes to the sign-off.
 - Sign-off budget: the last clean-clone CI run took 222.4 core-minutes (README, time table), under
   the ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 98 and the
   function transient from 55 to 43 core-minutes (Benches and sign-off budget). The whole-DAC and core
