@@ -489,7 +489,7 @@ The real-number model (``model/olistep_model.sv``) instantiates the decoder RTL 
 outputs on the falling edge of CLK, as the transistor retimers do, so a code presented before a rising
 edge reaches the outputs two rising edges and half a period later. Each side sums the currents of the
 cells steered to it (THERM0 to THERM14 carry 16 units, BIN0 to BIN3 carry 1, 2, 4 and 8) and its idle
-current, and gives
+current, and gives::
 
     outp = vdda - rload_p I_p / (1 + rload_p gunit_p n_p)
 
