@@ -662,16 +662,22 @@ wake_s              wake time less the model's own settling from VDDA, later sid
 Benches
 ~~~~~~~
 
-- ``model`` (``python3 -m olistep_measure.model bench``) runs, for each sample, the full 256-code DC
-  sweep of olistep_steer (``benches/model/sweep.sp``, the instances of ``benches/linearity.sp`` in
-  the same order, so sample k draws the mismatch of the linearity bench's sample k) and its AC points
-  at codes 0 and 255, a pair of full-scale steps of olistep_steer with every driver input through a
-  kit buffer (``benches/model/tau.sp``) and a release from power-down at mid-scale
-  (``benches/model/wake.sp``). The parameters come from the 21 cell codes of the sweep and from those
-  two transients. The model then plays all 256 codes (eight periods each) and a coherent sine of
-  4096 samples with 1365 cycles, and the bench prints ``inl_error_lsb`` (largest difference of the
-  endpoint INL of the differential output, model against the sweep) and ``sfdr_dbc``. These are model
-  figures.
+- ``model`` in CI (``python3 -m olistep_measure.model bench``) runs, for each of five samples at tt,
+  the cell codes of the linearity bench with its transient holds and its AC points at codes 0 and 255
+  (``benches/model/cells.sp``, the instances of ``benches/linearity.sp`` in the same order, so sample
+  k draws the mismatch of the linearity bench's sample k), a pair of full-scale steps of olistep_steer
+  with every driver input through a kit buffer (``benches/model/tau.sp``) and a release from
+  power-down at mid-scale (``benches/model/wake.sp``). The parameters come from those runs. The model
+  then plays all 256 codes (eight periods each) and a coherent sine of 4096 samples with 1365 cycles,
+  and the bench prints the model's INL, DNL and ``sfdr_dbc``, and writes the spectrum. These are model
+  figures. One nominal run took 124 s for the cell codes, 87 s for the step, 64 s for the wake deck and
+  15 s in Icarus, with nine runs on eight cores.
+- ``make model-agreement`` (``benches/model.toml``, ``python3 -m olistep_measure.model agreement``)
+  runs the same bench with the full 256-code DC sweep of each sample in place of the cell codes
+  (``benches/model/sweep.sp``, Gray order, one driver a step). The parameters come from the sweep's own
+  cell codes, and the bench prints ``inl_error_lsb``, the largest difference of the endpoint INL of
+  the differential output, model against the sweep, over all codes. It stays out of CI for its length
+  (see below), so the row ``model_agreement`` stays in ``signoff/pending``.
 - ``model_alone`` (``python3 -m olistep_measure.model alone``, also ``make model-test``) counts the
   units wired to each switch-gate pair with their sources on VBN and VBC in
   ``spice/olistep_array.spice``, gives each 8 mA / 255 into 25 ohm, the 20 kohm full-array impedance
@@ -701,7 +707,29 @@ samples 1 and 2 equals the linearity bench's samples 1 and 2 (0.12286 and 0.2321
 cell codes of sample 1's sweep lie within 2e-6 LSB of the linearity bench's, so the sweep draws the
 same mismatch.
 
-Run times at tt, two runs at once:
+Record of the five tt samples with the full sweep (``signoff sim -j 5 signoff/olistep.toml model
+--corner tt --samples 5`` with the bench in its sweep form, which is now ``make model-agreement``;
+five runs at once beside three other simulations; model figures against the extracted array with the
+other cells as schematics). Every sample meets the row by a factor of 400:
+
+======  ==============  =========  =========  ==========  =========  ========  ==========
+sample  inl_error_lsb   sfdr_dbc   model INL  sweep INL   tau_ns     wake_ns   sweep (s)
+======  ==============  =========  =========  ==========  =========  ========  ==========
+1       0.000346        67.45      0.12270    0.12285     0.1430     43.55     1820
+2       0.000361        67.24      0.23182    0.23193     0.1408     42.91     1882
+3       0.000355        63.18      0.20489    0.20507     0.1402     43.10     1764
+4       0.000354        62.36      0.26928    0.26914     0.1417     43.77     1787
+5       0.000345        64.97      0.20462    0.20495     0.1418     43.16     1777
+======  ==============  =========  =========  ==========  =========  ========  ==========
+
+With the step and wake decks a sample took about 33 minutes, so the row's five samples would cost
+about 165 core-minutes, against a sign-off of about 200 without them and a ceiling of 240, and a single
+run would pass the 15 minutes a run may take while eight run at once. Three sweeps were tried (below):
+half steps, half steps with ``noopiter itl2=20``, and whole steps with them, the fastest. The transient
+holds that now serve the linearity bench take about 4.6 s a code at tt (Benches and sign-off budget),
+so a 256-code sweep that way would still take about 20 minutes alone; it was not run.
+
+Run times at tt of the first trials, two runs at once:
 
 =========================  ===========  ===========  ===========
 piece                      nominal      sample 1     sample 2
@@ -718,7 +746,7 @@ Design failures met:
   gmin stepping at nearly every step, because every step flips one driver and its input buffers.
   The first 32 steps took 6026 iterations and 225 s (about 190 iterations and 7 s a step), so the
   full sweep takes 27 to 30 minutes. That is the fastest we found, and the bench stays far over the
-  7 minutes a sample aimed at (``model_budget`` in ``signoff/pending``).
+  7 minutes a sample aimed at, so the sweep moved to ``make model-agreement``.
 - The half steps of ``benches/sweep.sp`` were slower here: 63 half steps (codes 0 to 31) had not
   finished after 5.8 minutes, and the whole 511-point sweep ran past 25 minutes at both samples of a
   first trial, which stopped on its own timer. Half steps with ``noopiter itl2=20`` were slower again
@@ -732,8 +760,9 @@ Open items
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
 - Power-down current: unmet after three attempts (Power-down current).
-- Model bench time: 30 to 32 minutes a sample at tt (Model), so its five samples would add about 160
-  core-minutes to the sign-off.
+- Model agreement: met outside CI (0.00036 LSB at worst over five samples, ``make
+  model-agreement``), and out of CI's reach, because its full sweeps take about 33 minutes a sample
+  (Model).
 - Sign-off budget: the last clean-clone CI run took 222.4 core-minutes (README, time table), under
   the ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 98 and the
   function transient from 55 to 43 core-minutes (Benches and sign-off budget). The whole-DAC and core
