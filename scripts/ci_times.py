@@ -8,20 +8,24 @@ from pathlib import Path
 RUN_LIMIT_MINUTES = 15
 
 
+# a deck's run starts with its deck written, a command bench's with its command line
+STARTS = ("run.sp", "command.log.cmd")
+
+
 def run_minutes(folder):
-    """Wall minutes of one run: from its deck being written to the last file it left."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise ValueError(f"{folder}: no run.sp")
+    """Wall minutes of one run: from its deck or command line being written to the last file it left."""
+    starts = [folder / name for name in STARTS if (folder / name).is_file()]
+    if not starts:
+        raise ValueError(f"{folder}: no run.sp or command.log.cmd")
     files = [path for path in folder.iterdir() if path.is_file()]
-    return (max(path.stat().st_mtime for path in files) - deck.stat().st_mtime) / 60
+    return (max(path.stat().st_mtime for path in files) - min(path.stat().st_mtime for path in starts)) / 60
 
 
 def collect(signoff_folder):
     """Runs grouped by configuration, bench and corner; samples of one corner are one group."""
     groups = defaultdict(list)
-    for deck in sorted(Path(signoff_folder).glob("*/**/run.sp")):
-        folder = deck.parent
+    folders = {start.parent for name in STARTS for start in Path(signoff_folder).glob(f"*/**/{name}")}
+    for folder in sorted(folders):
         relative = folder.relative_to(signoff_folder).parts
         if ".sim." in relative[0]:
             continue

@@ -36,3 +36,23 @@ def test_runs_are_grouped_and_summed(tmp_path):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(ValueError, match="no run folders"):
         ci_times.collect(tmp_path)
+
+
+def make_command_run(folder, start, minutes):
+    folder.mkdir(parents=True)
+    command, log = folder / "command.log.cmd", folder / "command.log"
+    command.write_text("python3 -m olistep_measure.model bench\n")
+    log.write_text("done\n")
+    os.utime(command, (start, start))
+    os.utime(log, (start + 60 * minutes, start + 60 * minutes))
+
+
+def test_command_runs_are_counted(tmp_path):
+    make_run(tmp_path / "olistep" / "spec" / "wake" / "tt", 1000, 8.0)
+    make_command_run(tmp_path / "olistep" / "spec" / "model" / "tt_sample_1", 1000, 4.0)
+    make_command_run(tmp_path / "olistep" / "spec" / "model" / "tt_sample_2", 1000, 6.0)
+    groups = ci_times.collect(tmp_path)
+    assert groups[("olistep", "spec/model", "tt")] == pytest.approx([4.0, 6.0])
+    text, total, longest = ci_times.table(groups)
+    assert total == pytest.approx(18.0)
+
