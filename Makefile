@@ -59,12 +59,12 @@ layout-plot: build/layout/olistep_array.gds
 test: logic-test model-lint model-test
 	$(PYTHON) -m pytest -q tests
 
-# the bench's last line must be BENCH PASS
+# the decoder inside the model: every check and the reset must pass
 logic-test:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/olistep_decoder_tb rtl/olistep_decoder.sv tb/olistep_decoder_tb.sv
-	vvp -n build/logic/olistep_decoder_tb > build/logic/olistep_decoder_tb.log
-	tail -n 1 build/logic/olistep_decoder_tb.log | grep -qx 'BENCH PASS' || { cat build/logic/olistep_decoder_tb.log; exit 1; }
+	$(PYTHON) scripts/logic_bench.py --out build/logic > build/logic/logic_bench.log
+	grep -qx 'bench_failures = 0' build/logic/logic_bench.log && grep -qx 'reset_unknowns = 0' build/logic/logic_bench.log \
+	  || { cat build/logic/logic_bench.log; exit 1; }
 
 # REAL-NUMBER MODEL
 # The model's output delays depend on its parameter file, so Verilator is told that a zero delay is legal.

@@ -339,8 +339,10 @@ Decoder
 -------
 
 Yosys maps the decoder to 49 kit cells: 8 sg13g2_dfrbpq_1 input flops, 19 sg13g2_dfrbpq_2 output
-flops, one sg13g2_buf_8 on the clock and 21 gates of decode. The Icarus bench checks every code, the
-two-cycle latency and that no output is unknown after reset (3151 checks). In ngspice
+flops, one sg13g2_buf_8 on the clock and 21 gates of decode. The Icarus bench around the real-number model
+(Logic bench) checks every code, the two-cycle latency, each level and that no output is unknown
+after reset (3237 output checks); it replaced the first bench of the decoder alone, whose checks it
+holds. In ngspice
 (``benches/blocks/decoder.sp``, run by ``scripts/run_block.py`` at each corner) the clock-to-output delay with 20 fF loads is 0.31 ns at tt,
 0.50 ns at ss_cold and 0.22 ns at ff_hot, within the 0.6 ns that the retimers allow.
 

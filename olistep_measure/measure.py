@@ -198,7 +198,9 @@ def write_levels(path, outp, outn):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_levels(path):
+def read_levels(path, codes=None):
+    """Both output levels of each code of a table, one line a code, in the order given (default 0 to 255)."""
+    codes = list(range(CODES)) if codes is None else list(codes)
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
@@ -209,12 +211,14 @@ def read_levels(path):
             code, p, n = int(words[0]), float(words[1]), float(words[2])
         except (ValueError, IndexError):
             raise MeasureError(f"{path}:{number}: expected a code and two levels") from None
-        if code != len(outp) or len(words) != 3:
-            raise MeasureError(f"{path}:{number}: codes must run from 0 in order")
+        if len(words) != 3 or len(outp) >= len(codes) or code != codes[len(outp)]:
+            raise MeasureError(f"{path}:{number}: the codes do not follow the expected order")
+        if not (math.isfinite(p) and math.isfinite(n)):
+            raise MeasureError(f"{path}:{number}: not a finite level")
         outp.append(p)
         outn.append(n)
-    if len(outp) != CODES:
-        raise MeasureError(f"{path}: {len(outp)} codes, expected {CODES}")
+    if len(outp) != len(codes):
+        raise MeasureError(f"{path}: {len(outp)} codes, expected {len(codes)}")
     return outp, outn
 
 

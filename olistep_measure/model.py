@@ -222,26 +222,8 @@ def nominal_parameters(units, vdda, unit_a, load_ohm, rout_full_ohm, settle_s, w
 # ICARUS
 
 def read_record(path, expected_codes):
-    """Levels of a model record: one line per code, the code and both outputs."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
-    outp, outn = [], []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        try:
-            code, p, n = int(words[0]), float(words[1]), float(words[2])
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path}:{number}: expected a code and two levels") from None
-        if len(words) != 3 or len(outp) >= len(expected_codes) or code != expected_codes[len(outp)]:
-            raise MeasureError(f"{path}:{number}: the record does not follow the codes played")
-        if not (math.isfinite(p) and math.isfinite(n)):
-            raise MeasureError(f"{path}:{number}: not a finite level")
-        outp.append(p)
-        outn.append(n)
-    if len(outp) != len(expected_codes):
-        raise MeasureError(f"{path}: {len(outp)} codes, expected {len(expected_codes)}")
-    return outp, outn
+    """Levels of a model record: one line per code played, the code and both outputs."""
+    return measure.read_levels(path, expected_codes)
 
 
 def compile_model(folder, root="."):

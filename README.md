@@ -130,7 +130,7 @@ sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed o
 
 ```
 make signoff    # builds everything (netlists, array layout, decoder) and runs signoff on every configuration
-make test       # the decoder's Icarus bench and the measurement, generator and rule-script tests
+make test       # the decoder's Icarus bench inside the model, the model's lint, and the measurement, generator and rule-script tests
 ```
 
 `bash .ci/run` installs the Python packages, builds everything from source, runs the tests, the
