@@ -23,8 +23,8 @@ alter vindex dc = 0
 op
 wrdata full_scale_0.dat v(outp) v(outn) $gates
 
-* CODE 255, the last entry
-alter vindex dc = 20
+* CODE 255, step 19 of the cell order
+alter vindex dc = 19
 op
 wrdata full_scale_255.dat v(outp) v(outn) $gates
 .endc

@@ -26,8 +26,8 @@ set num_threads=1
 .include benches/include/gates.inc
 save i(vforce_p) i(vforce_n) $gates
 
-* OUTP AT FULL SCALE, the last step of the cell order
-alter vindex dc = 20
+* OUTP AT FULL SCALE, code 255 at step 19 of the cell order
+alter vindex dc = 19
 op
 wrdata rout_p.dat $gates
 ac lin 1 1k 1k
