@@ -334,6 +334,11 @@ Design failures met:
   only.
 - xschem netlists a schematic with a shorted net and exits 0, so ``scripts/netlist_xschem.sh`` now reads
   its message window and fails on any message (``tests/test_netlist_xschem.py`` plants a short).
+  The planted bias fault of the first release (the replica diode MB with its source on VSS) leaves
+  MT's drain alone on XR, and the netlister now refuses it ("open net: XR"); it stays as the fault
+  ``bias_replica_open`` of that check. The fault that ``rout_outp`` must catch is now a size slip, MB
+  typed 45 um wide for 4.5 um (``bias_replica_width``): on a patched copy ``rout`` read 5.67 kohm at
+  tt and 9.38 kohm at ss_cold against 20 kohm (``signoff sim``, one run each).
 
 Decoder
 -------
