@@ -141,7 +141,7 @@ CHARACTERISTICS = [
     ("pd_current", "Power-down current, VDDA", "reference off, clock running", "uA", "circuit"),
     ("unit_sigma", "Unit current mismatch, sigma", "300 units of each draw", "%", "circuit"),
     ("model_dnl", "DNL of the model alone", "nominal units as wired", "LSB", "model"),
-    ("sfdr", "SFDR", "tone near fs/3, 4096 samples, 5 samples", "dBc", "model"),
+    ("sfdr", "SFDR", "tone near fs/3, 4096 samples, no mismatch", "dBc", "model"),
 ]
 SOURCES = {"circuit": "schematic, extracted array", "model": "model"}
 
@@ -196,6 +196,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values = read_values(args.spec)
+        args.table.parent.mkdir(parents=True, exist_ok=True)
         args.table.write_text(characteristics(values, args.source))
         print(f"wrote {args.table}")
         args.out.mkdir(parents=True, exist_ok=True)
