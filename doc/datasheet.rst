@@ -15,7 +15,7 @@ Features
   unit, 255 cascoded units of 31.4 uA in a common-centroid array with a ring of dummies
 - differential full-scale swing of 400 mV (200 mV on each side) into 50 ohm on chip beside 50 ohm
   termination
-- INL below 0.45 LSB and DNL below 0.26 LSB over corners and mismatch samples
+- INL below 0.43 LSB and DNL below 0.26 LSB (differential) over corners and mismatch samples
 - settling to 0.5 LSB within 1.3 ns of the retiming edge at every corner
 - power-down with the reference on or off; wake-up within 44 ns
 - a real-number SystemVerilog model for chip simulation, with parameters taken from the transistor benches
@@ -79,9 +79,10 @@ Corner crossings).
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run named in the table's first line. Min and max are taken over
-the corners and the fixed-seed mismatch samples that each row runs, and typ is the tt figure (the mean
-of its samples where there are several). A source of "schematic, extracted array" means that the
+Every figure in the table comes from one clean-clone CI run (``bash .ci/run``, which runs ``signoff run
+signoff/olistep.toml`` whole) on 2026-12-25. Min and max are taken over the corners and the fixed-seed
+mismatch samples that each row runs, and typ is the tt figure (the mean of its samples where there are
+several). A source of "schematic, extracted array" means that the
 array is simulated from its extracted layout (capacitance) and the other blocks from their schematics
 with junction areas and estimated wire loads; "model" marks a figure of the real-number model.
 
@@ -90,10 +91,19 @@ with junction areas and estimated wire loads; "model" marks a figure of the real
 The power-down current misses its limit of 5 uA after three recorded attempts (design notes,
 Power-down current); it is listed as open in ``signoff/pending``.
 
+The model's INL agrees with the full 256-code transistor DC sweep of the same sample within 0.00036 LSB
+at worst over five tt samples, against 0.15 LSB allowed (``make model-agreement``, model against the
+extracted array; run outside CI because each sample takes about 33 minutes). Its SFDR for a tone near
+one third of the sample rate is 67.4 dBc without mismatch and 62.4 to 67.4 dBc over the five tt samples
+of the CI run (model). The spectrum below is the sample with the lowest SFDR.
+
 .. image:: plots/inl_dnl.png
    :width: 80%
 
 .. image:: plots/settling.png
+   :width: 80%
+
+.. image:: plots/model_spectrum.png
    :width: 80%
 
 Timing
@@ -153,5 +163,8 @@ below VDDA at mid-scale. The characteristics above hold for this termination onl
 termination raises the swing and takes headroom from the units, which was not simulated.
 
 Model. ``model/olistep_model.sv`` is a real-number model of the whole DAC for chip-level simulation in
-Icarus or Verilator. It takes a parameter file written by the model bench at a corner and sample (cell
-currents, load, output conductance, settling time constant and wake-up delay).
+Icarus or Verilator, with the same ports as the IP less the supplies and IREF, and OUTP and OUTN as
+real voltages. It runs the decoder RTL itself and reads a parameter file (``+olistep_params=FILE``)
+that the model bench writes at a corner and sample: each switched cell's current on either side, each
+side's load and unit output conductance, the settling time constant and the wake-up delay. The
+equations and the parameters are listed in the design notes (Model).

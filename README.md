@@ -67,9 +67,10 @@ and holds the model's INL against it.
 ## Results
 
 The array figures come from its extraction (capacitance only); the other leaf cells are schematics
-with junction areas and estimated wire loads. No figure comes from a model. Every figure below comes
-from a clean-clone run of `bash .ci/run` (empty HOME, 8 cores, eight runs at once) on 2026-12-24,
-except where the run column names another.
+with junction areas and estimated wire loads. Figures marked model come from the real-number model,
+and the decoder's timing from its routed layout, extracted by the flow. Every figure below comes from a
+clean-clone run of `bash .ci/run` (empty HOME, 8 cores, eight runs at once) on 2026-12-25, except where
+the run column names another.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
@@ -79,22 +80,31 @@ except where the run column names another.
 | inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.12 to 0.45 | 0.10 to 0.31 | CI | met |
 | dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
 | dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
-| rout_outp, rout_outn (rout) | at least 20 kohm | 55.1 kohm | 67.5 kohm | 47.7 kohm | CI | met |
+| rout_outp, rout_outn (rout) | at least 20 kohm | ROUT_TT | ROUT_SS | ROUT_FF | CI | met |
 | array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | CI | met |
 | settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | CI | met |
 | vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | CI | met |
 | cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | CI | met |
 | wake (wake) | at most 100 ns | 43.9 ns | 40.5 ns | 41.7 ns | CI | met |
-| pd_current (pd_current) | at most 5 uA | | | 15.46 uA (15.47 with the reference on) | CI | unmet after three attempts, pending |
+| pd_current (pd_current) | at most 5 uA | | | 15.47 uA (15.48 with the reference on) | CI | unmet after three attempts, pending |
 | power (power) | at most 24 mW | 13.98 mW | | | CI | met |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
+| sfdr, stretch (model, tone near fs/3) | at least 48 dBc | 67.4 dBc (62.4 to 67.4 over the 5 samples) | | | CI, model | met |
+| model_dnl, project row (model_alone) | at most 0.5 LSB | 7.7e-7 LSB | | | CI, model | met |
+| model_agreement (model against the full sweep, 5 samples) | at most 0.15 LSB | 0.00034 to 0.00036 LSB | | | `make model-agreement`, model | met outside CI, pending in CI for its length |
+| decoder_bench, decoder_reset (logic) | 0 failures, 0 unknowns | 0, 0 (3237 output and 1574 level checks) | | | CI, model | met |
+| decoder_setup_slow / _fast (flow) | at least 0 ns | 0.124 / 0.370 ns | | | CI, routed | met |
+| decoder_hold_slow / _fast (flow) | at least 0 ns | 0.284 / 0.103 ns | | | CI, routed | met |
+| decoder_routing (flow) | 0 | 0 violations | | | CI, routed | met |
 
 The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml` ended SIGNOFF PASS), its
 VSS segment means agree within 0.061 mV (`make vss-drop`, limit 0.15 mV), and the project's own rule
 script finds no LU.b or wide-line spacing violation (`make rules`). `signoff run signoff/olistep.toml`
-ends SIGNOFF OPEN: every failing item is on `signoff/pending`, which also lists the review case still
-open on the drawn line (the make-before-break crossing at the far end of a switch-gate line, judged
-on the driver-path block bench) and the parts of the next release.
+ends SIGNOFF OPEN: every failing item is on `signoff/pending`. Besides the power-down current, that
+list holds the model's agreement with the full sweep, met by `make model-agreement` but too long for
+CI (about 33 minutes a sample), and the review case still open on the drawn line (the make-before-break
+crossing at the far end of a switch-gate line, judged on the driver-path block bench). The datasheet is
+`doc/datasheet.rst`; its curves and table are drawn from the CI run by `scripts/make_datasheet_plots.py`.
 
 ### Time of the sign-off runs
 
@@ -124,12 +134,14 @@ passed the 15 minutes a run may take while eight run at once (the longest, funct
 ## Set-up
 
 The project needs the tools of this machine's image on PATH: xschem, ngspice, Magic, Netgen, KLayout,
-Yosys, Icarus Verilog, GNU make, Python 3 with numpy, pytest and the klayout module, and the sign-off
+Yosys, Icarus Verilog, Verilator, OpenROAD with the OpenROAD flow scripts in `FLOW_HOME`
+(`/opt/orfs/flow`), GNU make, Python 3 with numpy, pytest and the klayout module (matplotlib only for
+`scripts/make_datasheet_plots.py`), and the sign-off
 command `signoff`, with the IHP SG13G2 kit under `PDK_ROOT` (`/opt/pdk`). `signoff` is the project's
 sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
 ```
-make signoff    # builds everything (netlists, array layout, decoder) and runs signoff on every configuration
+make signoff    # builds everything (netlists, array layout, decoder and its flow) and runs signoff on every configuration
 make test       # the decoder's Icarus bench inside the model, the model's lint, and the measurement, generator and rule-script tests
 ```
 
@@ -138,10 +150,13 @@ array's rule script (`make rules`) and its VSS drop (`make vss-drop`), and then 
 every configuration in `signoff/`. Items not met or not built yet are listed in `signoff/pending`,
 which CI prints. Longer runs stay out of CI as make targets: `make sweep` (the full 256-code DC sweep
 beside the linearity bench; its ten tt samples agree with the linearity bench within 0.0005 LSB, recorded
-in `doc/design_notes.rst`) and `make crossings` (the short benches at the crossings of the ranges).
+in `doc/design_notes.rst`), `make model-agreement` (the model bench with the full sweep of each of its
+five tt samples, about 33 minutes a sample, recorded in the design notes) and `make crossings` (the
+short benches at the crossings of the ranges).
 
 ## Documents
 
 - `doc/error_budget.rst`: the unit-sigma and output-impedance bounds, and the choice of the 4/4 split.
 - `doc/design_review.rst`: the failing cases found in the plan and the test or run that covers each.
 - `doc/design_notes.rst`: sizing, operating points and every design failure met, with cause and fix.
+- `doc/datasheet.rst`: the datasheet for the team that integrates the IP.
