@@ -770,11 +770,11 @@ Open items
 - Model agreement: met outside CI (0.00036 LSB at worst over five samples, ``make
   model-agreement``), and out of CI's reach, because its full sweeps take about 33 minutes a sample
   (Model).
-- Sign-off budget: the last clean-clone CI run took 222.4 core-minutes (README, time table), under
-  the ceiling of 240 but over the target of 200, after the linearity sweep went from 187 to 98 and the
-  function transient from 55 to 43 core-minutes (Benches and sign-off budget). The whole-DAC and core
-  transients take 12 to 14.7 minutes a run while eight run at once; the power transient, 15.0 minutes
-  in the run before with trtol 20, took 12.1 with trtol 40.
-  The linearity bench has since moved from a DC sweep to transient holds, which took 23 to 31 % less
-  wall time a run in the trials at tt, ss_cold and ff_hot (Benches and sign-off budget). No CI run has
-  been made with it yet.
+- Sign-off budget: the last clean-clone CI run took 197.9 core-minutes with the model, logic and flow
+  benches (README, time table), under the target of 200. The linearity rows went from 98 to 65.5
+  core-minutes with the one-driver cell order and the transient holds, the wake bench from 35.8 to 24.2
+  with its record ending at 170 ns, and the power-down bench from 12.6 to 7.4 with its two data
+  periods; the model bench added 25.6. The whole-DAC function transient took 14.9 to 15.2 minutes a
+  run, and 15.2 at ss_cold passes the 15 minutes a run may take while eight run at once (14.0 to 14.7
+  in the run before, with the same decks). Not tried yet: a trtol of 60 for the function deck, which
+  stopped the power deck once (Benches and sign-off budget).

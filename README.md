@@ -80,7 +80,7 @@ the run column names another.
 | inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.12 to 0.45 | 0.10 to 0.31 | CI | met |
 | dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
 | dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
-| rout_outp, rout_outn (rout) | at least 20 kohm | ROUT_TT | ROUT_SS | ROUT_FF | CI | met |
+| rout_outp, rout_outn (rout) | at least 20 kohm | 55.1 kohm | 67.5 kohm | 47.7 kohm | CI | met |
 | array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | CI | met |
 | settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | CI | met |
 | vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | CI | met |
@@ -109,27 +109,31 @@ crossing at the far end of a switch-gate line, judged on the driver-path block b
 ### Time of the sign-off runs
 
 From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_times.py`, printed by
-`.ci/run`); CI took 34 minutes in all.
+`.ci/run`); CI took 33 minutes in all, the decoder's flow (about 3 minutes) included.
 
 | bench | corner | runs | minutes a run (mean, longest) | core-minutes |
 |---|---|---|---|---|
-| function | tt, ss_cold, ff_hot | 3 | 14.4, 14.7 | 43.3 |
-| linearity | tt | 10 | 3.2, 3.4 | 31.9 |
-| linearity | ss_cold | 10 | 3.8, 4.3 | 37.8 |
-| linearity | ff_hot | 10 | 2.9, 3.1 | 28.6 |
-| wake | tt, ss_cold, ff_hot | 3 | 11.9, 12.1 | 35.8 |
-| power | tt | 1 | 12.1 | 12.1 |
-| pd_current | ff_hot | 1 | 12.6 | 12.6 |
-| settling | tt, ss_cold, ff_hot | 3 | 3.7, 4.0 | 11.0 |
-| rout | tt, ss_cold, ff_hot | 3 | 1.0, 1.1 | 3.0 |
-| unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.2, 0.2 | 1.8 |
-| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.6, 0.7 | 1.7 |
-| planted fault bias_replica_source (rout) | tt, ss_cold, ff_hot | 3 | 0.9, 1.0 | 2.8 |
-| total | | 59 | longest 14.7 | 222.4 |
+| function | tt, ss_cold, ff_hot | 3 | 15.0, 15.2 | 45.0 |
+| linearity | tt | 10 | 2.6, 2.7 | 25.8 |
+| linearity | ss_cold | 10 | 2.2, 2.5 | 22.2 |
+| linearity | ff_hot | 10 | 1.7, 1.9 | 17.5 |
+| model (5 samples and the nominal run) | tt | 6 | 4.3, 4.6 | 25.6 |
+| wake | tt, ss_cold, ff_hot | 3 | 8.1, 8.6 | 24.2 |
+| power | tt | 1 | 10.4 | 10.4 |
+| pd_current | ff_hot | 1 | 7.4 | 7.4 |
+| settling | tt, ss_cold, ff_hot | 3 | 3.3, 3.5 | 9.9 |
+| rout | tt, ss_cold, ff_hot | 3 | 0.8, 0.9 | 2.5 |
+| unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.2, 0.2 | 1.4 |
+| model_alone, logic, flow | once | 3 | 0.1, 0.1 | 0.2 |
+| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.6, 0.8 | 1.8 |
+| planted faults (bias_replica_width on rout; the other three on short runs) | | 6 | 0.7, 2.4 | 4.0 |
+| total | | 71 | longest 15.2 | 197.9 |
 
-The whole sign-off took 222.4 core-minutes: under the ceiling of 240, over the target of 200. No run
-passed the 15 minutes a run may take while eight run at once (the longest, function at ff_hot, took
-14.7).
+The whole sign-off took 197.9 core-minutes, under the target of 200. One run passed the 15 minutes a
+run may take while eight run at once: the function transient at ss_cold took 15.2 minutes (14.9 at tt
+and ff_hot), against 14.2 for the same deck in the CI run before. It stays far from the 30 minutes at
+which signoff stops a run, so the verdict does not hang on it, and it is listed as an open item in the
+design notes.
 
 ## Set-up
 
