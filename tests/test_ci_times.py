@@ -10,9 +10,9 @@ ci_times = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ci_times)
 
 
-def make_run(folder, start, minutes):
+def make_run(folder, start, minutes, first="run.sp", last="run.log"):
     folder.mkdir(parents=True)
-    deck, log = folder / "run.sp", folder / "run.log"
+    deck, log = folder / first, folder / last
     deck.write_text("title\n")
     log.write_text("done\n")
     os.utime(deck, (start, start))
@@ -38,19 +38,11 @@ def test_no_runs_fail(tmp_path):
         ci_times.collect(tmp_path)
 
 
-def make_command_run(folder, start, minutes):
-    folder.mkdir(parents=True)
-    command, log = folder / "command.log.cmd", folder / "command.log"
-    command.write_text("python3 -m olistep_measure.model bench\n")
-    log.write_text("done\n")
-    os.utime(command, (start, start))
-    os.utime(log, (start + 60 * minutes, start + 60 * minutes))
-
-
 def test_command_runs_are_counted(tmp_path):
     make_run(tmp_path / "olistep" / "spec" / "wake" / "tt", 1000, 8.0)
-    make_command_run(tmp_path / "olistep" / "spec" / "model" / "tt_sample_1", 1000, 4.0)
-    make_command_run(tmp_path / "olistep" / "spec" / "model" / "tt_sample_2", 1000, 6.0)
+    for sample, minutes in ((1, 4.0), (2, 6.0)):
+        make_run(tmp_path / "olistep" / "spec" / "model" / f"tt_sample_{sample}", 1000, minutes,
+                 first="command.log.cmd", last="command.log")
     groups = ci_times.collect(tmp_path)
     assert groups[("olistep", "spec/model", "tt")] == pytest.approx([4.0, 6.0])
     text, total, longest = ci_times.table(groups)
