@@ -10,6 +10,8 @@ from olistep_measure.codes import BINARY, CODES, DRIVERS, THERMOMETER
 FULL_SCALE_A = 8.0e-3
 SIDE_LOAD_OHM = 25.0  # 50 ohm on chip beside the 50 ohm bench termination
 SIDE_LSB_V = FULL_SCALE_A * SIDE_LOAD_OHM / (CODES - 1)
+LSB_UNITS = CODES - 1
+SIDE_INDEX = {"p": 0, "n": 1}  # column of each side in a level pair
 GATE_TOLERANCE_V = 0.050
 CLOCK_PERIOD_S = 2.5e-9
 HOLD_CYCLES = 1  # each code of the function pattern is held this many clock periods
@@ -155,41 +157,49 @@ def impedances(path):
     return zp, zn
 
 
-def cell_levels(measured, impedance_zero, impedance_full, vdda):
-    """Every code's output levels from the cell codes and each side's output conductance.
+def cell_drops(measured, impedance_zero, impedance_full, vdda):
+    """Each side's rho, its free drop at code 0, and each cell's W in driver order (THERM0 to THERM14, BIN0
+    to BIN3), from the cell codes and the impedances at codes 0 and 255.
 
     Each side's drop is u = W / (1 + rho n), where n units steer into it, rho is one unit's output conductance
     times the side's load, and W is the drop that the steered currents would give at zero output conductance.
-    W adds up cell by cell, so every code follows from the cells' W. Each cell's W is the step that it adds
-    to the code before it; code 254, summed and measured, gives the closure."""
-    lsb_units = CODES - 1
+    W adds up cell by cell, and each cell's W is the step that it adds to the cell code before it."""
     (zp_zero, zn_zero), (zp_full, zn_full) = impedance_zero, impedance_full
-    rho = {"p": (zp_zero / zp_full - 1) / lsb_units, "n": (zn_full / zn_zero - 1) / lsb_units}
+    rho = {"p": (zp_zero / zp_full - 1) / LSB_UNITS, "n": (zn_full / zn_zero - 1) / LSB_UNITS}
     if min(rho.values()) < 0:
         raise MeasureError("an output's impedance rises with the units steered into it")
-    side_index = {"p": 0, "n": 1}
-
-    def units(side, code):
-        return code if side == "p" else lsb_units - code
+    for code in codes.cell_codes():
+        if code not in measured:
+            raise MeasureError(f"cell code {code} is missing")
 
     def drop_free(side, code):
-        drop = vdda - measured[code][side_index[side]]
-        return drop * (1 + rho[side] * units(side, code))
+        return (vdda - measured[code][SIDE_INDEX[side]]) * (1 + rho[side] * side_units(side, code))
 
-    cells = {}
+    zero, cells = {}, {}
     for side in "pn":
-        weights = [drop_free(side, (2 << bit) - 1) - drop_free(side, (1 << bit) - 1) for bit in range(BINARY)]
-        weights += [drop_free(side, 16 * level + 31) - drop_free(side, 16 * level + 15) for level in range(THERMOMETER)]
-        cells[side] = weights
+        zero[side] = drop_free(side, 0)
+        cells[side] = [drop_free(side, 16 * level + 31) - drop_free(side, 16 * level + 15) for level in range(THERMOMETER)]
+        cells[side] += [drop_free(side, (2 << bit) - 1) - drop_free(side, (1 << bit) - 1) for bit in range(BINARY)]
+    return rho, zero, cells
+
+
+def side_units(side, code):
+    """Units steered into a side at a code."""
+    return code if side == "p" else LSB_UNITS - code
+
+
+def cell_levels(measured, impedance_zero, impedance_full, vdda):
+    """Every code's output levels summed from the cells' W (cell_drops); code 254, summed and measured, gives
+    the closure."""
+    rho, zero, cells = cell_drops(measured, impedance_zero, impedance_full, vdda)
     levels = {"p": [], "n": []}
     for code in range(CODES):
         states = driver_states(code)
-        on = states[THERMOMETER:] + states[:THERMOMETER]
         for side in "pn":
-            drop = drop_free(side, 0) + sum(weight for weight, state in zip(cells[side], on) if state)
-            levels[side].append(vdda - drop / (1 + rho[side] * units(side, code)))
+            drop = zero[side] + sum(weight for weight, state in zip(cells[side], states) if state)
+            levels[side].append(vdda - drop / (1 + rho[side] * side_units(side, code)))
     check = CODES - 2
-    closure = max(abs(levels[side][check] - measured[check][side_index[side]]) for side in "pn")
+    closure = max(abs(levels[side][check] - measured[check][SIDE_INDEX[side]]) for side in "pn")
     return levels["p"], levels["n"], closure / SIDE_LSB_V
 
 
@@ -198,9 +208,9 @@ def write_levels(path, outp, outn):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_levels(path, codes=None):
+def read_levels(path, order=None):
     """Both output levels of each code of a table, one line a code, in the order given (default 0 to 255)."""
-    codes = list(range(CODES)) if codes is None else list(codes)
+    order = list(range(CODES)) if order is None else list(order)
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such table")
@@ -211,14 +221,14 @@ def read_levels(path, codes=None):
             code, p, n = int(words[0]), float(words[1]), float(words[2])
         except (ValueError, IndexError):
             raise MeasureError(f"{path}:{number}: expected a code and two levels") from None
-        if len(words) != 3 or len(outp) >= len(codes) or code != codes[len(outp)]:
+        if len(words) != 3 or len(outp) >= len(order) or code != order[len(outp)]:
             raise MeasureError(f"{path}:{number}: the codes do not follow the expected order")
         if not (math.isfinite(p) and math.isfinite(n)):
             raise MeasureError(f"{path}:{number}: not a finite level")
         outp.append(p)
         outn.append(n)
-    if len(outp) != len(codes):
-        raise MeasureError(f"{path}: {len(outp)} codes, expected {len(codes)}")
+    if len(outp) != len(order):
+        raise MeasureError(f"{path}: {len(outp)} codes, expected {len(order)}")
     return outp, outn
 
 

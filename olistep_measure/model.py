@@ -65,35 +65,20 @@ def transfer(values, code):
 # PARAMETERS FROM THE TRANSISTORS
 
 def parameters_from_cells(measured, impedance_zero, impedance_full, vdda):
-    """Load, unit conductance, cell currents and idle current of each side, from the 21 cell codes and
-    the impedances at codes 0 and 255, by the sums of measure.cell_levels."""
-    (zp_zero, zn_zero), (zp_full, zn_full) = impedance_zero, impedance_full
+    """Load, unit conductance, cell currents and idle current of each side, from the cell codes and the
+    impedances at codes 0 and 255, by the sums of measure.cell_drops."""
+    rho, zero, cells = measure.cell_drops(measured, impedance_zero, impedance_full, vdda)
     # a side's load is its impedance with no unit on it: OUTP at code 0, OUTN at code 255
-    load = {"p": zp_zero, "n": zn_full}
-    rho = {"p": (zp_zero / zp_full - 1) / LSB_UNITS, "n": (zn_full / zn_zero - 1) / LSB_UNITS}
-    if min(rho.values()) < 0:
-        raise MeasureError("an output's impedance rises with the units steered into it")
-    for code in measure.codes.cell_codes():
-        if code not in measured:
-            raise MeasureError(f"cell code {code} is missing")
-    index = {"p": 0, "n": 1}
-
-    def free_drop(side, code):
-        units = code if side == "p" else LSB_UNITS - code
-        return (vdda - measured[code][index[side]]) * (1 + rho[side] * units)
-
+    load = {"p": impedance_zero[0], "n": impedance_full[1]}
     values = {"vdda_v": vdda}
     for side in "pn":
         # a cell's free drop on P grows when it is steered there, and on N shrinks by the same current
         sign = 1 if side == "p" else -1
-        # each cell's step from the cell code before it, in the order of the linearity bench
-        steps = [free_drop(side, 16 * level + 31) - free_drop(side, 16 * level + 15) for level in range(THERMOMETER)]
-        steps += [free_drop(side, (2 << bit) - 1) - free_drop(side, (1 << bit) - 1) for bit in range(BINARY)]
-        currents = [sign * step / load[side] for step in steps]
+        currents = [sign * step / load[side] for step in cells[side]]
         on_at_zero = 0.0 if side == "p" else sum(currents)
         values[f"rload_{side}_ohm"] = load[side]
         values[f"gunit_{side}_s"] = rho[side] / load[side]
-        values[f"izero_{side}_a"] = free_drop(side, 0) / load[side] - on_at_zero
+        values[f"izero_{side}_a"] = zero[side] / load[side] - on_at_zero
         for k, current in enumerate(currents):
             values[f"cell_{side}_a[{k}]"] = current
     return values
@@ -148,6 +133,14 @@ def sine_codes(samples=SINE_SAMPLES, cycles=SINE_CYCLES):
             for n in range(samples)]
 
 
+def magnitudes(samples):
+    """Magnitude of each bin of a record, DC removed, from bin 0 to half the record."""
+    import numpy
+
+    record = numpy.asarray(samples, dtype=float)
+    return numpy.abs(numpy.fft.rfft(record - record.mean()))
+
+
 def sfdr_dbc(samples, cycles):
     """Spurious-free dynamic range of a coherent record: the tone's bin against the largest other bin."""
     import numpy
@@ -157,7 +150,7 @@ def sfdr_dbc(samples, cycles):
         raise MeasureError("the sine record is empty, short or not finite")
     if not 0 < cycles < len(record) // 2:
         raise MeasureError(f"tone bin {cycles} lies outside the record of {len(record)} samples")
-    spectrum = numpy.abs(numpy.fft.rfft(record - record.mean()))
+    spectrum = magnitudes(record)
     tone = spectrum[cycles]
     others = numpy.delete(spectrum[1:], cycles - 1)
     spur = others.max()
@@ -172,8 +165,7 @@ def write_spectrum(path, samples):
     """Each bin's level in dB against the largest bin, one line a bin from DC, for the datasheet."""
     import numpy
 
-    record = numpy.asarray(samples, dtype=float)
-    spectrum = numpy.abs(numpy.fft.rfft(record - record.mean()))
+    spectrum = magnitudes(samples)
     if spectrum.max() <= 0:
         raise MeasureError("the sine record is flat")
     levels = 20 * numpy.log10(numpy.maximum(spectrum, 1e-300) / spectrum.max())
@@ -380,11 +372,13 @@ def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
     model_levels = [p - n for p, n in zip(outp, outn)]
     sine = sine_codes()
     sine_p, sine_n = run_model(binary, parameters, sine, folder, "sine", hold=1, check=False)
+    sine_record = [p - n for p, n in zip(sine_p, sine_n)]
     times["model"] = time.monotonic() - start
+    inl, dnl = measure.endpoint_linearity(model_levels)
     figures = {
-        "model.sfdr_dbc": sfdr_dbc([p - n for p, n in zip(sine_p, sine_n)], SINE_CYCLES),
-        "model.inl_lsb": measure.endpoint_linearity(model_levels)[0],
-        "model.dnl_lsb": measure.endpoint_linearity(model_levels)[1],
+        "model.sfdr_dbc": sfdr_dbc(sine_record, SINE_CYCLES),
+        "model.inl_lsb": inl,
+        "model.dnl_lsb": dnl,
         "model.tau_ns": values["tau_s"] * 1e9,
         "model.wake_ns": values["wake_s"] * 1e9,
     }
@@ -392,7 +386,7 @@ def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
         transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
         figures["model.inl_error_lsb"] = inl_error(model_levels, transistor_levels)
         figures["model.transistor_inl_lsb"] = measure.endpoint_linearity(transistor_levels)[0]
-    write_spectrum(folder / "spectrum.dat", [p - n for p, n in zip(sine_p, sine_n)])
+    write_spectrum(folder / "spectrum.dat", sine_record)
     (folder / "times.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in times.items()))
     return figures
 
