@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf
+CELLS := olistep_unit olistep_load olistep_bias olistep_swdrive olistep_retimer olistep_clkbuf olistep_header
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all build netlists generated decoder flow logic stimulus layout layout-plot test logic-test model-lint model-test rules vss-drop sweep model-agreement crossings signoff clean

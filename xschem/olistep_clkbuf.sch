@@ -96,14 +96,14 @@ N 1550 20 1550 220 {}
 C {devices/ipin.sym} -250 -30 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -250 -230 0 0 {name=p2 lab=PD}
 C {devices/opin.sym} 1650 -40 0 0 {name=p3 lab=CK}
-C {devices/iopin.sym} -250 -300 0 1 {name=p4 lab=VDDA}
+C {devices/iopin.sym} -250 -300 0 1 {name=p4 lab=VDDAGK}
 C {devices/iopin.sym} -250 220 0 1 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -230 0 0 {name=MP1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=2.88p ad=2.28p ps=18.88u pd=14.28u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -175 0 1 {name=l1 lab=N1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MP2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=2.88p ad=2.28p ps=18.88u pd=14.28u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=l2 lab=VDDA}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l2 lab=VDDAGK}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true

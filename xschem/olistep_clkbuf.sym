@@ -20,9 +20,9 @@ T {PD} -75 -26 0 0 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=CK dir=out}
 L 4 80 -40 100 -40 {}
 T {CK} 75 -46 0 1 0.2 0.2 {}
-B 5 -22.5 -82.5 -17.5 -77.5 {name=VDDA dir=inout}
+B 5 -22.5 -82.5 -17.5 -77.5 {name=VDDAGK dir=inout}
 L 4 -20 -80 -20 -60 {}
-T {VDDA} -17 -55 0 0 0.2 0.2 {}
+T {VDDAGK} -17 -55 0 0 0.2 0.2 {}
 B 5 17.5 77.5 22.5 82.5 {name=VSS dir=inout}
 L 4 20 80 20 60 {}
 T {VSS} 23 45 0 0 0.2 0.2 {}

@@ -287,7 +287,7 @@ C {devices/ipin.sym} -100 -50 0 0 {name=p2 lab=CK}
 C {devices/ipin.sym} 340 -50 0 0 {name=p3 lab=PD}
 C {devices/opin.sym} 4420 -50 0 0 {name=p4 lab=Q}
 C {devices/opin.sym} 4720 -50 0 0 {name=p5 lab=QB}
-C {devices/iopin.sym} -100 -340 0 1 {name=p6 lab=VDDA}
+C {devices/iopin.sym} -100 -340 0 1 {name=p6 lab=VDDAG}
 C {devices/iopin.sym} -100 240 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=MPCK l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 1400 -50 0 1 {name=l9 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -50 2 1 {name=MT2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1500 -50 0 0 {name=l10 lab=CK}
-C {devices/lab_pin.sym} 1560 -50 0 1 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} 1560 -50 0 1 {name=l11 lab=VDDAG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -250 0 0 {name=MPA l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.306p ad=0.306p ps=2.48u pd=2.48u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u hide_texts=true
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 1400 150 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 150 0 0 {name=MT4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1500 150 0 0 {name=l17 lab=CKB}
-C {devices/lab_pin.sym} 1560 150 0 1 {name=l18 lab=VDDA}
+C {devices/lab_pin.sym} 1560 150 0 1 {name=l18 lab=VDDAG}
 C {devices/lab_pin.sym} 1480 210 0 1 {name=l19 lab=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 70 0 0 {name=MS1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -369,14 +369,14 @@ C {devices/lab_pin.sym} 2820 -195 0 1 {name=l29 lab=U1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -140 0 0 {name=MU2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2750 -140 0 0 {name=l30 lab=SB}
-C {devices/lab_pin.sym} 2820 -140 0 1 {name=l31 lab=VDDA}
+C {devices/lab_pin.sym} 2820 -140 0 1 {name=l31 lab=VDDAG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -250 0 0 {name=MU3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2320 -195 0 1 {name=l32 lab=U2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -140 0 0 {name=MU4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2250 -140 0 0 {name=l33 lab=S}
-C {devices/lab_pin.sym} 2320 -140 0 1 {name=l34 lab=VDDA}
+C {devices/lab_pin.sym} 2320 -140 0 1 {name=l34 lab=VDDAG}
 C {devices/lab_pin.sym} 2320 -50 0 1 {name=l35 lab=SB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 150 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -113,7 +113,8 @@ N -480 300 -280 300 {}
 N -280 300 20 300 {}
 N 20 300 320 300 {}
 N 320 300 1320 300 {}
-N 1320 300 1600 300 {}
+N 1320 300 1500 300 {}
+N 1500 300 1600 300 {}
 N 1600 300 1800 300 {}
 N 1800 300 1900 300 {}
 N -280 -280 -280 -340 {}
@@ -179,7 +180,11 @@ N 1240 -250 1280 -250 {}
 N 1240 150 1280 150 {}
 N 1320 -220 1320 -50 {}
 N 1320 -50 1320 120 {}
-N 1320 -50 1600 -50 {}
+N 1320 -50 1500 -50 {}
+N 1500 -50 1600 -50 {}
+N 1500 -50 1500 120 {}
+N 1500 180 1500 300 {}
+N 1440 150 1460 150 {}
 N 1600 -50 1670 -50 {}
 N 1730 -50 1800 -50 {}
 N 1800 -50 1900 -50 {}
@@ -195,7 +200,8 @@ N 720 460 1020 460 {}
 N 1020 460 1320 460 {}
 N -480 1100 320 1100 {}
 N 320 1100 1320 1100 {}
-N 1320 1100 1600 1100 {}
+N 1320 1100 1500 1100 {}
+N 1500 1100 1600 1100 {}
 N 1600 1100 1800 1100 {}
 N 1800 1100 1900 1100 {}
 N 320 520 320 460 {}
@@ -244,7 +250,11 @@ N 1240 550 1280 550 {}
 N 1240 950 1280 950 {}
 N 1320 580 1320 750 {}
 N 1320 750 1320 920 {}
-N 1320 750 1600 750 {}
+N 1320 750 1500 750 {}
+N 1500 750 1600 750 {}
+N 1500 750 1500 920 {}
+N 1500 980 1500 1100 {}
+N 1440 950 1460 950 {}
 N 1600 750 1670 750 {}
 N 1730 750 1800 750 {}
 N 1800 750 1900 750 {}
@@ -259,9 +269,9 @@ C {devices/ipin.sym} 480 750 0 0 {name=p2 lab=DB}
 C {devices/ipin.sym} -480 -50 0 0 {name=p3 lab=PD}
 C {devices/opin.sym} 2050 -50 0 0 {name=p4 lab=SWP}
 C {devices/opin.sym} 2050 750 0 0 {name=p5 lab=SWN}
-C {devices/iopin.sym} -480 -340 0 1 {name=p6 lab=VDDA}
+C {devices/iopin.sym} -480 -340 0 1 {name=p6 lab=VDDAG}
 C {devices/iopin.sym} -480 300 0 1 {name=p7 lab=VSS}
-C {devices/lab_pin.sym} -480 460 0 0 {name=l1 lab=VDDA}
+C {devices/lab_pin.sym} -480 460 0 0 {name=l1 lab=VDDAG}
 C {devices/lab_pin.sym} -480 1100 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -250 0 0 {name=MPPD l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -283,7 +293,7 @@ C {devices/lab_pin.sym} 720 -195 0 1 {name=l7 lab=HP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -140 0 0 {name=MXP2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 650 -140 0 0 {name=l8 lab=YP}
-C {devices/lab_pin.sym} 720 -140 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 720 -140 0 1 {name=l9 lab=VDDAG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MXP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 950 -250 0 0 {name=l10 lab=PDB}
@@ -313,7 +323,7 @@ C {devices/lab_pin.sym} 720 605 0 1 {name=l19 lab=HN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 660 0 0 {name=MXN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=2.12p ad=1.52p ps=14.12u pd=9.52u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 650 660 0 0 {name=l20 lab=YN}
-C {devices/lab_pin.sym} 720 660 0 1 {name=l21 lab=VDDA}
+C {devices/lab_pin.sym} 720 660 0 1 {name=l21 lab=VDDAG}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 550 0 0 {name=MXN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u hide_texts=true
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 950 550 0 0 {name=l22 lab=PDB}
@@ -343,3 +353,11 @@ C {devices/lab_pin.sym} 1900 75 0 1 {name=l29 lab=SENSEP}
 C {devices/res.sym} 1900 830 0 0 {name=RSN m=1 value=60 footprint=1206 device="wire estimate"}
 C {devices/capa.sym} 1900 920 0 0 {name=CSN m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1900 875 0 1 {name=l30 lab=SENSEN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 150 0 0 {name=MPDP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1440 150 0 0 {name=l30 lab=PD}
+C {devices/lab_pin.sym} 1500 150 0 1 {name=l31 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 950 0 0 {name=MPDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1440 950 0 0 {name=l32 lab=PD}
+C {devices/lab_pin.sym} 1500 950 0 1 {name=l33 lab=VSS}

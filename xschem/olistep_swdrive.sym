@@ -26,9 +26,9 @@ T {SWP} 75 -66 0 1 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=SWN dir=out}
 L 4 80 -40 100 -40 {}
 T {SWN} 75 -46 0 1 0.2 0.2 {}
-B 5 -22.5 -102.5 -17.5 -97.5 {name=VDDA dir=inout}
+B 5 -22.5 -102.5 -17.5 -97.5 {name=VDDAG dir=inout}
 L 4 -20 -100 -20 -80 {}
-T {VDDA} -17 -75 0 0 0.2 0.2 {}
+T {VDDAG} -17 -75 0 0 0.2 0.2 {}
 B 5 17.5 97.5 22.5 102.5 {name=VSS dir=inout}
 L 4 20 100 20 80 {}
 T {VSS} 23 65 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 iprobe_p 0 outp dc 0 ac 1 0
 iprobe_n 0 outn dc 0 ac 1 90
 
-xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vdda 0 olistep_steer
+xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vddag vddagk vdda 0 olistep_steer
 
 * KLU, the 1 Tohm node shunt and the Newton settings of the linearity deck, in whole steps of one
 * driver. Every step still falls back to gmin stepping, at about 190 iterations and 7 s a step at tt;

@@ -53,7 +53,7 @@ xbufb18 db18 stepb_src vbench 0 sg13g2_buf_1
 vpd pd_src 0 dc 0
 xpd pd pd_src vbench 0 sg13g2_buf_1
 
-xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vdda 0 olistep_steer
+xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17 db18 iref pd vddag vddagk vdda 0 olistep_steer
 
 * the settling bench's step control, with reltol 1e-4 because settling moves at 1e-3
 .options klu method=gear reltol=1e-4 trtol=20
