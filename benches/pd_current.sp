@@ -57,12 +57,13 @@ xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 .options method=gear reltol=1e-4 trtol=20 klu
 .control
 set num_threads=1
-save i(vdda)
+save i(vdda) v(xdut.vddag) v(xdut.vddagk)
 
 * REFERENCE OFF, the row's state
 alter iref dc = 0
 tran 200p 25n
 wrdata pd_off.dat i(vdda)
+wrdata pd_gated.dat v(xdut.vddag) v(xdut.vddagk)
 
 * REFERENCE ON, reported beside it
 reset

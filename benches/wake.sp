@@ -59,9 +59,10 @@ xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 .options klu method=gear reltol=1e-3 trtol=60
 .control
 set num_threads=1
-save v(outp) v(outn) v(pd) v(xdut.xsteer.xsource.vbc)
+save v(outp) v(outn) v(pd) v(xdut.xsteer.xsource.vbc) v(xdut.vddag) v(xdut.vddagk) i(vdda)
 tran 200p 170n
 wrdata wake.dat v(outp) v(outn) v(pd)
+wrdata wake_supply.dat v(xdut.vddag) v(xdut.vddagk) i(vdda)
 meas tran release when v(pd)=0.6 fall=1
 meas tran vbc_final avg v(xdut.xsteer.xsource.vbc) from=150n to=170n
 .endc

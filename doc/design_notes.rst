@@ -439,22 +439,25 @@ Power-down current
 
 The row asks for at most 5 uA from VDDA at ff_hot in power-down with the bench reference off.
 ``benches/blocks/pd_blocks.sp`` gives each block its own VDDA source and averages a transient with the
-clock and data running (schematic, uA):
+clock and data running (schematic, uA). From attempt 4 on the drivers, retimers and clock buffer sit
+behind olistep_header, whose VDDA current is one block, and their own shares are read through 0 V
+sources between VDDAG (or VDDAGK) and each group, in parentheses:
 
-====================  =========  =========  =========
-block                 attempt 1  attempt 2  attempt 3
-====================  =========  =========  =========
-bias                  0.129      0.129      0.129
-array, from outputs   7.542      2.826      2.826
-19 switch drivers     6.004      9.925      3.201
-19 retimers           2.040      2.000      2.000
-clock buffer          0.601      0.601      0.601
-total                 16.316     15.480     8.756
-====================  =========  =========  =========
+========================  =========  =========  =========  =========
+block                     attempt 1  attempt 2  attempt 3  attempt 4
+========================  =========  =========  =========  =========
+bias                      0.129      0.129      0.129      0.128
+array, from outputs       7.542      2.826      2.826      2.825
+header (VDDAG, VDDAGK)                                     1.255
+19 switch drivers         6.004      9.925      3.201      (0.026)
+19 retimers               2.040      2.000      2.000      (-0.851)
+clock buffer              0.601      0.601      0.601      (0.048)
+total                     16.316     15.480     8.756      4.209
+========================  =========  =========  =========  =========
 
 - Attempt 1 (first release): 16.3 uA. Each unit's on switch passed the subthreshold leakage of its
   cascode and current source, and the drivers' 0.13 um final stages leaked at 105 C.
-- Attempt 2 (the design): olistep_swdrive holds both switch gates low in power-down (a PD input, a foot
+- Attempt 2: olistep_swdrive holds both switch gates low in power-down (a PD input, a foot
   under both X-stage pull-downs and two small pull-ups on XP and XN), so the array has no on switch.
   The array fell to 2.83 uA, but both 32 um final PMOS of each driver now sit off with the full supply
   across them (7.3 nA/um at ff_hot), so the drivers rose to 9.9 uA. ``pd_current`` gave 15.48 uA at
@@ -464,15 +467,90 @@ total                 16.316     15.480     8.756
   crossing grew to 858 ps at ss_cold against the 0.75 ns budget and the ff_hot crossing margin fell to
   1.9 mV. A header shared by both sides failed, because the rising line's charge pulled the shared
   supply down and the held line sagged with it.
-- The floor without the drivers is 5.56 uA (array 2.83, retimers 2.00, clock buffer 0.60, bias 0.13),
-  so no change to the drivers alone meets the row. The array floor, about 11 nA a unit with both
-  switches off, is twice the plan's estimate; it is set by the 8/0.13 switch pair and the MCAS and MCS
-  stack at 105 C. Longer PMOS cut leakage (7.30, 2.28 and 1.27 nA/um at L = 0.13, 0.18 and 0.25 um),
-  while longer NMOS leak more in this kit (4.29, 9.75 and 17.4 nA/um). The row stays unmet after these
-  three attempts, with 15.48 uA for the design and 8.76 uA for the best measured variant.
+- After attempt 3 the row was held out of reach on a floor of 5.56 uA (array 2.83, retimers 2.00,
+  clock buffer 0.60, bias 0.13). That floor was wrong. The retimers and the clock buffer hold nothing
+  that power-down must keep, any more than the drivers do, so only the array and the bias must stay on
+  VDDA, and they take 2.96 uA.
+- Attempt 4 (the design): one header for all three groups, olistep_header (see Gated supply). In
+  power-down two PD-gated NMOS hold VDDAG and VDDAGK at VSS (0.27 and 0.13 mV), and all that the
+  header lets through from VDDA is 1.26 uA, most of it into those pull-downs. The drivers'
+  switch-gate pull-downs hold every switch off. The retimers' share is negative because the bench's
+  data buffers, still toggling, push gate current into the dead rail.
+- A first cut of attempt 4 had no rail pull-downs. VDDAG then floated at 13 mV at ff_hot (4.19 uA,
+  met), but at ss_cold its leakage currents were too small to set it, and the wake bench's operating
+  point in power-down failed to converge (gmin and source stepping both failed).
 - On release the line that ends high reaches 0.9 VDDA in 428 ps at ss_cold, while the line that ends
   low peaks at only 69 mV, so the release does not pass through both-high. VBN is still at VSS for tens
   of nanoseconds then, so no unit current flows.
+
+Gated supply
+------------
+
+olistep_header (``xschem/olistep_header.sch``) sits last inside olistep_source, after the array, so
+that every deck holding the drivers holds it too and no earlier device changes its mismatch draw. Two
+PMOS headers feed the gated rails from VDDA: MH (2000/0.5 um, 200 fingers) gives VDDAG to the 19
+drivers and 19 retimers, and MHK (200/0.5 um, 20 fingers) gives VDDAGK to the clock buffer alone.
+Their common gate HG follows PD through two gate-only inverters on VDDA. MOS capacitors decouple each
+rail, about 2.0 nF on VDDAG (MC, 80000/2 um) and 100 pF on VDDAGK (MCK). In power-down the capacitors
+have no voltage across them, so their gate leakage costs nothing then.
+
+The header was chosen from ``benches/blocks/header_devices.sp`` (``python3 scripts/run_block.py
+benches/blocks/header_devices.sp CORNER``), which holds 100 um of each candidate off with the full
+supply across it and on with 10 mV across it:
+
+=====================  ===================  ======================  ===================
+candidate              off at ff_hot        on at ss_cold           product
+                       (nA/um)              (kohm um)               (uV)
+=====================  ===================  ======================  ===================
+one, L = 0.13 um       6.39                 2.56                    16.4
+one, L = 0.25 um       1.09                 4.31                    4.70
+one, L = 0.5 um        0.563                7.54                    4.24
+one, L = 1.0 um        0.339                13.96                   4.73
+two, L = 0.13 um       1.80                 5.13                    9.2
+two, L = 0.25 um       0.526                8.62                    4.53
+two, L = 0.5 um        0.302                15.08                   4.56
+=====================  ===================  ======================  ===================
+
+The product of on-resistance and leakage is the figure of merit, because each ohm of header costs
+that many microamps of power-down current. One device at L = 0.5 um is the best of the seven, 10 %
+below the stack of two at 0.25 um, with half its area. The same bench gives the design's header
+(both devices) 1.21 uA off at ff_hot and MH 4.00 ohm at 20 mA at ss_cold (3.94 ohm at tt).
+
+- Route one was taken: the whole driver on VDDAG. The other route kept each driver's final stages on
+  VDDA as long-channel PMOS and gated only the earlier stages. Sized to the line's own RC, two 48 um
+  finals at L = 0.25 um per driver leak about 2.0 uA over 19 drivers at 1.09 nA/um (0.563 nA/um at
+  L = 0.5 um, but with twice the on-resistance, so twice the width). With the array's 2.83 uA, the bias
+  and a small header for the rest, the estimate came to 5.06 uA, over the row, unless the unit
+  switches were narrowed as well, which costs headroom.
+- With route one the on-switch gates follow VDDAG, so its dip in a full-scale step reaches the
+  common-source nodes (below). MH at about 4 ohm and 2.0 nF recover in about 8 ns.
+- HG falls slowly at release (MNI2, 2/0.13 um, pulls down the 2200 um of header gate), so the
+  capacitors charge over a few nanoseconds and the VDDA inrush stays bounded. The wake bench
+  prints VDDAG's ramp and the peak VDDA current.
+- Q6 rule: in the VDDAG cells every device sits on VDDAG except the switch-gate pull-downs of
+  olistep_swdrive (MPDP, MPDN, NMOS to VSS gated by PD). No PD pull-up to VDDA is left there, so
+  nothing feeds VDDAG in power-down. ``pd_current`` prints V(VDDAG) beside the current.
+- Q7: the clock buffer has its own header device and capacitor, so data-dependent current on VDDAG does
+  not move the CK edge through the buffer's supply.
+
+VDDAG dip bound
+~~~~~~~~~~~~~~~
+
+Each on switch works as a source follower from its gate at fixed current, so a dip of VDDAG by dV
+moves the common-source nodes of all 255 on units, about C_cs = 3.8 pF together by estimate. While
+VDDAG recovers with time constant tau the nodes are recharged by i(t) = C_cs dV / tau exp(-t / tau),
+which is taken from the on-side output. At code 0 or 255 all on units share one side, so the
+differential error is i / (2 I_u) LSB with I_u = 31.4 uA. For any tau, exp(-t / tau) / tau is at most
+1 / (e t), so the error at time t after the dip is at most C_cs dV / (2 I_u e t).
+
+The settling rows count 0.5 LSB at 2.0 ns from the clock edge. The drivers switch up to 0.75 ns after
+that edge at ss_cold (the driver path's share), which leaves t = 1.25 ns. The VBN error at 2.0 ns
+(0.105 to 0.113 mV, about 0.28 LSB) takes most of the band, so the dip gets 0.15 LSB:
+
+    dV <= 0.15 x 2 I_u e t / C_cs = 0.15 x 2 x 31.4 uA x 2.718 x 1.25 ns / 3.8 pF = 8.4 mV
+
+The project row vddag_dip holds ``settling.vddag_dip_mv`` at 8.4 mV or less at every corner. It bounds
+the dip whatever the recovery time, so a slower header still passes only if its dip is small.
 
 Benches and sign-off budget
 ---------------------------

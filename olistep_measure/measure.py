@@ -17,6 +17,7 @@ CLOCK_PERIOD_S = 2.5e-9
 HOLD_CYCLES = 1  # each code of the function pattern is held this many clock periods
 FUNCTION_START_S = 10e-9  # reset is released and the clock runs before the first code
 PIPELINE_S = 2 * CLOCK_PERIOD_S  # D to the switches: two decoder stages, then the retimer half a cycle on
+GATED_SUPPLY_BAND_V = 0.010  # VDDAG counts as up within 10 mV of its final level
 BIAS_ERROR_AFTER_S = 2.0e-9  # VBN error judged from this long after a step's capture edge
 
 
@@ -382,7 +383,40 @@ def wake(path, vdda, stop, drift_window=50e-9, drift_limit_lsb=0.1):
     return {"wake_ns": max(times) * 1e9, "wake_p_ns": times[0] * 1e9, "wake_n_ns": times[1] * 1e9}
 
 
+def wake_supply(path, release, stop, band=GATED_SUPPLY_BAND_V):
+    """Gated supplies after release: each one's level just before release (in power-down), its final level, the
+    time from release to its last entry into final +- band, and the peak current drawn from VDDA after release."""
+    t, columns = read_table(path, ["vddag", "vddagk", "isupply"])
+    if not t[0] + 5e-9 <= release < stop <= t[-1]:
+        raise MeasureError(f"{path}: release at {release:.4g} s and stop at {stop:.4g} s do not fit the record")
+    figures = {}
+    for name in ("vddag", "vddagk"):
+        time, final = settling_time(t, columns[name], release, stop, band)
+        figures[f"{name}_pd_v"] = window_mean(t, columns[name], release - 5e-9, release)
+        figures[f"{name}_v"] = final
+        figures[f"{name}_ready_ns"] = time * 1e9
+    drawn = [-current for time, current in zip(t, columns["isupply"]) if release <= time <= stop]
+    if max(drawn) <= 0:
+        raise MeasureError(f"{path}: VDDA never delivers current after release, so the table is garbled or reversed")
+    figures["ipeak_ma"] = max(drawn) * 1e3
+    return figures
+
+
+def wake_bench(folder, vdda, stop):
+    figures = wake(folder / "wake.dat", vdda, stop)
+    t, columns = read_table(folder / "wake.dat", ["outp", "outn", "pd"])
+    release = crossings(t, columns["pd"], vdda / 2, falling=True)[0]
+    figures.update(wake_supply(folder / "wake_supply.dat", release, stop))
+    return figures
+
+
 # SUPPLY
+
+def gated_levels(path, start, stop):
+    """Mean levels of VDDAG and VDDAGK over a window."""
+    t, columns = read_table(path, ["vddag", "vddagk"])
+    return {f"{name}_v": window_mean(t, columns[name], start, stop) for name in ("vddag", "vddagk")}
+
 
 def supply_current(path, start, stop):
     """Mean current drawn from a supply source over a window (ngspice gives a sourcing supply a negative current)."""
@@ -514,11 +548,13 @@ def main(argv):
         rise_at, fall_at, stop = map(float, args)
         return settling_bench(folder, vdd, rise_at, fall_at, stop)
     if command == "wake":
-        return wake(folder / "wake.dat", vdd, float(args[0]))
+        return wake_bench(folder, vdd, float(args[0]))
     if command == "pd_current":
         start, stop = map(float, args)
-        return {"ipd_ua": supply_current(folder / "pd_off.dat", start, stop) * 1e6,
-                "ipd_ref_on_ua": supply_current(folder / "pd_on.dat", start, stop) * 1e6}
+        figures = {"ipd_ua": supply_current(folder / "pd_off.dat", start, stop) * 1e6,
+                   "ipd_ref_on_ua": supply_current(folder / "pd_on.dat", start, stop) * 1e6}
+        figures.update(gated_levels(folder / "pd_gated.dat", start, stop))
+        return figures
     if command == "power":
         start, stop = map(float, args)
         return {"pa_mw": supply_current(folder / "power.dat", start, stop) * vdd * 1e3}

@@ -674,3 +674,60 @@ def test_full_scale_dc_command(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     figures = measure.main(["full_scale_dc"])
     assert figures["fs_swing_mv"] == pytest.approx(400.0, abs=1e-6)
+
+
+# GATED SUPPLY
+
+def gated_wake_table(path, tau_gated, tau_clock, pulses, stop=170e-9, release=20e-9, low=0.2, high=1.19, sign=1):
+    t = [k * 50e-12 for k in range(round(stop / 50e-12) + 1)]
+    columns = [[], [], []]
+    for time in t:
+        age = max(0.0, time - release)
+        columns[0].append(high - (high - low) * math.exp(-age / tau_gated))
+        columns[1].append(high - (high - low) * math.exp(-age / tau_clock))
+        drawn = 1e-3 + sum(height * math.exp(-((time - at) / 1e-9) ** 2) for at, height in pulses)
+        columns[2].append(-sign * drawn)
+    return write_table(path, t, columns)
+
+
+def test_wake_supply_times_each_ramp_and_takes_the_higher_peak_in_both_orders(tmp_path):
+    expected = {tau: tau * math.log((1.19 - 0.2) / 0.010) * 1e9 for tau in (3e-9, 1e-9)}
+    first = measure.wake_supply(gated_wake_table(tmp_path / "a.dat", 3e-9, 1e-9, [(25e-9, 0.08), (60e-9, 0.02)]),
+                                20e-9, 170e-9)
+    second = measure.wake_supply(gated_wake_table(tmp_path / "b.dat", 1e-9, 3e-9, [(25e-9, 0.02), (60e-9, 0.08)]),
+                                 20e-9, 170e-9)
+    assert first["vddag_ready_ns"] == pytest.approx(expected[3e-9], rel=0.02)
+    assert first["vddagk_ready_ns"] == pytest.approx(expected[1e-9], rel=0.02)
+    assert second["vddag_ready_ns"] == pytest.approx(expected[1e-9], rel=0.02)
+    assert second["vddagk_ready_ns"] == pytest.approx(expected[3e-9], rel=0.02)
+    for figures in (first, second):
+        assert figures["ipeak_ma"] == pytest.approx(81.0, rel=0.01)
+        assert figures["vddag_pd_v"] == pytest.approx(0.2, abs=1e-6)
+        assert figures["vddag_v"] == pytest.approx(1.19, abs=1e-4)
+
+
+def test_wake_supply_with_a_reversed_current_fails(tmp_path):
+    table = gated_wake_table(tmp_path / "r.dat", 3e-9, 1e-9, [(25e-9, 0.08)], sign=-1)
+    with pytest.raises(MeasureError, match="never delivers"):
+        measure.wake_supply(table, 20e-9, 170e-9)
+
+
+def test_wake_supply_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.wake_supply(tmp_path / "missing.dat", 20e-9, 170e-9)
+
+
+def test_gated_levels_of_known_supplies(tmp_path):
+    t = [k * 1e-9 for k in range(31)]
+    gated = [0.30 if k % 2 else 0.34 for k in range(31)]
+    table = write_table(tmp_path / "g.dat", t, [gated, [0.05] * 31])
+    levels = measure.gated_levels(table, 10e-9, 20e-9)
+    assert levels["vddag_v"] == pytest.approx(0.32, abs=1e-3)
+    assert levels["vddagk_v"] == pytest.approx(0.05, abs=1e-9)
+
+
+def test_gated_levels_of_a_short_row_fail(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text("0 0.3 0\n1e-9 0.3\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.gated_levels(path, 0.0, 1e-9)

@@ -19,7 +19,7 @@ T {RW1 60} 1425 -70 0 0 0.2 0.2 {}
 B 4 -250 260 560 370 {dash=4 fill=false}
 T {OPERATING POINT} -240 265 0 0 0.3 0.3 {}
 T {tt, VDDA 1.20 V, 25 C, PD low, CLK high; settled transient of the schematic
-CKG 0 V, CKI 1.20 V, CK 0 V, N1 1.20 V; VDDA current 3.7 nA} -240 295 0 0 0.2 0.2 {}
+CKG 0 V, CKI 1.20 V, CK 0 V, N1 1.20 V; VDDAGK current 3.7 nA} -240 295 0 0 0.2 0.2 {}
 T {MP1 12/0.13, 6 fingers
 series PMOS 12u each: CKG rise
 (CLK fall) is the timed edge} 50 -260 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ HG follows PD} -370 250 0 0 0.2 0.2 {}
 B 4 -20 -330 330 330 {dash=4 fill=false}
 T {HEADERS} -10 -325 0 0 0.3 0.3 {}
 B 4 340 -330 680 330 {dash=4 fill=false}
-T {DECOUPLING} 350 -325 0 0 0.3 0.3 {}
+T {DECOUPLING AND DISCHARGE} 350 -325 0 0 0.3 0.3 {}
 T {MOS capacitors, gate on the
 gated rail; no voltage across
 them in power-down} 350 260 0 0 0.2 0.2 {}
@@ -36,6 +36,9 @@ T {MC 80000/2, 8000 fingers
 sit on VDDAG} 400 -10 0 0 0.2 0.2 {}
 T {MCK 4000/2, 400 fingers
 100 pF} 400 240 0 0 0.2 0.2 {}
+T {MDG 4/0.13, 2 fingers, MDK 1/0.13
+hold the rails at VSS in power-down,
+so no node of the gated cells floats} 400 60 0 0 0.2 0.2 {}
 N -400 -300 -200 -300 {}
 N -200 -300 0 -300 {}
 N 0 -300 240 -300 {}
@@ -74,6 +77,8 @@ N 240 160 460 160 {}
 N 460 160 700 160 {}
 N 460 160 460 220 {}
 N 460 220 480 220 {}
+N 640 -120 640 -90 {}
+N 640 160 640 190 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=PD}
 C {devices/opin.sym} 700 -120 0 0 {name=p2 lab=VDDAG}
 C {devices/opin.sym} 700 160 0 0 {name=p3 lab=VDDAGK}
@@ -110,3 +115,13 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 C {devices/lab_pin.sym} 520 190 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 520 250 0 1 {name=l15 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -60 0 0 {name=MDG l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=0.76p ps=9.36u pd=4.76u hide_texts=true
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 600 -60 0 0 {name=l16 lab=PD}
+C {devices/lab_pin.sym} 640 -60 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l18 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 220 0 0 {name=MDK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u hide_texts=true
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 600 220 0 0 {name=l19 lab=PD}
+C {devices/lab_pin.sym} 640 220 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 640 250 0 1 {name=l21 lab=VSS}

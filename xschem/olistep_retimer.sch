@@ -9,7 +9,7 @@ T {LOCAL CLOCK AND PD} -120 -325 0 0 0.3 0.3 {}
 B 4 640 -330 1270 330 {dash=4 fill=false}
 T {DATA GATE} 650 -325 0 0 0.3 0.3 {}
 T {NAND with PDB: DG stays high in power-down,
-so D toggling draws no VDDA charge} 650 260 0 0 0.2 0.2 {}
+so D toggling draws no VDDAG charge} 650 260 0 0 0.2 0.2 {}
 B 4 1290 -330 2160 330 {dash=4 fill=false}
 T {MASTER} 1300 -325 0 0 0.3 0.3 {}
 T {static TG latch, open while CK is low; the feedback TG
@@ -25,7 +25,7 @@ output (Q or QB) starts the switch driver} 4090 260 0 0 0.2 0.2 {}
 B 4 -130 350 2160 440 {dash=4 fill=false}
 T {OPERATING POINT} -120 355 0 0 0.3 0.3 {}
 T {tt, VDDA 1.20 V, 25 C, PD low, D high, settled after a CK rise (transient of the schematic)
-DG 0 V, M 0 V, S 1.20 V, SB 0 V, F 0 V, Q 1.20 V, QB 0 V; VDDA current 0.97 nA} -120 385 0 0 0.2 0.2 {}
+DG 0 V, M 0 V, S 1.20 V, SB 0 V, F 0 V, Q 1.20 V, QB 0 V; VDDAG current 0.97 nA} -120 385 0 0 0.2 0.2 {}
 T {MPCK 0.6/0.13
 CKB only closes the master,
 so it is off the CK-to-Q path} 150 -280 0 0 0.2 0.2 {}

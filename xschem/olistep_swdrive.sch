@@ -50,7 +50,7 @@ SWP 1.20 V, SWN 0 V
 XP 0 V, XN 1.20 V
 YP 1.20 V, YN 0 V
 F 0 V, HP 1.16 V, HN 1.20 V
-VDDA current 3.0 nA
+VDDAG current 3.0 nA
 
 Sense inverter trip 0.60 V
 (DC sweep of a copy of MPYP, MNYP)} -490 510 0 0 0.2 0.2 {}

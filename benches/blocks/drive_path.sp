@@ -11,15 +11,19 @@
 .include build/netlist/olistep_clkbuf.spice
 .include build/netlist/olistep_retimer.spice
 .include build/netlist/olistep_swdrive.spice
+.include build/netlist/olistep_header.spice
 .include sg13g2_stdcell.spice
 
 * SUPPLIES
+* The header is held on, so VDDAG starts settled; its release is the wake bench's. It carries one
+* driver's charge of nineteen here, so VDDAG's dip in a full-scale step is the settling bench's.
 vvddd vddd 0 {vdda}
-vclk vdda_clk 0 {vdda}
-vret vdda_ret 0 {vdda}
-vdrv vdda_drv 0 {vdda}
-vrest vdda_rest 0 {vdda}
 vvdda vdda 0 {vdda}
+xheader 0 vddag vddagk vdda 0 olistep_header
+vclk vdda_clk vddagk 0
+vret vdda_ret vddag 0
+vdrv vdda_drv vddag 0
+vrest vdda_rest vddag 0
 
 * STIMULUS
 * CLK rises at 0.5 ns and falls at 1.75 ns of every 2.5 ns; D follows the rising edge by 0.4 ns
@@ -112,31 +116,33 @@ cvbn vbn 0 0.15p
 cvbc vbc 0 0.15p
 
 * REFERENCE SWITCHES FOR VGS(I) AND VGS(I/2)
-xmr1 outp vdda rs1 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmr1 outp vddag rs1 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ir1 rs1 0 {iunit}
-xmr2 outp vdda rs2 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmr2 outp vddag rs2 0 sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 ir2 rs2 0 {iunit/2}
 
 bmax gmax 0 v=max(v(swpf),v(swnf))
 
-.save v(clk) v(ck) v(q) v(qb) v(swp) v(swn) v(swpf) v(swnf) v(gmax) v(cs1) v(cs16) v(vbn) v(vdda) v(rs1) v(rs2)
+.save v(clk) v(ck) v(q) v(qb) v(swp) v(swn) v(swpf) v(swnf) v(gmax) v(cs1) v(cs16) v(vbn) v(vdda) v(vddag) v(rs1) v(rs2)
 + i(vclk) i(vret) i(vdrv) i(vrest) i(voutp)
 
 .control
 set num_threads=1
 tran 2p 33n
 let vd = v(vdda)[length(v(vdda))-1]
+let vg = v(vddag)[length(v(vddag))-1]
 let half = vd/2
-let lo = 0.1*vd
-let hi = 0.9*vd
-let vref = vd + v(rs1)[length(v(rs1))-1] - v(rs2)[length(v(rs2))-1]
-echo "vdda $&vd vref $&vref"
+let halfg = vg/2
+let lo = 0.1*vg
+let hi = 0.9*vg
+let vref = vg + v(rs1)[length(v(rs1))-1] - v(rs2)[length(v(rs2))-1]
+echo "vdda $&vd vddag $&vg vref $&vref"
 
 * rising capture at 16.75 ns, falling capture at 21.75 ns
-meas tran clk_ck_rise trig v(clk) val=$&half fall=1 td=16.3n targ v(ck) val=$&half rise=1 td=16.3n
-meas tran clk_ck_fall trig v(clk) val=$&half fall=1 td=21.3n targ v(ck) val=$&half rise=1 td=21.3n
-meas tran t_ck_rise when v(ck)=$&half rise=1 td=16.3n
-meas tran t_ck_fall when v(ck)=$&half rise=1 td=21.3n
+meas tran clk_ck_rise trig v(clk) val=$&half fall=1 td=16.3n targ v(ck) val=$&halfg rise=1 td=16.3n
+meas tran clk_ck_fall trig v(clk) val=$&half fall=1 td=21.3n targ v(ck) val=$&halfg rise=1 td=21.3n
+meas tran t_ck_rise when v(ck)=$&halfg rise=1 td=16.3n
+meas tran t_ck_fall when v(ck)=$&halfg rise=1 td=21.3n
 meas tran t_x_rise when v(swpf)=v(swnf) td=16.8n
 meas tran t_x_fall when v(swpf)=v(swnf) td=21.8n
 let ck_x_rise = t_x_rise - t_ck_rise

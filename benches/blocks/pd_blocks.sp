@@ -13,16 +13,19 @@
 .include build/netlist/olistep_swdrive.spice
 .include build/netlist/olistep_retimer.spice
 .include build/netlist/olistep_clkbuf.spice
+.include build/netlist/olistep_header.spice
 .include spice/olistep_array.spice
 .include sg13g2_stdcell.spice
 
 * SUPPLIES
-* every block has its own VDDA source, so each current is read alone
+* the bias, the array and the header each have their own VDDA source; the drivers, retimers and clock
+* buffer take VDDAG and VDDAGK from the header through 0 V sources, so their shares are read inside its own
 vddbias vdda_bias 0 {vdd}
 vddarray vdda_array 0 {vdd}
-vdddrv vdda_drv 0 {vdd}
-vddret vdda_ret 0 {vdd}
-vddclk vdda_clk 0 {vdd}
+vddhdr vdda_hdr 0 {vdd}
+vdddrv vdda_drv vddag 0
+vddret vdda_ret vddag 0
+vddclk vdda_clk vddagk 0
 vbench vbench 0 {vdd}
 
 * REFERENCE OFF
@@ -118,6 +121,9 @@ xdrive16 q16 qb16 pd swp16 swn16 vdda_drv 0 olistep_swdrive
 xdrive17 q17 qb17 pd swp17 swn17 vdda_drv 0 olistep_swdrive
 xdrive18 q18 qb18 pd swp18 swn18 vdda_drv 0 olistep_swdrive
 
+* GATED SUPPLY
+xheader pd vddag vddagk vdda_hdr 0 olistep_header
+
 * BIAS, ARRAY AND LOADS
 xbias iref pd vbn vbc vdda_bias 0 olistep_bias
 xarray outp outn swp0 swp1 swp2 swp3 swp4 swp5 swp6 swp7 swp8 swp9 swp10 swp11 swp12 swp13 swp14 swp15 swp16 swp17 swp18 swn0 swn1 swn2 swn3 swn4 swn5 swn6 swn7 swn8 swn9 swn10 swn11 swn12 swn13 swn14 swn15 swn16 swn17 swn18 vbn vbc 0 olistep_array
@@ -129,10 +135,11 @@ cpad_n outn 0 0.5p
 
 .control
 set num_threads=1
-save i(vddbias) i(vddarray) i(vdddrv) i(vddret) i(vddclk) v(vbn) v(vbc) v(swp0) v(swn0) v(ck)
+save i(vddbias) i(vddarray) i(vddhdr) i(vdddrv) i(vddret) i(vddclk) v(vbn) v(vbc) v(swp0) v(swn0) v(ck) v(vddag) v(vddagk)
 tran 200p 40n
 meas tran i_bias avg i(vddbias) from=10n to=40n
 meas tran i_array avg i(vddarray) from=10n to=40n
+meas tran i_header avg i(vddhdr) from=10n to=40n
 meas tran i_drivers avg i(vdddrv) from=10n to=40n
 meas tran i_retimers avg i(vddret) from=10n to=40n
 meas tran i_clkbuf avg i(vddclk) from=10n to=40n
@@ -140,12 +147,15 @@ meas tran vbn_max max v(vbn) from=10n to=40n
 meas tran swp_max max v(swp0) from=10n to=40n
 meas tran swn_min min v(swn0) from=10n to=40n
 meas tran ck_max max v(ck) from=10n to=40n
+meas tran vddag_avg avg v(vddag) from=10n to=40n
+meas tran vddagk_avg avg v(vddagk) from=10n to=40n
 let bias_ua = -i_bias*1e6
 let array_ua = -i_array*1e6
+let header_ua = -i_header*1e6
 let drivers_ua = -i_drivers*1e6
 let retimers_ua = -i_retimers*1e6
 let clkbuf_ua = -i_clkbuf*1e6
-let total_ua = bias_ua + array_ua + drivers_ua + retimers_ua + clkbuf_ua
-print bias_ua array_ua drivers_ua retimers_ua clkbuf_ua total_ua
+let total_ua = bias_ua + array_ua + header_ua
+print bias_ua array_ua header_ua drivers_ua retimers_ua clkbuf_ua total_ua vddag_avg vddagk_avg
 .endc
 .end
