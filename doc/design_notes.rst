@@ -340,6 +340,54 @@ Design failures met:
   typed 45 um wide for 4.5 um (``bias_replica_width``): on a patched copy ``rout`` read 5.67 kohm at
   tt and 9.38 kohm at ss_cold against 20 kohm (``signoff sim``, one run each).
 
+Output glitch
+~~~~~~~~~~~~~
+
+Every full-scale step first moves OUTP - OUTN against the step, for about 0.1 ns. The settling bench
+prints the wrong-way peak and area of each step (``glitch_rise_mv``, ``glitch_fall_mv``,
+``glitch_area_rise_pvs``, ``glitch_area_fall_pvs``, and the worse step as ``glitch_mv`` and
+``glitch_area_pvs``). The reference is the mean over the nanosecond before the capture edge, and the
+area is taken from the edge to the point where the output crosses back through it. The exact rule is
+in ``step_glitch`` of ``olistep_measure/measure.py``. No row limits these figures yet.
+
+=========================  ==============  ==============  ==============
+figure (rise, fall)        tt              ss_cold         ff_hot
+=========================  ==============  ==============  ==============
+wrong-way peak (mV)        114.5, 120.3    79.3, 84.7      144.1, 151.8
+glitch area (pV s)         10.38, 10.91    8.52, 8.95      12.15, 12.67
+=========================  ==============  ==============  ==============
+
+These come from ``signoff sim signoff/olistep.toml settling --corner C``, one corner a run, on the
+extracted array with the other cells as schematics.
+
+We traced the path with ``benches/probes/glitch_path.sp`` (``python3 scripts/run_block.py
+benches/probes/glitch_path.sp tt``). It repeats the settling bench's steps with olistep_core opened up,
+so that the array's outputs reach the load through 0 V sources. The channel current of each line is
+the model's ``ids`` of one live unit and one dummy of that line, weighted by their counts, and the
+remainder of each output's current is charge through the drains' capacitances. Before the steps the
+channel sums agree with the measured currents within 1 uA. The probe runs on the schematic array,
+which has no wiring capacitance on the outputs and gate lines, so its glitch is larger (209.0 mV and
+14.28 pV s at the rise step). Its figures at tt for the rise step (the fall step mirrors it within 1 %):
+
+- THERM0's SWP crosses half VDDA 284 ps after the capture edge and its SWN 525 ps after it. The
+  wrong-way peak falls at 304 ps and the output crosses back at 366 ps, so the glitch belongs to the
+  rising gate alone.
+- In that window the array gives 1060 fC to OUTP beyond its channels, which carry 6.6 fC. The current
+  out of the array peaks at 13.4 mA, above the full-scale current.
+- That is 3.49 fC for each of the 304 switches on OUTP (the 255 live units and the 49 dummies that
+  share the binary lines), while SWP rises by 1.14 V, or 3.1 fF a switch. The model gives one switch
+  a gate-drain overlap of 3.41 fF off and 4.13 fF on, which accounts for the charge.
+- MSN carries only 2187 fC of the 2930 fC of tail current in the window, and its current falls to
+  0.25 mA although SWN is still high. The rising SWP lifts the common-source nodes (VBN kick), so MSN
+  nearly turns off before MSP turns on.
+- Over the 2 ns after the edge the array draws 1680 fC from OUTN beyond its channels, most of it
+  while SWN falls, about the 1699 fC that it gives to OUTP. Both charges move OUTP - OUTN the wrong
+  way, so no timing of the two edges can cancel them. The make-before-break delay puts the second
+  after the crossing back, where it slows the step rather than adding to the peak.
+
+The glitch is therefore the rising switch gate's charge through the gate-drain overlap of its own
+switch onto that switch's output, while the switch is still off. Nothing has been changed for it yet.
+
 Decoder
 -------
 

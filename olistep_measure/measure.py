@@ -292,10 +292,17 @@ def step_edges(t, clk, vdda, rise_at, fall_at, stop):
 
 
 def settling(path, vdda, rise_at, fall_at, stop):
-    """Full-scale steps: the retimer inputs rise at rise_at and fall at fall_at, each timed from its capture edge."""
+    """Full-scale steps: the retimer inputs rise at rise_at and fall at fall_at, each timed from its capture edge,
+    with the wrong-way glitch of each."""
     t, columns = read_table(path, ["vdiff", "clk"])
     rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
-    return step_settling(t, columns["vdiff"], rise_edge, fall_edge, stop)
+    return step_figures(t, columns["vdiff"], rise_edge, fall_edge, stop)
+
+
+def step_figures(t, v, rise_edge, fall_edge, stop):
+    figures = step_settling(t, v, rise_edge, fall_edge, stop)
+    figures.update(settling_glitch(t, v, rise_edge, fall_edge, stop))
+    return figures
 
 
 def step_settling(t, v, rise_edge, fall_edge, stop):
@@ -350,11 +357,104 @@ def settling_bias(path, rise_edge, fall_edge, stop):
             "cs_min_v": cs_min}
 
 
+def positive_area(t, v, start, stop):
+    """Integral of max(v, 0) over [start, stop] of a piecewise-linear waveform, each zero crossing interpolated."""
+    area = 0.0
+    for k in range(1, len(t)):
+        left, right = max(t[k - 1], start), min(t[k], stop)
+        if right <= left:
+            continue
+        slope = (v[k] - v[k - 1]) / (t[k] - t[k - 1])
+        value_left = v[k - 1] + slope * (left - t[k - 1])
+        value_right = v[k - 1] + slope * (right - t[k - 1])
+        if value_left >= 0 and value_right >= 0:
+            area += 0.5 * (value_left + value_right) * (right - left)
+        elif value_left > 0 or value_right > 0:
+            high = max(value_left, value_right)
+            area += 0.5 * high * (right - left) * high / abs(value_right - value_left)
+    return area
+
+
+def step_glitch(t, v, edge, end, direction, before=1e-9):
+    """Wrong-way peak (V) and glitch area (V s) of one step whose capture edge is edge.
+
+    The reference is the mean of v over the nanosecond before edge, and direction is +1 for a step
+    that moves v up and -1 for one that moves it down. The wrong-way excursion is
+    w(t) = -direction (v(t) - reference), positive while v stands beyond the pre-step level on the
+    side away from the step. The window opens at edge and closes where v first crosses back through
+    the reference after the wrong-way peak. The peak is the largest w in that window, and the area
+    the integral of max(w, 0) over it. The peak is sought only up to the time at which v has covered
+    half the step, so overshoot at the far level never counts. A step with no wrong-way motion gives
+    (0, 0). A step that never covers half its swing before end is an error.
+    """
+    if direction not in (1, -1):
+        raise MeasureError(f"step direction {direction!r} is neither +1 nor -1")
+    reference = window_mean(t, v, edge - before, edge)
+    final = window_mean(t, v, edge + 0.9 * (end - edge), end)
+    half = 0.5 * direction * (final - reference)
+    if half <= 0:
+        raise MeasureError(f"the step at {edge:.4g} s does not move in its direction")
+    wrong = [-direction * (value - reference) for value in v]
+    first = next((k for k, time in enumerate(t) if time >= edge), None)
+    if first is None:
+        raise MeasureError(f"no samples after the edge at {edge:.4g} s")
+    halfway = next((k for k in range(first, len(t)) if t[k] <= end and wrong[k] <= -half), None)
+    if halfway is None:
+        raise MeasureError(f"the step at {edge:.4g} s never covers half its swing before {end:.4g} s")
+    peak_index = max(range(first, halfway + 1), key=lambda k: wrong[k])
+    peak = wrong[peak_index]
+    if peak <= 0:
+        return 0.0, 0.0
+    back = next(time for time in crossings(t[peak_index:halfway + 1], wrong[peak_index:halfway + 1], 0.0,
+                                           falling=True))
+    return peak, positive_area(t, wrong, edge, back)
+
+
+def settling_glitch(t, v, rise_edge, fall_edge, stop):
+    """Wrong-way peak and area of the step to full scale (rise) and back to zero (fall)."""
+    low = window_mean(t, v, rise_edge - 1e-9, rise_edge)
+    high = window_mean(t, v, fall_edge - 1e-9, fall_edge)
+    if high == low:
+        raise MeasureError("the step has no swing")
+    direction = 1 if high > low else -1
+    rise_peak, rise_area = step_glitch(t, v, rise_edge, fall_edge, direction)
+    fall_peak, fall_area = step_glitch(t, v, fall_edge, stop, -direction)
+    return {"glitch_rise_mv": rise_peak * 1e3, "glitch_fall_mv": fall_peak * 1e3,
+            "glitch_area_rise_pvs": rise_area * 1e12, "glitch_area_fall_pvs": fall_area * 1e12,
+            "glitch_mv": max(rise_peak, fall_peak) * 1e3, "glitch_area_pvs": max(rise_area, fall_area) * 1e12}
+
+
+def supply_dip(t, v, edge, end, before=1e-9):
+    """Settled level of a supply (its mean over the nanosecond before edge) and its largest drop below that
+    level from edge to end, zero when it never falls below."""
+    settled = window_mean(t, v, edge - before, edge)
+    if settled <= 0:
+        raise MeasureError(f"the supply sits at {settled:.4g} V before the edge at {edge:.4g} s")
+    lowest = min([interpolate(t, v, edge), interpolate(t, v, end)]
+                 + [value for time, value in zip(t, v) if edge <= time <= end])
+    return settled, max(settled - lowest, 0.0)
+
+
+def settling_supply(path, rise_edge, fall_edge, stop):
+    """Worse dip of VDDAG and of VDDAGK over the two steps, each from its own pre-step level, and the lower
+    pre-step level of VDDAG."""
+    t, columns = read_table(path, ["vddag", "vddagk"])
+    figures, levels = {}, {}
+    for name in ("vddag", "vddagk"):
+        rise_level, rise_dip = supply_dip(t, columns[name], rise_edge, fall_edge)
+        fall_level, fall_dip = supply_dip(t, columns[name], fall_edge, stop)
+        figures[f"{name}_dip_mv"] = max(rise_dip, fall_dip) * 1e3
+        levels[name] = min(rise_level, fall_level)
+    figures["vddag_v"] = levels["vddag"]
+    return figures
+
+
 def settling_bench(folder, vdda, rise_at, fall_at, stop):
     t, columns = read_table(folder / "settling.dat", ["vdiff", "clk"])
     rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
-    figures = step_settling(t, columns["vdiff"], rise_edge, fall_edge, stop)
+    figures = step_figures(t, columns["vdiff"], rise_edge, fall_edge, stop)
     figures.update(settling_bias(folder / "settling_bias.dat", rise_edge, fall_edge, stop))
+    figures.update(settling_supply(folder / "settling_supply.dat", rise_edge, fall_edge, stop))
     return figures
 
 

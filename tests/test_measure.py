@@ -374,6 +374,99 @@ def test_settling_bench_times_each_step_from_its_edge(tmp_path):
     assert figures["step_mv"] == pytest.approx(400, rel=1e-3)
 
 
+def glitch_steps(rise, fall, stop=30e-9, step=5e-12, tau=0.12e-9, high=0.2):
+    """vdiff of the settling bench: code 0 to 255 at 5 ns moves it from +high to -high, and back at 15 ns.
+    Each step first makes a triangle of (start, width, peak) against its direction, then settles
+    exponentially from the pre-step level; a peak of 0 leaves the triangle out."""
+    t = [k * step for k in range(int(round(stop / step)) + 1)]
+    v = []
+    for time in t:
+        if time < 15e-9:
+            (start, width, peak), level, target = rise, high, -high
+        else:
+            (start, width, peak), level, target = fall, -high, high
+        wrong = 1 if target < level else -1
+        age = time - start
+        if age < 0:
+            value = level
+        elif age < width:
+            value = level + wrong * peak * (1 - abs(2 * age / width - 1))
+        else:
+            value = target + (level - target) * math.exp(-(age - width) / tau)
+        v.append(value if time >= 5e-9 or age < 0 else high)
+    return t, v
+
+
+def test_glitch_peak_and_area_of_each_step(tmp_path):
+    # unequal, so a swap of rise and fall, a factor of 2 or a turned sign shows
+    rise, fall = (5.5e-9, 0.1e-9, 0.12), (15.6e-9, 0.2e-9, 0.08)
+    t, v = glitch_steps(rise, fall)
+    figures = measure.settling(write_table(tmp_path / "s.dat", t, [v, clock(t, 1.2)]), 1.2, 4.0e-9, 14.0e-9, 30e-9)
+    assert figures["glitch_rise_mv"] == pytest.approx(120, rel=0.01)
+    assert figures["glitch_fall_mv"] == pytest.approx(80, rel=0.01)
+    assert figures["glitch_area_rise_pvs"] == pytest.approx(6.0, rel=0.01)
+    assert figures["glitch_area_fall_pvs"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_positive_area_splits_segments_at_zero():
+    # coarse samples that cross zero between points, and a window that cuts a segment
+    t, v = [0.0, 1.0, 2.0, 3.0], [0.3, -0.1, 0.2, -0.2]
+    assert measure.positive_area(t, v, 0.0, 3.0) == pytest.approx(0.3 * 0.75 / 2 + 0.2 * (2 / 3 + 0.5) / 2)
+    assert measure.positive_area(t, v, 0.5, 1.0) == pytest.approx(0.1 * 0.25 / 2)
+
+
+def test_glitch_worst_is_taken_in_both_orders(tmp_path):
+    # the taller glitch is the narrower, so the worst peak and the worst area come from different steps
+    tall, wide = (0.5e-9, 0.1e-9, 0.12), (0.6e-9, 0.2e-9, 0.08)
+    for name, rise, fall in (("a", tall, wide), ("b", wide, tall)):
+        t, v = glitch_steps((5e-9 + rise[0],) + rise[1:], (15e-9 + fall[0],) + fall[1:])
+        figures = measure.settling_glitch(t, v, 5.0e-9, 15.0e-9, 30e-9)
+        assert figures["glitch_mv"] == pytest.approx(120, rel=0.01)
+        assert figures["glitch_area_pvs"] == pytest.approx(8.0, rel=0.01)
+    assert figures["glitch_rise_mv"] == pytest.approx(80, rel=0.01)
+    assert figures["glitch_area_fall_pvs"] == pytest.approx(6.0, rel=0.01)
+
+
+def test_glitch_is_zero_without_wrong_way_motion():
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.0), (15.5e-9, 0.1e-9, 0.0))
+    figures = measure.settling_glitch(t, v, 5.0e-9, 15.0e-9, 30e-9)
+    assert figures == {name: pytest.approx(0.0, abs=1e-9) for name in figures}
+
+
+def test_glitch_counts_only_up_to_the_crossing_back():
+    # overshoot at the far level lies past the half-way point and is not a glitch
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.05), (15.5e-9, 0.1e-9, 0.0))
+    v = [value - 0.03 * math.exp(-(time - 6.0e-9) / 0.3e-9) if 6.0e-9 <= time < 15e-9 else value
+         for time, value in zip(t, v)]
+    figures = measure.settling_glitch(t, v, 5.0e-9, 15.0e-9, 30e-9)
+    assert figures["glitch_rise_mv"] == pytest.approx(50, rel=0.01)
+    assert figures["glitch_area_rise_pvs"] == pytest.approx(2.5, rel=0.01)
+
+
+def test_glitch_of_a_missing_step_fails():
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.05), (15.5e-9, 0.1e-9, 0.05))
+    v = [-0.2 if time >= 15e-9 else value for time, value in zip(t, v)]
+    with pytest.raises(MeasureError, match="step at 1.5e-08 s"):
+        measure.settling_glitch(t, v, 5.0e-9, 15.0e-9, 30e-9)
+
+
+def test_glitch_without_a_fall_edge_fails(tmp_path):
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.05), (15.5e-9, 0.1e-9, 0.05))
+    clk = [value if time < 12e-9 else 1.2 for time, value in zip(t, clock(t, 1.2))]
+    with pytest.raises(MeasureError, match="no falling CLK edge"):
+        measure.settling(write_table(tmp_path / "s.dat", t, [v, clk]), 1.2, 4.0e-9, 14.0e-9, 30e-9)
+
+
+def test_garbled_settling_table_fails(tmp_path):
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.05), (15.5e-9, 0.1e-9, 0.05))
+    table = write_table(tmp_path / "s.dat", t, [v, clock(t, 1.2)])
+    lines = table.read_text().splitlines()
+    lines[1200] = lines[1200].replace("e-01", "e-0l", 1)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.settling(table, 1.2, 4.0e-9, 14.0e-9, 30e-9)
+
+
 def bias_table(path, kicks, stop=20e-9, base=0.42, dips=None, step=5e-12):
     """VBN with a triangular spike and an exponential tail after each (edge, lag, spike, tail, tau); 19 CS columns."""
     t = [k * step for k in range(int(stop / step) + 1)]
@@ -463,6 +556,87 @@ def test_bias_table_with_a_missing_unit_fails(tmp_path):
     with pytest.raises(MeasureError, match="columns"):
         measure.settling_bias(table, 5e-9, 12e-9, 19e-9)
 
+
+
+def supply_table(path, dips, levels=(1.195, 1.193), stop=20e-9, step=5e-12):
+    """VDDAG and VDDAGK, each at its level before the fall edge at 12 ns and the one before it until then,
+    with a triangular dip of (start, depth) on top; each column has its own list of dips."""
+    t = [k * step for k in range(int(round(stop / step)) + 1)]
+    columns = []
+    for column in dips:
+        values = []
+        for time in t:
+            value = levels[0] if time < 10e-9 else levels[1]
+            for start, depth in column:
+                value -= depth * max(0.0, 1 - abs(time - start - 0.2e-9) / 0.2e-9)
+            values.append(value)
+        columns.append(values)
+    return write_table(path, t, columns)
+
+
+def test_supply_dip_of_each_rail(tmp_path):
+    # the fall step's dip is read from its own, lower level; from the rise step's it would read 5 mV on VDDAGK
+    dips = [[(6e-9, 4e-3), (13e-9, 2.5e-3)], [(6.5e-9, 1.5e-3), (12.5e-9, 3e-3)]]
+    figures = measure.settling_supply(supply_table(tmp_path / "s.dat", dips), 5e-9, 12e-9, 20e-9)
+    assert figures["vddag_dip_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["vddagk_dip_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vddag_v"] == pytest.approx(1.193, abs=1e-6)
+
+
+def test_supply_dip_takes_the_worse_step_in_both_orders(tmp_path):
+    for name, rise, fall in (("a", 5e-3, 2e-3), ("b", 2e-3, 5e-3)):
+        dips = [[(6e-9, rise), (13e-9, fall)], [(6e-9, fall), (13e-9, rise)]]
+        table = supply_table(tmp_path / f"{name}.dat", dips, levels=(1.19, 1.19))
+        figures = measure.settling_supply(table, 5e-9, 12e-9, 20e-9)
+        assert figures["vddag_dip_mv"] == pytest.approx(5.0, rel=1e-3)
+        assert figures["vddagk_dip_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_supply_level_is_the_lower_of_the_two_steps(tmp_path):
+    for levels in ((1.195, 1.191), (1.191, 1.195)):
+        table = supply_table(tmp_path / "s.dat", [[], []], levels=levels)
+        assert measure.settling_supply(table, 5e-9, 12e-9, 20e-9)["vddag_v"] == pytest.approx(1.191, abs=1e-6)
+
+
+def test_supply_dip_before_the_edge_does_not_count(tmp_path):
+    # the retimer inputs change ahead of the capture edge; only what follows the edge is a dip
+    dips = [[(3.5e-9, 6e-3), (6e-9, 1e-3)], [(6e-9, 1e-3)]]
+    figures = measure.settling_supply(supply_table(tmp_path / "s.dat", dips, levels=(1.19, 1.19)), 5e-9, 12e-9, 20e-9)
+    assert figures["vddag_dip_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_supply_without_a_dip_reads_zero(tmp_path):
+    # a rail that only rises after the edge has no dip, not a negative one
+    t = [k * 5e-12 for k in range(4001)]
+    rising = [1.19 + (1e-3 if time > 5e-9 else 0.0) for time in t]
+    figures = measure.settling_supply(write_table(tmp_path / "s.dat", t, [rising, rising]), 5e-9, 12e-9, 20e-9)
+    assert figures["vddag_dip_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["vddagk_dip_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_supply_at_zero_fails(tmp_path):
+    table = supply_table(tmp_path / "s.dat", [[], []], levels=(0.0, 0.0))
+    with pytest.raises(MeasureError, match="supply sits at"):
+        measure.settling_supply(table, 5e-9, 12e-9, 20e-9)
+
+
+def test_supply_table_with_one_rail_fails(tmp_path):
+    table = supply_table(tmp_path / "s.dat", [[]])
+    with pytest.raises(MeasureError, match="columns"):
+        measure.settling_supply(table, 5e-9, 12e-9, 20e-9)
+
+
+def test_settling_bench_reads_the_supplies(tmp_path):
+    t, v = glitch_steps((5.5e-9, 0.1e-9, 0.05), (15.5e-9, 0.1e-9, 0.05))
+    write_table(tmp_path / "settling.dat", t, [v, clock(t, 1.2)])
+    bias_table(tmp_path / "settling_bias.dat", [(5e-9, 0.3e-9, 1e-3, 0.1e-3, 1e-9)], stop=30e-9)
+    with pytest.raises(MeasureError, match="settling_supply.dat: no such table"):
+        measure.settling_bench(tmp_path, 1.2, 4.0e-9, 14.0e-9, 30e-9)
+    supply_table(tmp_path / "settling_supply.dat", [[(5.3e-9, 3e-3)], [(15.4e-9, 2e-3)]], stop=30e-9)
+    figures = measure.settling_bench(tmp_path, 1.2, 4.0e-9, 14.0e-9, 30e-9)
+    assert figures["vddag_dip_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["vddagk_dip_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["glitch_rise_mv"] == pytest.approx(50, rel=0.01)
 
 # WAKE-UP
 
