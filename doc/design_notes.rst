@@ -527,6 +527,9 @@ total                     16.316     15.480     8.756      4.209
 - A first cut of attempt 4 had no rail pull-downs. VDDAG then floated at 13 mV at ff_hot (4.19 uA,
   met), but at ss_cold its leakage currents were too small to set it, and the wake bench's operating
   point in power-down failed to converge (gmin and source stepping both failed).
+- ``signoff sim signoff/olistep.toml pd_current --corner ff_hot`` gives 4.192 uA with the reference off
+  (4.198 uA on), V(VDDAG) 0.26 mV and V(VDDAGK) 0.15 mV (schematic cells, extracted array). The
+  first cut without the rail pull-downs gave 4.186 uA.
 - On release the line that ends high reaches 0.9 VDDA in 428 ps at ss_cold, while the line that ends
   low peaks at only 69 mV, so the release does not pass through both-high. VBN is still at VSS for tens
   of nanoseconds then, so no unit current flows.
@@ -599,6 +602,31 @@ that edge at ss_cold (the driver path's share), which leaves t = 1.25 ns. The VB
 
 The project row vddag_dip holds ``settling.vddag_dip_mv`` at 8.4 mV or less at every corner. It bounds
 the dip whatever the recovery time, so a slower header still passes only if its dip is small.
+
+Figures of the gated rails (schematic cells, extracted array; ``signoff sim signoff/olistep.toml BENCH
+--corner C``, one corner a run):
+
+==========================================  ========  ========  ========
+figure                                      tt        ss_cold   ff_hot
+==========================================  ========  ========  ========
+VDDAG before the steps (V), settling        1.194     1.075     1.313
+VDDAG dip in a full-scale step (mV)         4.52      3.86      5.72
+VDDAGK dip (mV), mostly its clock ripple    6.62      5.87      7.53
+settling, rise (ns)                         0.97      1.52      0.82
+settling, fall (ns)                         0.97      1.30      0.81
+wake (ns)                                             50.7
+VDDAG within 10 mV of final (ns), wake                57.1
+peak VDDA current at release (mA), wake               66.6
+==========================================  ========  ========  ========
+
+- The dip stays within about 0.7 of the bound at every corner. VDDAG has not fully settled from its
+  operating point when the first step comes, so each step is judged from its own level before it.
+- The rising step at ss_cold now settles in 1.52 ns, against 1.29 ns with the drivers on VDDA. No run
+  has isolated the cause. The likely one is the lower on-switch gate level (the header's 5 mV drop and
+  the dip), which the common-source nodes follow. It stays inside 2.0 ns.
+- Wake-up at ss_cold grew from 40.5 to 50.7 ns. VDDAG now comes up after release together with the
+  bias, and reaches 10 mV of its final level at 57 ns, after the output is already within 0.5 LSB.
+  The peak VDDA current at release, 66.6 mA, follows from the rate at which MNI2 pulls HG down.
 
 Benches and sign-off budget
 ---------------------------
