@@ -40,7 +40,7 @@ xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 .options klu method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
-save v(outp) v(outn) v(clk) v(xdut.xsteer.xsource.vbn) v(xdut.vddag) v(xdut.vddagk)
+save v(outp) v(outn) v(clk) v(xdut.ck) v(xdut.xsteer.xsource.vbn) v(xdut.vddag) v(xdut.vddagk)
 + v(xdut.xsteer.xsource.xarray.xu_1_1_cs) v(xdut.xsteer.xsource.xarray.xu_2_1_cs) v(xdut.xsteer.xsource.xarray.xu_1_2_cs) v(xdut.xsteer.xsource.xarray.xu_1_4_cs) v(xdut.xsteer.xsource.xarray.xu_2_3_cs) v(xdut.xsteer.xsource.xarray.xu_2_4_cs) v(xdut.xsteer.xsource.xarray.xu_1_3_cs)
 + v(xdut.xsteer.xsource.xarray.xu_1_6_cs) v(xdut.xsteer.xsource.xarray.xu_2_5_cs) v(xdut.xsteer.xsource.xarray.xu_2_6_cs) v(xdut.xsteer.xsource.xarray.xu_1_5_cs) v(xdut.xsteer.xsource.xarray.xu_1_7_cs) v(xdut.xsteer.xsource.xarray.xu_2_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_7_cs)
 + v(xdut.xsteer.xsource.xarray.xu_1_8_cs) v(xdut.xsteer.xsource.xarray.xu_9_8_cs) v(xdut.xsteer.xsource.xarray.xu_8_8_cs) v(xdut.xsteer.xsource.xarray.xu_2_2_cs) v(xdut.xsteer.xsource.xarray.xu_3_3_cs)
@@ -57,5 +57,8 @@ wrdata settling_bias.dat v(xdut.xsteer.xsource.vbn)
 
 * GATED SUPPLIES
 wrdata settling_supply.dat v(xdut.vddag) v(xdut.vddagk)
+
+* CLOCK AT THE RETIMERS
+wrdata settling_clock.dat v(clk) v(xdut.ck)
 .endc
 .end

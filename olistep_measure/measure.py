@@ -450,12 +450,42 @@ def settling_supply(path, rise_edge, fall_edge, stop):
     return figures
 
 
+def clock_shift(t, clk, ck, vdda):
+    """Delay from each falling CLK edge to the CK edge that follows it, and the largest change of that delay
+    from the first edge's, which the retimers see as data-dependent clock timing. CK is judged at the
+    middle of its own swing, and every CK edge must have the same sense and come before the next CLK edge."""
+    edges = crossings(t, clk, vdda / 2, falling=True)
+    if len(edges) < 2:
+        raise MeasureError("fewer than two falling CLK edges")
+    middle = 0.5 * (max(ck) + min(ck))
+    if max(ck) - min(ck) < vdda / 2:
+        raise MeasureError("CK swings less than half the supply")
+    ends = edges[1:] + [t[-1]]
+    delays, senses = [], set()
+    for edge, end in zip(edges, ends):
+        following = [(time, False) for time in crossings(t, ck, middle, falling=False) if edge < time < end]
+        following += [(time, True) for time in crossings(t, ck, middle, falling=True) if edge < time < end]
+        if not following:
+            if end == t[-1]:
+                continue
+            raise MeasureError(f"no CK edge between the CLK edges at {edge:.4g} and {end:.4g} s")
+        time, falling = min(following)
+        senses.add(falling)
+        delays.append(time - edge)
+    if len(senses) != 1 or len(delays) < 2:
+        raise MeasureError("CK edges change sense or are too few to compare")
+    shift = max(abs(delay - delays[0]) for delay in delays[1:])
+    return {"ck_delay_ps": delays[0] * 1e12, "ck_shift_ps": shift * 1e12}
+
+
 def settling_bench(folder, vdda, rise_at, fall_at, stop):
     t, columns = read_table(folder / "settling.dat", ["vdiff", "clk"])
     rise_edge, fall_edge = step_edges(t, columns["clk"], vdda, rise_at, fall_at, stop)
     figures = step_figures(t, columns["vdiff"], rise_edge, fall_edge, stop)
     figures.update(settling_bias(folder / "settling_bias.dat", rise_edge, fall_edge, stop))
     figures.update(settling_supply(folder / "settling_supply.dat", rise_edge, fall_edge, stop))
+    t, columns = read_table(folder / "settling_clock.dat", ["clk", "ck"])
+    figures.update(clock_shift(t, columns["clk"], columns["ck"], vdda))
     return figures
 
 

@@ -187,18 +187,79 @@ def characteristics(values, source):
     return "\n".join(lines) + "\n"
 
 
+# FIGURES WITHOUT A ROW
+# bench, figure, parameter, conditions, unit
+BENCH_FIGURES = [
+    ("settling", "glitch_rise_mv", "Output glitch, wrong-way peak, rising step", "code 0 to 255", "mV"),
+    ("settling", "glitch_fall_mv", "Output glitch, wrong-way peak, falling step", "code 255 to 0", "mV"),
+    ("settling", "glitch_area_rise_pvs", "Output glitch area, rising step", "code 0 to 255", "pV s"),
+    ("settling", "glitch_area_fall_pvs", "Output glitch area, falling step", "code 255 to 0", "pV s"),
+    ("settling", "vddag_v", "VDDAG, gated supply of the drivers", "before the steps", "V"),
+    ("wake", "vddag_ready_ns", "VDDAG within 10 mV of final", "from PD falling", "ns"),
+    ("wake", "ipeak_ma", "Peak VDDA current at wake-up", "from PD falling", "mA"),
+    ("pd_current", "ipd_ref_on_ua", "Power-down current, VDDA, reference on", "clock running", "uA"),
+    ("pd_current", "vddag_v", "VDDAG in power-down", "clock running", "V"),
+]
+
+
+def read_post(path):
+    """Figures that a bench's post printed, one 'name = value' a line."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a figure: {line.strip()!r}") from None
+        if not equals or not name:
+            raise MeasureError(f"{path}:{number}: not a figure: {line.strip()!r}")
+    return figures
+
+
+def bench_figures(spec, source):
+    """An rst table of the figures that no row limits, at every corner that its bench ran."""
+    lines = [f".. {STAMP} from {source}", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Conditions"] + [f"     - {corner}" for corner in CORNERS] + ["     - Unit"]
+    posts = {}
+    for bench, name, parameter, conditions, unit in BENCH_FIGURES:
+        ran = [corner for corner in CORNERS if (spec / bench / corner).is_dir()]
+        if not ran:
+            raise MeasureError(f"{spec / bench}: no run at {', '.join(CORNERS)}")
+        cells = []
+        for corner in CORNERS:
+            if corner not in ran:
+                cells.append("")
+                continue
+            path = spec / bench / corner / "post.log"
+            if path not in posts:
+                posts[path] = read_post(path)
+            if name not in posts[path]:
+                raise MeasureError(f"{path}: no {name}")
+            cells.append(f"{posts[path][name]:.4g}")
+        lines.append(f"   * - {parameter}")
+        lines += [f"     - {cell}" for cell in [conditions] + cells + [unit]]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the run's spec folder, e.g. build/signoff/olistep/spec")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--source", required=True, help="the run that made the tables, printed on each plot")
     parser.add_argument("--table", type=Path, default=Path("doc/characteristics.rst"))
+    parser.add_argument("--figures", type=Path, default=Path("doc/bench_figures.rst"))
     args = parser.parse_args(argv)
     try:
         values = read_values(args.spec)
         args.table.parent.mkdir(parents=True, exist_ok=True)
         args.table.write_text(characteristics(values, args.source))
         print(f"wrote {args.table}")
+        args.figures.write_text(bench_figures(args.spec, args.source))
+        print(f"wrote {args.figures}")
         args.out.mkdir(parents=True, exist_ok=True)
         plot_linearity(args.spec, args.out, args.source)
         plot_settling(args.spec, args.out, args.source)

@@ -633,10 +633,59 @@ def test_settling_bench_reads_the_supplies(tmp_path):
     with pytest.raises(MeasureError, match="settling_supply.dat: no such table"):
         measure.settling_bench(tmp_path, 1.2, 4.0e-9, 14.0e-9, 30e-9)
     supply_table(tmp_path / "settling_supply.dat", [[(5.3e-9, 3e-3)], [(15.4e-9, 2e-3)]], stop=30e-9)
+    with pytest.raises(MeasureError, match="settling_clock.dat: no such table"):
+        measure.settling_bench(tmp_path, 1.2, 4.0e-9, 14.0e-9, 30e-9)
+    write_table(tmp_path / "settling_clock.dat", t, list(clock_pair(t, {})))
     figures = measure.settling_bench(tmp_path, 1.2, 4.0e-9, 14.0e-9, 30e-9)
+    assert figures["ck_delay_ps"] == pytest.approx(300, abs=5)
     assert figures["vddag_dip_mv"] == pytest.approx(3.0, rel=1e-3)
     assert figures["vddagk_dip_mv"] == pytest.approx(2.0, rel=1e-3)
     assert figures["glitch_rise_mv"] == pytest.approx(50, rel=0.01)
+
+def clock_pair(t, late, delay=300e-12, vdda=1.2):
+    """CLK and an inverted CK that follows each falling CLK edge by delay, plus late[k] for edge k."""
+    clk = clock(t, vdda)
+    falls = [k * 2.5e-9 for k in range(int(t[-1] / 2.5e-9) + 1)]
+    ck = []
+    for time in t:
+        level = vdda
+        for k, fall in enumerate(falls):
+            edge = fall + 10e-12 + delay + late.get(k, 0.0)
+            rise_at = edge + 1.25e-9
+            if edge <= time < rise_at:
+                level = 0.0
+        ck.append(vdda - level)
+    return clk, ck
+
+
+def test_clock_shift_of_known_delays_in_both_orders():
+    t = [k * 2e-12 for k in range(int(15e-9 / 2e-12) + 1)]
+    first = measure.clock_shift(t, *clock_pair(t, {1: 20e-12, 3: -30e-12}), 1.2)
+    second = measure.clock_shift(t, *clock_pair(t, {1: -30e-12, 3: 20e-12}), 1.2)
+    for figures in (first, second):
+        assert figures["ck_delay_ps"] == pytest.approx(300, abs=2)
+        assert figures["ck_shift_ps"] == pytest.approx(30, abs=2)
+
+
+def test_clock_shift_of_a_steady_clock_is_zero():
+    t = [k * 2e-12 for k in range(int(15e-9 / 2e-12) + 1)]
+    assert measure.clock_shift(t, *clock_pair(t, {}), 1.2)["ck_shift_ps"] == pytest.approx(0, abs=1)
+
+
+def test_clock_shift_without_a_ck_swing_fails():
+    t = [k * 2e-12 for k in range(int(15e-9 / 2e-12) + 1)]
+    clk, _ = clock_pair(t, {})
+    with pytest.raises(MeasureError, match="swings less"):
+        measure.clock_shift(t, clk, [0.01] * len(t), 1.2)
+
+
+def test_clock_shift_with_a_missing_ck_edge_fails():
+    t = [k * 2e-12 for k in range(int(15e-9 / 2e-12) + 1)]
+    clk, ck = clock_pair(t, {})
+    ck = [0.0 if 7.4e-9 < time < 10.2e-9 else level for time, level in zip(t, ck)]
+    with pytest.raises(MeasureError, match="no CK edge"):
+        measure.clock_shift(t, clk, ck, 1.2)
+
 
 # WAKE-UP
 
