@@ -22,6 +22,7 @@ generated:
 	$(PYTHON) scripts/make_unit_mismatch.py build/benches/unit_mismatch.sp
 	$(PYTHON) scripts/make_static_drivers.py cell build/benches/cell_drivers.inc
 	$(PYTHON) scripts/make_static_drivers.py gray build/benches/gray_drivers.inc
+	$(PYTHON) scripts/make_static_source.py spice/olistep_source.spice build/benches/olistep_source_static.spice
 
 # DECODER, synthesised to kit cells and written as SPICE
 decoder:

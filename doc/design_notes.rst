@@ -669,22 +669,25 @@ wake_s              wake time less the model's own settling from VDDA, later sid
 Benches
 ~~~~~~~
 
-- ``model`` in CI (``python3 -m olistep_measure.model bench``) runs, for each of five samples at tt,
-  the cell codes of the linearity bench with its transient holds and its AC points at codes 0 and 255
-  (``benches/model/cells.sp``, the instances of ``benches/linearity.sp`` in the same order, so sample
-  k draws the mismatch of the linearity bench's sample k), a pair of full-scale steps of olistep_steer
-  with every driver input through a kit buffer (``benches/model/tau.sp``) and a release from
-  power-down at mid-scale (``benches/model/wake.sp``). The parameters come from those runs. The model
-  then plays all 256 codes (eight periods each) and a coherent sine of 4096 samples with 1365 cycles,
-  and the bench prints the model's INL, DNL and ``sfdr_dbc``, and writes the spectrum. These are model
-  figures. One nominal run took 124 s for the cell codes, 87 s for the step, 64 s for the wake deck and
-  15 s in Icarus, with nine runs on eight cores.
+- ``model`` in CI (``python3 -m olistep_measure.model bench``) runs four decks for each of five
+  samples at tt and for the nominal run. The cell codes of the whole olistep_steer are taken with the
+  linearity bench's transient holds and its AC points at codes 0 and 255 (``benches/model/cells.sp``,
+  the instances of ``benches/linearity.sp`` in the same order, so sample k draws the mismatch of the
+  linearity bench's sample k). The same codes are then taken on the static path alone
+  (``benches/model/static.sp``, Static path below). A pair of full-scale steps of olistep_steer with
+  every driver input through a kit buffer (``benches/model/tau.sp``) and a release from power-down at
+  mid-scale (``benches/model/wake.sp``) follow. The model's cell parameters come from the static
+  path, and its time constant and wake delay from the step and wake decks. The model then plays all
+  256 codes (eight periods each) and a coherent sine of 4096 samples with 1365 cycles. The bench
+  prints ``inl_error_lsb`` (row ``model_agreement``), the largest difference over all 256 codes
+  between the model's endpoint INL and that of the whole DAC's cell codes summed to every code by
+  ``cell_levels``, which is the figure of the linearity rows. It also prints the model's INL, DNL and
+  ``sfdr_dbc``, and writes the spectrum.
 - ``make model-agreement`` (``benches/model.toml``, ``python3 -m olistep_measure.model agreement``)
-  runs the same bench with the full 256-code DC sweep of each sample in place of the cell codes
+  runs the same bench with the full 256-code DC sweep of each sample in place of both cell-code decks
   (``benches/model/sweep.sp``, Gray order, one driver a step). The parameters come from the sweep's own
-  cell codes, and the bench prints ``inl_error_lsb``, the largest difference of the endpoint INL of
-  the differential output, model against the sweep, over all codes. It stays out of CI for its length
-  (see below), so the row ``model_agreement`` stays in ``signoff/pending``.
+  cell codes, and ``inl_error_lsb`` holds the model against the sweep. It stays out of CI for its
+  length (see below) and is kept as the record against the full sweep.
 - ``model_alone`` (``python3 -m olistep_measure.model alone``, also ``make model-test``) counts the
   units wired to each switch-gate pair with their sources on VBN and VBC in
   ``spice/olistep_array.spice``, gives each 8 mA / 255 into 25 ohm, the 20 kohm full-array impedance
@@ -693,8 +696,51 @@ Benches
 - The planted fault ``binary_segment_unit`` types DU for one of BIN1's two centre cells in the
   segment-map generator. The model alone then reads 1.01 LSB of DNL against 0.5.
 
-Results of the model bench at tt (model figures; the sweep, step and wake decks simulate the extracted
-array with the other cells as schematics):
+Static path
+~~~~~~~~~~~
+
+``benches/model/static.sp`` simulates the static path of olistep_steer: olistep_bias, the extracted
+olistep_array and olistep_load. The bench sets each of the 38 switch gates through 100 ohm at its
+driver's DC level (VDDA when on, 0 V when off). Each cell code is reached by a transient from the code
+before and held 300 ns, as in the cell deck, because DC steps of this path fall back to gmin stepping.
+The drivers, the header and the bench buffers stay in the netlist in their usual order and are held at
+code 0, so a seed draws the same mismatch as in the whole run. The drivers drive their own nets
+(``SWP0_DRIVER`` and so on) in a copy of olistep_source that ``scripts/make_static_source.py`` writes to
+``build/benches/olistep_source_static.spice`` during ``make build``. The generator stops on a source in
+which a driver does not reach exactly two switch gates of the array, or a gate has no driver.
+
+A sample fails when its static path and its whole run differ by more than 10 uV on either output at
+code 0 or 255, because the two decks then drew different mismatch. The bench prints that gap as
+``draw_match_uv``. It is about 1.2 uV with and without mismatch. The side into which the cells steer
+reads lower on the static path, by an amount that grows with the cells steered there (1.17 uV on OUTP
+at code 255 in sample 1), so the gap is a gain error that the endpoint INL removes. Levels of one
+sample against the whole run of another differ by 1.0 to 9.4 mV at code 0 (nominal run, samples 1 and
+2 of the first run below, crossed).
+
+Results of ``signoff sim signoff/olistep.toml model --corner tt --samples 5 -j 2`` (two runs at once,
+extracted array, other cells as schematics). The whole ``signoff sim`` took 11.1 minutes. A first run
+with ``--samples 2`` gave the same figures for the nominal run and samples 1 and 2.
+
+=======  ==============  =============  ==========  ==========  ============  ==========
+sample   inl_error_lsb   draw_match_uv  INL whole   INL model   static (s)    decks (s)
+=======  ==============  =============  ==========  ==========  ============  ==========
+nominal  1.28e-5         1.175          0.00070     0.00070     46.0          205.6
+1        1.36e-5         1.179          0.12348     0.12348     45.5          220.7
+2        1.25e-5         1.219          0.14212     0.14212     53.9          217.8
+3        1.31e-5         1.204          0.16049     0.16048     48.0          223.8
+4        1.37e-5         1.191          0.09845     0.09845     50.6          222.5
+5        1.39e-5         1.170          0.18307     0.18307     52.3          210.9
+=======  ==============  =============  ==========  ==========  ============  ==========
+
+INL whole is the whole DAC's cell codes summed to every code (``transistor_inl_lsb``), INL model the
+model's own. The decks column adds the cell, static, step and wake decks and both Icarus records. The
+static deck adds about 50 s to each of the six runs, about 5 core-minutes of the sign-off.
+
+Full sweep
+~~~~~~~~~~
+
+Results of the model bench in its earlier sweep form at tt (model figures; the sweep, step and wake
+decks simulate the extracted array with the other cells as schematics):
 
 ======================================  ===========  ===========  ===========
 figure                                  nominal      sample 1     sample 2

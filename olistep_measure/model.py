@@ -282,8 +282,9 @@ def model_alone(folder, netlist_path, vdda, root="."):
 # MODEL AGAINST THE TRANSISTORS
 
 STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-DECKS = {"cells": "benches/model/cells.sp", "sweep": "benches/model/sweep.sp", "tau": "benches/model/tau.sp",
-         "wake": "benches/model/wake.sp"}
+DECKS = {"cells": "benches/model/cells.sp", "static": "benches/model/static.sp", "sweep": "benches/model/sweep.sp",
+         "tau": "benches/model/tau.sp", "wake": "benches/model/wake.sp"}
+DRAW_LIMIT_V = 10e-6  # static path against the whole DAC at codes 0 and 255
 STEP_RISE_S, STEP_FALL_S, STEP_STOP_S = 1.0e-9, 6.0e-9, 11.0e-9
 STEP_EDGE_S = 25e-12  # half the source edge: the driver inputs' buffers switch at the source's 50 % point
 WAKE_STOP_S = 105e-9
@@ -306,6 +307,34 @@ def run_deck(name, folder, root):
         raise MeasureError(f"the {name} deck failed (exit {result.returncode}): {' | '.join(lines[:5])}")
 
 
+def draw_difference(static, whole):
+    """Largest distance between the static-path levels and the whole DAC's at codes 0 and 255, either
+    output, with the code and output where it lies."""
+    worst, at = None, None
+    for code in (0, CODES - 1):
+        for run, levels in (("static-path", static), ("whole", whole)):
+            if code not in levels:
+                raise MeasureError(f"the {run} run has no level at code {code}")
+        for side in "pn":
+            difference = abs(static[code][measure.SIDE_INDEX[side]] - whole[code][measure.SIDE_INDEX[side]])
+            if not math.isfinite(difference):
+                raise MeasureError(f"OUT{side.upper()} at code {code} is not a finite level")
+            if worst is None or difference > worst:
+                worst, at = difference, (code, side)
+    return worst, at
+
+
+def check_same_draw(static, whole, limit=DRAW_LIMIT_V):
+    """Fail a sample whose static-path run and whole run lie further apart than limit at an end point.
+    The two decks hold the same instances in the same order, so a larger gap means that they drew
+    different mismatch."""
+    worst, (code, side) = draw_difference(static, whole)
+    if worst > limit:
+        raise MeasureError(f"the static path and the whole DAC differ by {worst * 1e6:.3g} uV on OUT{side.upper()} "
+                           f"at code {code}, over {limit * 1e6:.3g} uV, so the two runs drew different mismatch")
+    return worst
+
+
 def step_times(path, vdda):
     """Settling times of the two full-scale steps of the tau deck, from the edges of the driver inputs."""
     t, columns = measure.read_table(path, ["outp", "outn"])
@@ -323,9 +352,9 @@ def wake_times(path, vdda, stop, drift_window):
 
 
 def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
-    """The model's parameters from this run's transistor decks, and the model's figures. With sweep, the
-    full 256-code DC sweep is run too, its cell codes give the parameters, and the model's INL is held
-    against the sweep's."""
+    """The model's parameters from this run's transistor decks, and the model's figures. The whole DAC's
+    cell codes, summed to every code, are the transistor side, and the static path's cell codes give the
+    model's parameters. With sweep, the full 256-code DC sweep gives both."""
     folder = Path(folder)
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
@@ -336,20 +365,37 @@ def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
     link = folder / "sg13g2_stdcell.spice"
     link.unlink(missing_ok=True)
     link.symlink_to(stdcell)
+    codes = list(range(CODES))
     times = {}
+    figures = {}
 
-    # CELL CODES, alone or within the full sweep
+    # WHOLE DAC, at the cell codes or over the full sweep
     start = time.monotonic()
     if sweep:
         run_deck("sweep", folder, root)
         levels, _ = measure.swept_levels(folder / "sweep.dat", "gray", vdda)
+        measured = {code: levels[code] for code in measure.codes.cell_codes()}
+        transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
+        times["sweep"] = time.monotonic() - start
     else:
         run_deck("cells", folder, root)
-        levels, _ = measure.swept_levels(folder / "cells.dat", "cell", vdda)
-    times["cells"] = time.monotonic() - start
+        whole, _ = measure.swept_levels(folder / "cells.dat", "cell", vdda)
+        times["cells"] = time.monotonic() - start
     zero = measure.impedances(folder / "impedance_0.dat")
     full = measure.impedances(folder / "impedance_255.dat")
-    values = parameters_from_cells({code: levels[code] for code in measure.codes.cell_codes()}, zero, full, vdda)
+
+    # STATIC PATH
+    if not sweep:
+        outp, outn, _ = measure.cell_levels(whole, zero, full, vdda)
+        transistor_levels = [p - n for p, n in zip(outp, outn)]
+        start = time.monotonic()
+        run_deck("static", folder, root)
+        measured, _ = measure.swept_levels(folder / "static.dat", "cell", vdda)
+        times["static"] = time.monotonic() - start
+        figures["model.draw_match_uv"] = check_same_draw(measured, whole) * 1e6
+        zero = measure.impedances(folder / "static_impedance_0.dat")
+        full = measure.impedances(folder / "static_impedance_255.dat")
+    values = parameters_from_cells(measured, zero, full, vdda)
 
     # SETTLING AND WAKE-UP
     start = time.monotonic()
@@ -364,10 +410,10 @@ def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
 
     # MODEL
     parameters = folder / "olistep.params"
-    write_parameters(parameters, values, "the sweep, tau and wake decks of this run")
+    decks = "sweep" if sweep else "static-path"
+    write_parameters(parameters, values, f"the {decks}, tau and wake decks of this run")
     start = time.monotonic()
     binary = compile_model(folder, root)
-    codes = list(range(CODES))
     outp, outn = run_model(binary, parameters, codes, folder, "codes", hold=8)
     model_levels = [p - n for p, n in zip(outp, outn)]
     sine = sine_codes()
@@ -375,17 +421,15 @@ def transistor_bench(folder, root, vdda, pdk_root, sweep=False):
     sine_record = [p - n for p, n in zip(sine_p, sine_n)]
     times["model"] = time.monotonic() - start
     inl, dnl = measure.endpoint_linearity(model_levels)
-    figures = {
+    figures.update({
+        "model.inl_error_lsb": inl_error(model_levels, transistor_levels),
+        "model.transistor_inl_lsb": measure.endpoint_linearity(transistor_levels)[0],
         "model.sfdr_dbc": sfdr_dbc(sine_record, SINE_CYCLES),
         "model.inl_lsb": inl,
         "model.dnl_lsb": dnl,
         "model.tau_ns": values["tau_s"] * 1e9,
         "model.wake_ns": values["wake_s"] * 1e9,
-    }
-    if sweep:
-        transistor_levels = [levels[code][0] - levels[code][1] for code in codes]
-        figures["model.inl_error_lsb"] = inl_error(model_levels, transistor_levels)
-        figures["model.transistor_inl_lsb"] = measure.endpoint_linearity(transistor_levels)[0]
+    })
     write_spectrum(folder / "spectrum.dat", sine_record)
     (folder / "times.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in times.items()))
     return figures

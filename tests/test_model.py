@@ -119,6 +119,57 @@ def test_parameters_from_cells_refuse_impedance_that_rises_with_units():
         model.parameters_from_cells(measured, full, zero, VDDA)
 
 
+# SAME DRAW IN BOTH RUNS
+
+def end_levels(values):
+    return {code: model.transfer(values, code) for code in cell_codes()}
+
+
+def shifted(levels, code, side, volts):
+    moved = dict(levels)
+    pair = list(moved[code])
+    pair[measure.SIDE_INDEX[side]] += volts
+    moved[code] = tuple(pair)
+    return moved
+
+
+def test_same_draw_gives_the_largest_end_point_gap():
+    whole = end_levels(known_values())
+    static = shifted(shifted(whole, 0, "p", 3e-6), 255, "n", -8e-6)
+    assert model.check_same_draw(static, whole) == pytest.approx(8e-6, rel=1e-6)
+    assert model.check_same_draw(whole, static) == pytest.approx(8e-6, rel=1e-6)
+    static = shifted(shifted(whole, 0, "p", -8e-6), 255, "n", 3e-6)
+    assert model.check_same_draw(static, whole) == pytest.approx(8e-6, rel=1e-6)
+    # the codes between the end points are not judged
+    assert model.check_same_draw(shifted(whole, 127, "p", 1e-3), whole) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, side, volts", [(0, "p", 12e-6), (0, "n", -12e-6), (255, "p", -12e-6), (255, "n", 12e-6)])
+def test_a_gap_at_either_end_point_fails_the_sample(code, side, volts):
+    whole = end_levels(known_values())
+    with pytest.raises(MeasureError, match=f"OUT{side.upper()} at code {code}"):
+        model.check_same_draw(shifted(whole, code, side, volts), whole)
+    with pytest.raises(MeasureError):
+        model.check_same_draw(whole, shifted(whole, code, side, volts))
+
+
+def test_a_garbled_pair_fails_the_sample():
+    whole = end_levels(known_values())
+    other = known_values()
+    for k in range(DRIVERS):
+        other[f"cell_p_a[{k}]"] *= 1 + 0.004 * (-1) ** k
+        other[f"cell_n_a[{k}]"] *= 1 - 0.004 * (-1) ** k
+    with pytest.raises(MeasureError, match="drew different mismatch"):
+        model.check_same_draw(end_levels(other), whole)
+    missing = {code: level for code, level in whole.items() if code != 255}
+    with pytest.raises(MeasureError):
+        model.check_same_draw(missing, whole)
+    with pytest.raises(MeasureError):
+        model.check_same_draw(whole, missing)
+    with pytest.raises(MeasureError):
+        model.check_same_draw(shifted(whole, 0, "n", float("nan")), whole)
+
+
 # SETTLING AND WAKE-UP
 
 def test_tau_is_the_later_settling_over_the_band():

@@ -46,9 +46,10 @@ corners, a 5 % derate and every output within 0.6 ns of the CLK pin's rising edg
 
 The real-number model `model/olistep_model.sv` runs the decoder RTL and nineteen segment currents in
 Icarus or Verilator. The command bench `model` writes its parameter file from the transistor decks of
-each sample (the cell codes of the linearity bench, a full-scale step and a release from power-down)
-and prints the model's figures; `make model-agreement` adds the full 256-code DC sweep of each sample
-and holds the model's INL against it.
+each sample (the cell codes of the static path with every switch gate set by the bench, a full-scale
+step and a release from power-down) and prints the model's figures. It holds the model's INL against
+the cell codes of the whole DAC, summed to every code as the linearity bench does, from the same seed.
+`make model-agreement` holds it against the full 256-code DC sweep of each sample instead.
 
 ## Ports of olistep_dac
 
