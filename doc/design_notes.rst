@@ -966,10 +966,7 @@ Open items
 
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
-- Power-down current: unmet after three attempts (Power-down current).
-- Model agreement: met outside CI (0.00036 LSB at worst over five samples, ``make
-  model-agreement``), and out of CI's reach, because its full sweeps take about 33 minutes a sample
-  (Model).
+- The output glitch (Output glitch) has figures and a named path but no row and no cure yet.
 - Sign-off budget: the last clean-clone CI run took 197.9 core-minutes with the model, logic and flow
   benches (README, time table), under the target of 200. The linearity rows went from 98 to 65.5
   core-minutes with the one-driver cell order and the transient holds, the wake bench from 35.8 to 24.2
