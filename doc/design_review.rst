@@ -110,3 +110,67 @@ B4      The model was priced as a 3-minute run although its           minor     
 B5      The ss_cold settling budget sits close to the schematic's     minor     The driver-path share is taken from the ss_cold run on the   ``settling`` at ss_cold on the extracted array
         figure.                                                                 extracted array.
 ======  ============================================================  ========  ===========================================================  ==========================================================
+
+Review of the third release
+---------------------------
+
+The second and third releases were read as a whole (the netlists, the benches, the pending list, the
+settling and wake-up waveforms and a clean-clone CI run with its run folders), and the new
+power-down supply and model sections were then read against the requirements, the netlists and the
+design notes. Cases P1 to P3 come from the first reading and Q1 to Q7 from the second. The figures in
+the last column come from the runs named in the design notes.
+
+======  ============================================================  ========  ===========================================================  ==========================================================
+id      failing case                                                  severity  fix                                                          test or run that covers it
+======  ============================================================  ========  ===========================================================  ==========================================================
+P1      Power-down current 15.47 uA at ff_hot against 5 uA, held out  serious   olistep_header, a leaf cell last in olistep_source, feeds    ``pd_current`` at ff_hot, 4.19 uA (4.20 uA with the
+        of reach on a floor of 5.56 uA that counted the retimers                VDDAG (drivers and retimers) through MH, 2000/0.5 um, and    reference on), V(VDDAG) 0.26 mV; block table attempt 4
+        (2.00 uA) and the clock buffer (0.60 uA) as fixed, although             VDDAGK (clock buffer) through MHK, 200/0.5 um, from VDDA,    from ``benches/blocks/pd_blocks.sp``; every other row at
+        they hold nothing that power-down must keep, any more than              with 2.0 nF and 100 pF of MOS decoupling and PD-gated        every corner
+        the drivers (9.93 uA).                                                  pull-downs that hold both rails at VSS in power-down. The
+                                                                                array and the bias alone stay on VDDA.
+P2      ``model_agreement`` had no value in CI, because its           serious   Transistor side: the 21 cell codes of the whole              ``model`` in CI, ``inl_error_lsb`` for five tt samples;
+        transistor side was the whole olistep_steer swept over 256              olistep_steer summed to 256 codes, the INL rows' own         ``tests/test_model.py`` (a garbled pair fails); ``make
+        codes, 29 to 31 minutes a sample.                                       figure. Model side: its cell parameters from a block run of  model-agreement`` stays the record against the full sweep
+                                                                                the static path (``benches/model/static.sp``, switch gates
+                                                                                set through 100 ohm, drivers, header and bench buffers held
+                                                                                static in their usual order). A sample whose two runs
+                                                                                differ by more than 10 uV at code 0 or 255 fails.
+P3      Each full-scale step first moves OUTP - OUTN the wrong way    minor     The settling bench prints the wrong-way peak and area of     ``settling`` at every corner; ``tests/test_measure.py``
+        by 86 to 154 mV for about 0.1 ns (9 to 13 pV s), read from              each step. The probe ``benches/probes/glitch_path.sp``       (glitch tests); datasheet; design notes, Output glitch
+        the settling curve, and no bench printed it.                            names the path: the rising switch gate's charge through the
+                                                                                gate-drain overlap of its own switch onto its output while
+                                                                                the switch is still off (3.1 fF a switch over 304 switches,
+                                                                                dummies included). The later falling gate also moves the
+                                                                                output the wrong way, so no timing of the two edges cancels
+                                                                                it. A row and a cure come with the next release.
+Q1      A header of a few ohms was expected to leak well under 1 uA,  serious   Seven candidates measured in                                 ``header_devices`` block bench at each corner;
+        but on-resistance times leakage is about 4.5 uV, so 2 ohm               ``benches/blocks/header_devices.sp``. One PMOS at L = 0.5    ``pd_current``; ``cs_min`` at every corner (0.401 V at
+        leaks about 2.3 uA.                                                     um has the lowest product, 4.24 uV. MH gives 4.0 ohm at      ss_cold)
+                                                                                ss_cold and the header leaks 1.26 uA at ff_hot; its drop
+                                                                                lowers the on-switch gates, which cs_min shows.
+Q2      Every on-switch gate sits at VDDAG, so a dip of VDDAG moves   serious   2.0 nF on VDDAG. The project row ``vddag_dip`` bounds the    ``settling`` at every corner (dip 3.86 to 5.72 mV);
+        all 255 common-source nodes, and their recharge from the                dip at 8.4 mV, derived in the design notes (VDDAG dip        ``function`` at every corner
+        outputs can reach about 1 LSB at 2.0 ns with 240 pF.                    bound) from the common-source path and a 0.15 LSB share of
+                                                                                the settling band, for any recovery time.
+Q3      Gates forced by the bench put an ideal source between two     serious   The transistor side stays the whole olistep_steer with its   ``model`` in CI (two runs within about 1.2 uV at code 0
+        blocks of the IP, and a header placed differently in two                drivers and header. The static path serves only as the       and 255); ``tests/test_static_source.py``
+        decks would draw different mismatch for one seed.                       model's block run, generated from olistep_source by
+                                                                                ``scripts/make_static_source.py`` so that every instance
+                                                                                keeps its place. The header sits inside olistep_source. The
+                                                                                10 uV check fails a different draw.
+Q4      The budget table's figures were below the measured ones, so   serious   The README's time table comes from the clean-clone CI run.   the README time table from a clean-clone CI run, printed
+        its total was not what CI spends.                                       The model bench takes 21 codes of each run. The function     by ``scripts/ci_times.py``
+                                                                                bench's run time was cut (design notes, Benches and
+                                                                                sign-off budget).
+Q5      A 2 nF capacitor charged slowly to bound the inrush could     minor     HG falls at a rate set by MNI2, so VDDAG comes up with the   ``wake`` at every corner (ss_cold: 50.7 ns, VDDAG at 57
+        bring VDDAG up after VBN, so the wake-up row would fail.                bias. The wake bench prints VDDAG's level before release,    ns, 66.6 mA)
+                                                                                its time to 10 mV of final and the peak VDDA current.
+Q6      A PD pull-up to VDDA left in a VDDAG cell would feed a VDDAG  minor     The VDDAG cells have no VDDA port at all. The only devices   ``pd_current`` prints V(VDDAG) and V(VDDAGK) beside the
+        PMOS whose gate is low in power-down, and so VDDAG itself.              added for power-down there are the switch-gate pull-downs    current
+                                                                                (NMOS to VSS), and the header's inverters on VDDA drive
+                                                                                gates only.
+Q7      A clock buffer on the drivers' VDDAG would move its edge      minor     The clock buffer has its own header device MHK and its own   ``settling`` at every corner (CK shift 3.4 ps at ss_cold);
+        with recent data (about 20 ps at ss_cold by estimate), which            100 pF on VDDAGK. The settling bench prints the CK edge's    datasheet, Model
+        the model leaves out.                                                   delay from CLK and its largest change over the steps.
+======  ============================================================  ========  ===========================================================  ==========================================================
