@@ -29,12 +29,14 @@ Block diagram
                          ^ rising CLK                            ^ falling CLK        |
    CLK --------------------+------------> olistep_clkbuf (gated by PD) ---+          v
    IREF (100 uA) -> olistep_bias -> VBN, VBC -----------------------> olistep_array -> OUTP, OUTN
-   PD -----------> olistep_bias, olistep_clkbuf, retimers                        |
-                                                                     olistep_load (50 ohm to VDDA)
+   PD -----------> olistep_bias, olistep_clkbuf, retimers, drivers,              |
+                   olistep_header                                    olistep_load (50 ohm to VDDA)
+   VDDA ---------> olistep_header -> VDDAG (retimers, drivers), VDDAGK (clock buffer)
 
 The decoder is synthesised to the kit's standard cells on VDDD. Every other block is a transistor
-circuit on VDDA: the bias generator, the clock buffer, nineteen retimers and switch drivers, the unit
-array and the loads. The drawn array is shown below; the other blocks are schematics.
+circuit: the bias generator, the array and the loads on VDDA, and the clock buffer, nineteen
+retimers and nineteen switch drivers on two internal rails that olistep_header feeds from VDDA and
+cuts in power-down. The drawn array is shown below; the other blocks are schematics.
 
 .. image:: plots/olistep_array_layout.png
    :width: 60%
@@ -88,8 +90,14 @@ with junction areas and estimated wire loads; "model" marks a figure of the real
 
 .. include:: characteristics.rst
 
-The power-down current misses its limit of 5 uA after three recorded attempts (design notes,
-Power-down current); it is listed as open in ``signoff/pending``.
+The figures below have no limit yet. Each full-scale step first moves OUTP - OUTN against the step
+for about 0.1 ns (the output glitch). Its peak is the largest excursion beyond the level before the
+step, and its area the integral of that excursion from the retiming edge until the output crosses
+back. The glitch comes from the rising switch gates' charge through the switches' gate-drain
+overlap (design notes, Output glitch). The internal rail VDDAG is also listed, at wake-up and in
+power-down.
+
+.. include:: bench_figures.rst
 
 The model's INL agrees with the full 256-code transistor DC sweep of the same sample within 0.00036 LSB
 at worst over five tt samples, against 0.15 LSB allowed (``make model-agreement``, model against the

@@ -19,14 +19,15 @@ kit's stock OpenROAD flow, and `doc/datasheet.rst` is written for the team that 
 ```
 D[7:0], RST_N -> olistep_decoder (VDDD) -THERM[14:0], BIN[3:0]-> 19 x olistep_retimer -> 19 x olistep_swdrive -SWP, SWN-> olistep_array -> OUTP, OUTN
 CLK ---------+-> (rising edge)                                      ^ CK (falling edge of CLK)                               ^ VBN, VBC     |
-             +-> olistep_clkbuf (VDDA, gated by PD) ----------------+                                                        |              +- olistep_load
+             +-> olistep_clkbuf (VDDAGK, gated by PD) --------------+                                                        |              +- olistep_load
 IREF (100 uA) -> olistep_bias (VDDA) ---------------------------------------------------------------------------------------+
-PD ------------> olistep_bias, olistep_clkbuf, olistep_retimer
+PD ------------> olistep_bias, olistep_clkbuf, olistep_retimer, olistep_swdrive, olistep_header
+VDDA ----------> olistep_header -> VDDAG (retimers, drivers), VDDAGK (clock buffer), both cut and held at VSS in power-down
 ```
 
 | level | file | contents |
 |---|---|---|
-| olistep_source | spice/olistep_source.spice | bias, 19 switch drivers, array |
+| olistep_source | spice/olistep_source.spice | bias, 19 switch drivers, array, olistep_header |
 | olistep_steer | spice/olistep_steer.spice | olistep_source and the loads; stores nothing, so DC benches have one operating point per code |
 | olistep_core | spice/olistep_core.spice | clock buffer, 19 retimers, olistep_steer |
 | olistep_dac | spice/olistep_dac.spice | decoder and olistep_core |
