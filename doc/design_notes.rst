@@ -259,20 +259,23 @@ metal to the farthest unit, which the capacitance-only extraction leaves out, in
 half the units at each node. It runs at any corner through ``scripts/run_block.py``. The design's
 driver crosses below V_CS + Vgs(I/2) at the line's far end, because its sense sees the feed point while
 the far end lags through the line's resistance (``python3 scripts/run_block.py
-benches/blocks/drive_path.sp CORNER``, schematic driver, no mismatch):
+benches/blocks/drive_path.sp CORNER``, schematic driver, no mismatch). The bench now feeds the driver,
+the retimers and the clock buffer through olistep_header, held on, and takes V_CS + Vgs(I/2) from
+reference switches whose gates sit at VDDAG. The header moved every margin by 2.5 mV at most
+(the figures before it were -55.5, -5.0 and -114.5 mV at tt, ss_cold and ff_hot):
 
 ==============  ====================  ===============  ===========  ==========================
 corner          crossing margin (mV)  clock to         V_CS static  lowest V_CS in a
                                       crossing (ps)    (V)          transition (V)
 ==============  ====================  ===============  ===========  ==========================
-tt              -55.5                 581              0.662        0.599
-ss_cold         -5.0                  865              0.475        0.447
-ff_hot          -114.5                439              0.859        0.762
-ss_hot_low      -8.3                  854              0.544        0.516
-ff_cold_high    -121.3                416              0.788        0.679
-ff_hot_low      -45.9                 583              0.637        0.585
-ss_cold_bcs     -5.0                  865              0.475        0.447
-ff_hot_wcs      -114.5                439              0.859        0.762
+tt              -54.9                 584              0.661        0.598
+ss_cold         -4.9                  872              0.475        0.446
+ff_hot          -112.0                442              0.856        0.759
+ss_hot_low      -7.7                  861              0.543        0.515
+ff_cold_high    -120.6                418              0.786        0.678
+ff_hot_low      -45.3                 587              0.635        0.583
+ss_cold_bcs     -4.9                  872              0.475        0.446
+ff_hot_wcs      -112.0                442              0.856        0.759
 ==============  ====================  ===============  ===========  ==========================
 
 A settling run on an RC extraction of the array (the cell's ``parasitics = "rc"`` in a copy of
@@ -322,7 +325,11 @@ Design failures met:
   24.5 uA against 15.5 uA). The remaining levers are less line resistance (wider row tracks or bus,
   which add capacitance: a 0.5 um bus added 35 fF a line) or a sense return from each line's far end. No driver change moved vbn_error by more than 0.07 mV (see VBN kick).
 - Open: the crossing at the far end of the drawn line, after the three attempts of the table, the
-  centre-fed bus and the last trial above.
+  centre-fed bus and the last trial above. With the drivers on VDDAG the last trial's extra leakage no
+  longer reaches the power-down row, so only its clock-to-crossing time (1051 ps at ss_cold against the
+  0.75 ns share) still rules it out. Not tried yet: a sense return from each line's far end, which
+  would let the break follow the far end's own level, and an RC extraction of the array in place of
+  the 153 ohm estimate, which signoff stopped at 30 minutes in the one trial.
 - Open: the drivers' dynamic power (about 165 uW a slice at 133 MHz toggling, tt).
 - The drivers, the retimer and the clock buffer are now drawn in xschem, as is the bias. Their netlists
   were compared line by line with the ones typed out before and are equal, instance order included, so
