@@ -792,6 +792,24 @@ the five crossings with the 52-finger bias: the unit current wakes in 46.5 to 54
 crossing, as at the three corners (Driver path, table), and that miss stays listed under
 ``corner_crossings`` and ``far_end_crossing``.
 
+The whole of ``make crossings`` was run again with olistep_header in place (extracted array, other
+cells schematic). Every short bench and block passed except the driver path's far-end crossing (45 of
+50 entries):
+
+==========================  ==========  ============  ==========  ===========  ==========  ============
+row                         ss_hot_low  ff_cold_high  ff_hot_low  ss_cold_bcs  ff_hot_wcs  limit
+==========================  ==========  ============  ==========  ===========  ==========  ============
+rout_outp, rout_outn        38.13       72.46         37.99       67.52        47.73       >= 20 kohm
+array_rout                  37.27       73.76         38.73       66.40        48.64       >= 20 kohm
+full_scale_dc               407.1       393.4         389.4       371.2        435.0       360-440 mV
+decoder clock to output     0.490       0.206         0.307       0.498        0.220       <= 0.6 ns
+bias_wake, unit wake-up     47.0        52.8          49.2        46.5         54.4        ns
+far-end crossing margin     -7.7        -120.6        -45.3       -4.9         -112.0      >= 0 mV
+==========================  ==========  ============  ==========  ===========  ==========  ============
+
+The rout runs of that pass failed first, because ``benches/rout.sp`` still called olistep_source with
+its old ports. After the fix they were rerun alone at the five crossings and the table rebuilt.
+
 Model
 -----
 
