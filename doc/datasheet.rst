@@ -147,12 +147,15 @@ Power-down and wake-up
 ----------------------
 
 With PD high every branch that draws VDDA current is off, whatever the reference does: the bias
-copy opens, VBN and VBC are pulled to VSS and the retimers' clock stops, so both outputs rest at VDDA.
+copy opens, VBN and VBC are pulled to VSS, every switch gate is pulled low, and olistep_header cuts
+the internal rails of the clock buffer, retimers and drivers (VDDAG and VDDAGK) and holds them at
+VSS, so both outputs rest at VDDA. What remains is the leakage of the array, the bias and the header.
 The decoder on VDDD keeps running and is not part of the power-down figure. IREF may stay on or be
 switched off during power-down. It must be present before PD falls.
 
-After PD falls the bias recharges VBN and VBC from VSS and the output reaches 0.5 LSB of its final
-value within the wake-up time. The curve below is the wake bench at code 128.
+After PD falls the header charges the rails' 2.1 nF of decoupling, with the peak VDDA current given
+in the table above, while the bias recharges VBN and VBC from VSS. The output reaches 0.5 LSB of its
+final value within the wake-up time. The curve below is the wake bench at code 128.
 
 .. image:: plots/wake.png
    :width: 80%

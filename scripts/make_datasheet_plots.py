@@ -6,11 +6,7 @@ import csv
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from olistep_measure.measure import CODES, MeasureError, read_levels, read_table  # noqa: E402
@@ -41,7 +37,18 @@ def worst_sample(folder, corner):
     return worst
 
 
+def pyplot():
+    """matplotlib on its file backend, imported only when a curve is drawn, so the tables need it not."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
+
+
 def save(figure, path, source):
+    plt = pyplot()
     figure.text(0.99, 0.01, f"{source}; {STAMP}", ha="right", va="bottom", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=100, metadata={"Software": STAMP})
@@ -50,6 +57,7 @@ def save(figure, path, source):
 
 
 def plot_linearity(spec, out, source):
+    plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
     for corner in CORNERS:
         sample, inl, dnl = worst_sample(spec / "linearity", corner)
@@ -67,6 +75,7 @@ def plot_linearity(spec, out, source):
 
 
 def plot_settling(spec, out, source):
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for corner in CORNERS:
         t, columns = read_table(spec / "settling" / corner / "settling.dat", ["vdiff", "clk"])
@@ -81,6 +90,7 @@ def plot_settling(spec, out, source):
 
 
 def plot_wake(spec, out, source):
+    plt = pyplot()
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for corner in CORNERS:
         t, columns = read_table(spec / "wake" / corner / "wake.dat", ["outp", "outn", "pd"])
@@ -97,6 +107,7 @@ def plot_wake(spec, out, source):
 
 def plot_spectrum(spec, out, source):
     """The model's spectrum of the sample with the lowest SFDR."""
+    plt = pyplot()
     runs = sorted((spec / "model").glob("tt_sample_*"))
     if not runs:
         raise MeasureError(f"{spec / 'model'}: no tt samples")
