@@ -22,8 +22,8 @@ xdbuf6 d6 code6_src vbench 0 sg13g2_buf_1
 xdbuf7 d7 code7_src vbench 0 sg13g2_buf_1
 
 * RESET
-* RST_N is released at 5 ns, between clock edges
-vrst rst_src 0 pwl(0 0 5n 0 5.05n {vdd})
+* RST_N is released at 0.5 ns, before the first rising clock edge
+vrst rst_src 0 pwl(0 0 0.5n 0 0.55n {vdd})
 xrst rst_n rst_src vbench 0 sg13g2_buf_1
 
 vpd pd_src 0 dc 0
@@ -31,13 +31,37 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
+* START AT CODE 0
+* The operating point holds every retimer's master latch and sense node at code 0, the state that the
+* reset decoder and the first code give. Left free, the retimers came up at code 255, and the first
+* falling clock edge stepped the whole array 3 ns into the run.
+.ic v(xdut.xcore.xretime0.mb)=0 v(xdut.xcore.xretime0.s)=0
+.ic v(xdut.xcore.xretime1.mb)=0 v(xdut.xcore.xretime1.s)=0
+.ic v(xdut.xcore.xretime2.mb)=0 v(xdut.xcore.xretime2.s)=0
+.ic v(xdut.xcore.xretime3.mb)=0 v(xdut.xcore.xretime3.s)=0
+.ic v(xdut.xcore.xretime4.mb)=0 v(xdut.xcore.xretime4.s)=0
+.ic v(xdut.xcore.xretime5.mb)=0 v(xdut.xcore.xretime5.s)=0
+.ic v(xdut.xcore.xretime6.mb)=0 v(xdut.xcore.xretime6.s)=0
+.ic v(xdut.xcore.xretime7.mb)=0 v(xdut.xcore.xretime7.s)=0
+.ic v(xdut.xcore.xretime8.mb)=0 v(xdut.xcore.xretime8.s)=0
+.ic v(xdut.xcore.xretime9.mb)=0 v(xdut.xcore.xretime9.s)=0
+.ic v(xdut.xcore.xretime10.mb)=0 v(xdut.xcore.xretime10.s)=0
+.ic v(xdut.xcore.xretime11.mb)=0 v(xdut.xcore.xretime11.s)=0
+.ic v(xdut.xcore.xretime12.mb)=0 v(xdut.xcore.xretime12.s)=0
+.ic v(xdut.xcore.xretime13.mb)=0 v(xdut.xcore.xretime13.s)=0
+.ic v(xdut.xcore.xretime14.mb)=0 v(xdut.xcore.xretime14.s)=0
+.ic v(xdut.xcore.xretime15.mb)=0 v(xdut.xcore.xretime15.s)=0
+.ic v(xdut.xcore.xretime16.mb)=0 v(xdut.xcore.xretime16.s)=0
+.ic v(xdut.xcore.xretime17.mb)=0 v(xdut.xcore.xretime17.s)=0
+.ic v(xdut.xcore.xretime18.mb)=0 v(xdut.xcore.xretime18.s)=0
+
 * KLU; this deck runs no .noise. trtol loosens only the step-size control: 40 takes 2467 time points
 * against 3904 with 20, and moves the code error by 0.002 LSB at tt
 .options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 200p 111n
+tran 200p 100.2n
 let vdiff = v(outp) - v(outn)
 wrdata function.dat vdiff
 .endc

@@ -607,6 +607,69 @@ Benches and sign-off budget
 - Device mismatch ties to the order of instances, so ``benches/sweep.sp`` keeps exactly the instances
   of ``benches/linearity.sp``.
 
+Function bench run time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With the header in place, the function deck as it stood took 436 s of ngspice time at tt (2240 time
+points), 430 s at ss_cold (2028 points) and 487 s at ff_hot (2380 points), each run with no other run
+of ours beside it. Before the header the same deck took 2467 points at tt, so the header did not slow
+it. The record spends about 52 points on every 2.5 ns period, whether the code moves or not. Each
+breakpoint of the bench sources restarts the step at a few picoseconds and at first order, and the
+code edges added a fifth breakpoint to the four of the clock in every period.
+
+We kept two changes:
+
+- The pattern starts at 0 in place of 10 ns (``FUNCTION_START_S``), and the record ends at 100.2 ns,
+  just after the last window. The operating point holds the master latch (MB) and the sense node (S)
+  of every retimer at code 0 with ``.ic``, and RST_N is released at 0.5 ns, before the first rising
+  edge. Left free, the retimers came up at code 255 and the first falling edge stepped the whole array
+  3 ns into the run, which the 10 ns lead-in had waited out. The first code-0 level now reads within
+  0.004 LSB of the old one at tt and within 0.005 LSB at ss_cold.
+- Each code edge ends with the clock's falling edge (2.45 to 2.5 ns in every period) in place of
+  starting there, so the code and the clock share their breakpoints. The decoder still captures each
+  code on the rising edge 1.2 ns later, and the windows keep their place after each clock edge. The
+  sine codes of the power deck are unchanged (``SINE_START_S``).
+
+Runs of ``signoff sim`` alone, unless noted, with the wall time of ngspice. The rows marked
+``ngspice -b`` or two at once, and the trials below, ran on a copy of a ``signoff sim`` run folder:
+
+=====================================  =======  =======  ======  ==========  ==========
+deck                                   corner   ngspice  points  code error  swing (mV)
+=====================================  =======  =======  ======  ==========  ==========
+before                                 tt       436 s    2240    0.2814      400.223
+before                                 ss_cold  430 s    2028    0.7948      402.258
+before, ngspice -b on a copy           ff_hot   487 s    2380    0.1686      399.523
+both changes                           tt       408 s    1918    0.2805      400.222
+both changes                           ss_cold  382 s    1722    0.8244      402.232
+both changes                           ff_hot   452 s    2082    0.1740      399.509
+start at 0 alone, two at once          ss_cold  418 s    1868    0.8128      402.225
+aligned code edges alone, two at once  ss_cold  416 s    1882    0.8060      402.267
+=====================================  =======  =======  ======  ==========  ==========
+
+Time follows the Newton iterations, about 5.5 a time point with 90 % of the time in device
+evaluation, so the points that went were cheaper than the average. 14 % fewer points took 6 % less
+time at tt, 15 % fewer took 11 % less at ss_cold, and 13 % fewer took 7 % less at ff_hot, now the
+slowest corner.
+
+At tt no code moved by more than 0.004 LSB, and the ff_hot code error moved by 0.005 LSB. At ss_cold
+the code error reads 0.030 LSB higher, toward the limit, 0.018 LSB from the start alone and 0.011 LSB
+from the aligned edges alone. There the error changes sign from code 16k - 1 to 16k at every segment
+boundary, so it comes from the settling of the step before each window, and that reading moves with
+the time-step grid (by 0.04 LSB from trtol 20 to 40, above).
+
+Trials that were not kept (tt, two runs at once, unless noted):
+
+- ``.ic`` on S alone left the master latches at code 255, and 18 drivers came up with both switch
+  gates high. The first code 255 was then read before the array had settled: 0.1763 LSB and 400.369 mV
+  against 0.2814 LSB and 400.223 mV.
+- A 400 MHz sine in place of the pulse clock, with the same mid-crossings and the same kit buffers,
+  has no clock breakpoints. It stopped at 19.07 ns with a timestep too small at IREF.
+- Trapezoidal integration took 1470 points and 10089 iterations against 1918 and 11629, 350 s of
+  analysis against 396 s, but read 0.3376 LSB and 400.115 mV, 0.057 LSB away.
+- itl4 of 30 gave the same 11629 iterations and 199 rejected points, so no step is cut for Newton and
+  every rejection comes from the truncation check.
+- trtol 60 at ss_cold stopped at 7.03 ns with a timestep too small at IREF.
+
 Corner crossings
 ----------------
 
@@ -775,6 +838,7 @@ Open items
   core-minutes with the one-driver cell order and the transient holds, the wake bench from 35.8 to 24.2
   with its record ending at 170 ns, and the power-down bench from 12.6 to 7.4 with its two data
   periods; the model bench added 25.6. The whole-DAC function transient took 14.9 to 15.2 minutes a
-  run, and 15.2 at ss_cold passes the 15 minutes a run may take while eight run at once (14.0 to 14.7
-  in the run before, with the same decks). Not tried yet: a trtol of 60 for the function deck, which
-  stopped the power deck once (Benches and sign-off budget).
+  run there, before the header, and 15.2 at ss_cold passed the 15 minutes a run may take while eight
+  run at once. With the header, the start at code 0 and the aligned code edges it takes 6.4 to 7.5
+  minutes alone (Function bench run time). Its time with eight at once has not been measured since,
+  and trtol 60 stopped it at ss_cold.

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -588,6 +590,45 @@ def test_stimulus_holds_each_code(tmp_path):
     sine = measure.sine_pattern()
     assert min(sine) == 0 or min(sine) < 10
     assert max(sine) > 245
+
+
+def pwl_points(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time), level) for time, level in zip(words[::2], words[1::2])]
+
+
+def test_function_code_edges_end_with_the_falling_clock_edge(tmp_path):
+    measure.write_stimulus(tmp_path)
+    text = (tmp_path / "function_codes.inc").read_text()
+    codes = measure.function_pattern()
+    for bit in range(8):
+        points = pwl_points(text, f"vcode{bit}")
+        assert len(points) == 2 * len(codes) - 1
+        assert points[0] == (0.0, f"{{{codes[0] >> bit & 1}*vdd}}")
+        for index in range(1, len(codes)):
+            (before, old), (after, new) = points[2 * index - 1], points[2 * index]
+            assert before == pytest.approx(index * 2.5e-9 - 50e-12, abs=1e-15)
+            assert after == pytest.approx(index * 2.5e-9, abs=1e-15)
+            assert old == f"{{{codes[index - 1] >> bit & 1}*vdd}}"
+            assert new == f"{{{codes[index] >> bit & 1}*vdd}}"
+
+
+def test_sine_codes_keep_their_start(tmp_path):
+    measure.write_stimulus(tmp_path)
+    points = pwl_points((tmp_path / "sine_codes.inc").read_text(), "vcode7")
+    assert points[1][0] == pytest.approx(12.5e-9, abs=1e-15)
+    assert points[2][0] == pytest.approx(12.55e-9, abs=1e-15)
+
+
+def test_function_deck_starts_at_code_0_and_reaches_the_last_window():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "function.sp").read_text().lower()
+    held = set(re.findall(r"v\(xdut\.xcore\.xretime(\d+)\.(mb|s)\)=0\b", deck))
+    assert held == {(str(k), node) for k in range(19) for node in ("mb", "s")}
+    stop = float(re.search(r"^tran\s+\S+\s+([\d.]+)n\s*$", deck, re.M).group(1)) * 1e-9
+    hold = measure.HOLD_CYCLES * measure.CLOCK_PERIOD_S
+    last = measure.FUNCTION_START_S + (len(measure.function_pattern()) - 1) * hold + measure.PIPELINE_S + hold
+    assert last <= stop < last + hold
 
 
 # FULL SCALE AT DC
