@@ -55,8 +55,8 @@ xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 .ic v(xdut.xcore.xretime17.mb)=0 v(xdut.xcore.xretime17.s)=0
 .ic v(xdut.xcore.xretime18.mb)=0 v(xdut.xcore.xretime18.s)=0
 
-* KLU; this deck runs no .noise. trtol loosens only the step-size control: 40 takes 2467 time points
-* against 3904 with 20, and moves the code error by 0.002 LSB at tt
+* KLU; this deck runs no .noise. trtol loosens only the step-size control: before the header 40 took
+* 2467 time points against 3904 with 20, and moved the code error by 0.002 LSB at tt
 .options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
