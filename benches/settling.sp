@@ -35,6 +35,30 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 clk pd iref vdda 0 olistep_core
 
+* START AT CODE 0
+* The operating point holds every retimer's master latch and sense node at code 0. Left free, the
+* latches settled at mid-rail at ff_hot and drew about 14 mA from VDDAG, which then recovered through
+* the header for tens of nanoseconds, into the steps.
+.ic v(xdut.xretime0.mb)=0 v(xdut.xretime0.s)=0
+.ic v(xdut.xretime1.mb)=0 v(xdut.xretime1.s)=0
+.ic v(xdut.xretime2.mb)=0 v(xdut.xretime2.s)=0
+.ic v(xdut.xretime3.mb)=0 v(xdut.xretime3.s)=0
+.ic v(xdut.xretime4.mb)=0 v(xdut.xretime4.s)=0
+.ic v(xdut.xretime5.mb)=0 v(xdut.xretime5.s)=0
+.ic v(xdut.xretime6.mb)=0 v(xdut.xretime6.s)=0
+.ic v(xdut.xretime7.mb)=0 v(xdut.xretime7.s)=0
+.ic v(xdut.xretime8.mb)=0 v(xdut.xretime8.s)=0
+.ic v(xdut.xretime9.mb)=0 v(xdut.xretime9.s)=0
+.ic v(xdut.xretime10.mb)=0 v(xdut.xretime10.s)=0
+.ic v(xdut.xretime11.mb)=0 v(xdut.xretime11.s)=0
+.ic v(xdut.xretime12.mb)=0 v(xdut.xretime12.s)=0
+.ic v(xdut.xretime13.mb)=0 v(xdut.xretime13.s)=0
+.ic v(xdut.xretime14.mb)=0 v(xdut.xretime14.s)=0
+.ic v(xdut.xretime15.mb)=0 v(xdut.xretime15.s)=0
+.ic v(xdut.xretime16.mb)=0 v(xdut.xretime16.s)=0
+.ic v(xdut.xretime17.mb)=0 v(xdut.xretime17.s)=0
+.ic v(xdut.xretime18.mb)=0 v(xdut.xretime18.s)=0
+
 * trtol loosens only the step-size control. Newton keeps reltol 1e-4, because at 1e-3 both settling times
 * moved by 0.04 ns.
 .options klu method=gear reltol=1e-4 trtol=20

@@ -854,6 +854,13 @@ def test_function_deck_starts_at_code_0_and_reaches_the_last_window():
     assert last <= stop < last + hold
 
 
+@pytest.mark.parametrize("deck, prefix", [("settling.sp", "xdut"), ("power.sp", "xdut.xcore")])
+def test_core_decks_start_every_retimer_at_code_0(deck, prefix):
+    text = (Path(__file__).resolve().parents[1] / "benches" / deck).read_text().lower()
+    held = set(re.findall(rf"v\({re.escape(prefix)}\.xretime(\d+)\.(mb|s)\)=0\b", text))
+    assert held == {(str(k), node) for k in range(19) for node in ("mb", "s")}
+
+
 # FULL SCALE AT DC
 
 def full_scale_tables(folder, levels, vdda=1.2, gate_fault=None):
