@@ -31,29 +31,6 @@ xpd pd pd_src vbench 0 sg13g2_buf_1
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
-* START AT CODE 0
-* The operating point holds every retimer's master latch and sense node at code 0, the decoder's state
-* in reset, so that no latch starts at mid-rail and no recharge of VDDAG enters the window.
-.ic v(xdut.xcore.xretime0.mb)=0 v(xdut.xcore.xretime0.s)=0
-.ic v(xdut.xcore.xretime1.mb)=0 v(xdut.xcore.xretime1.s)=0
-.ic v(xdut.xcore.xretime2.mb)=0 v(xdut.xcore.xretime2.s)=0
-.ic v(xdut.xcore.xretime3.mb)=0 v(xdut.xcore.xretime3.s)=0
-.ic v(xdut.xcore.xretime4.mb)=0 v(xdut.xcore.xretime4.s)=0
-.ic v(xdut.xcore.xretime5.mb)=0 v(xdut.xcore.xretime5.s)=0
-.ic v(xdut.xcore.xretime6.mb)=0 v(xdut.xcore.xretime6.s)=0
-.ic v(xdut.xcore.xretime7.mb)=0 v(xdut.xcore.xretime7.s)=0
-.ic v(xdut.xcore.xretime8.mb)=0 v(xdut.xcore.xretime8.s)=0
-.ic v(xdut.xcore.xretime9.mb)=0 v(xdut.xcore.xretime9.s)=0
-.ic v(xdut.xcore.xretime10.mb)=0 v(xdut.xcore.xretime10.s)=0
-.ic v(xdut.xcore.xretime11.mb)=0 v(xdut.xcore.xretime11.s)=0
-.ic v(xdut.xcore.xretime12.mb)=0 v(xdut.xcore.xretime12.s)=0
-.ic v(xdut.xcore.xretime13.mb)=0 v(xdut.xcore.xretime13.s)=0
-.ic v(xdut.xcore.xretime14.mb)=0 v(xdut.xcore.xretime14.s)=0
-.ic v(xdut.xcore.xretime15.mb)=0 v(xdut.xcore.xretime15.s)=0
-.ic v(xdut.xcore.xretime16.mb)=0 v(xdut.xcore.xretime16.s)=0
-.ic v(xdut.xcore.xretime17.mb)=0 v(xdut.xcore.xretime17.s)=0
-.ic v(xdut.xcore.xretime18.mb)=0 v(xdut.xcore.xretime18.s)=0
-
 * KLU; this deck runs no .noise. trtol loosens only the step-size control
 * trtol 40 gave 13.976 mW against 13.930 mW with 20 at tt, in 10 minutes alone against about 13
 .options klu method=gear reltol=1e-3 trtol=40

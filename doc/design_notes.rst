@@ -629,9 +629,11 @@ peak VDDA current at release (mA), wake               66.6
 - In the first clean-clone CI run with the header, every retimer of the settling deck came out of
   the operating point at ff_hot with its latches at mid-rail (0.64 and 0.66 V). They drew about 14 mA
   from VDDAG, which sat at 1.262 V at t = 0 and was still 20 mV low at the steps, so the dip read
-  2.60 mV from a falling baseline. The settling and power decks now hold every retimer at code 0 in
-  the operating point (``.ic`` on its nodes MB and S, as the function deck does), and the settling
-  run at ff_hot again reads VDDAG at 1.313 V and a dip of 5.72 mV.
+  2.60 mV from a falling baseline. The settling deck now holds every retimer at code 0 in the
+  operating point (``.ic`` on its nodes MB and S, as the function deck does), and its run at ff_hot
+  again reads VDDAG at 1.313 V and a dip of 5.72 mV. The power deck runs at tt only, where its
+  operating point has no latch at mid-rail (VDDAG 1.1997 V at t = 0). The same ``.ic`` there stopped
+  the power run at 34 ns with a timestep too small at the bench's clock buffer, so it was left out.
 - The dip stays within about 0.7 of the bound at every corner. VDDAG has not fully settled from its
   operating point when the first step comes, so each step is judged from its own level before it.
 - The rising step at ss_cold now settles in 1.52 ns, against 1.29 ns with the drivers on VDDA. No run

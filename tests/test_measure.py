@@ -854,10 +854,9 @@ def test_function_deck_starts_at_code_0_and_reaches_the_last_window():
     assert last <= stop < last + hold
 
 
-@pytest.mark.parametrize("deck, prefix", [("settling.sp", "xdut"), ("power.sp", "xdut.xcore")])
-def test_core_decks_start_every_retimer_at_code_0(deck, prefix):
-    text = (Path(__file__).resolve().parents[1] / "benches" / deck).read_text().lower()
-    held = set(re.findall(rf"v\({re.escape(prefix)}\.xretime(\d+)\.(mb|s)\)=0\b", text))
+def test_settling_deck_starts_every_retimer_at_code_0():
+    text = (Path(__file__).resolve().parents[1] / "benches" / "settling.sp").read_text().lower()
+    held = set(re.findall(r"v\(xdut\.xretime(\d+)\.(mb|s)\)=0\b", text))
     assert held == {(str(k), node) for k in range(19) for node in ("mb", "s")}
 
 
