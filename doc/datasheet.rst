@@ -15,9 +15,9 @@ Features
   unit, 255 cascoded units of 31.4 uA in a common-centroid array with a ring of dummies
 - differential full-scale swing of 400 mV (200 mV on each side) into 50 ohm on chip beside 50 ohm
   termination
-- INL below 0.43 LSB and DNL below 0.26 LSB (differential) over corners and mismatch samples
+- INL below 0.28 LSB and DNL below 0.27 LSB (differential) over corners and mismatch samples
 - settling to 0.5 LSB within 1.3 ns of the retiming edge at every corner
-- power-down with the reference on or off; wake-up within 44 ns
+- power-down with the reference on or off, 4.2 uA at 105 C; wake-up within 51 ns
 - a real-number SystemVerilog model for chip simulation, with parameters taken from the transistor benches
 
 Block diagram
@@ -81,8 +81,8 @@ Corner crossings).
 Electrical characteristics
 --------------------------
 
-Every figure in the table comes from one clean-clone CI run (``bash .ci/run``, which runs ``signoff run
-signoff/olistep.toml`` whole) on 2026-12-25. Min and max are taken over the corners and the fixed-seed
+Every figure in the tables comes from one clean-clone CI run (``bash .ci/run`` at commit 9e1a20b, which
+runs ``signoff run signoff/olistep.toml`` whole) on 2026-12-25. Min and max are taken over the corners and the fixed-seed
 mismatch samples that each row runs, and typ is the tt figure (the mean of its samples where there are
 several). A source of "schematic, extracted array" means that the
 array is simulated from its extracted layout (capacitance) and the other blocks from their schematics
@@ -99,11 +99,16 @@ power-down.
 
 .. include:: bench_figures.rst
 
-The model's INL agrees with the full 256-code transistor DC sweep of the same sample within 0.00036 LSB
-at worst over five tt samples, against 0.15 LSB allowed (``make model-agreement``, model against the
-extracted array; run outside CI because each sample takes about 33 minutes). Its SFDR for a tone near
-one third of the sample rate is 67.4 dBc without mismatch and 62.4 to 67.4 dBc over the five tt samples
-of the CI run (model). The spectrum below is the sample with the lowest SFDR.
+The model's INL agrees with the transistors' within 1.4e-5 LSB at worst over five tt samples of the
+CI run, against 0.15 LSB allowed. The model takes its cell currents from a block run of the bias,
+the extracted array and the loads with the switch gates set by the bench, and the transistor side
+is the whole olistep_steer with its drivers and header at the same seed. Against the full 256-code
+DC sweep of each sample the third release agreed within 0.00036 LSB (``make model-agreement``, run
+outside CI because each sample takes about 33 minutes). Its SFDR for a tone near one third of the
+sample rate is 67.4 dBc without mismatch and 67.3 to 67.4 dBc over the five tt samples of the CI run
+(model). The model holds no clock timing that moves with the data. The clock buffer has its own
+gated rail and decoupling for this reason, and the settling bench sees the CK edge move by at most
+2.7 ps over a full-scale step (schematic, ss_cold). The spectrum below is the sample with the lowest SFDR.
 
 .. image:: plots/inl_dnl.png
    :width: 80%

@@ -360,12 +360,13 @@ in ``step_glitch`` of ``olistep_measure/measure.py``. No row limits these figure
 =========================  ==============  ==============  ==============
 figure (rise, fall)        tt              ss_cold         ff_hot
 =========================  ==============  ==============  ==============
-wrong-way peak (mV)        114.5, 120.3    79.3, 84.7      144.1, 151.8
-glitch area (pV s)         10.38, 10.91    8.52, 8.95      12.15, 12.67
+wrong-way peak (mV)        114.4, 120.5    79.9, 85.2      144.1, 151.8
+glitch area (pV s)         10.46, 10.94    8.54, 8.98      12.15, 12.67
 =========================  ==============  ==============  ==============
 
-These come from ``signoff sim signoff/olistep.toml settling --corner C``, one corner a run, on the
-extracted array with the other cells as schematics.
+These come from the clean-clone CI run of 9e1a20b, on the extracted array with the other cells as
+schematics. Before the settling deck held its retimers at code 0 the same figures read within 0.6 mV
+and 0.08 pV s of these at tt and ss_cold (``signoff sim``, one corner a run).
 
 We traced the path with ``benches/probes/glitch_path.sp`` (``python3 scripts/run_block.py
 benches/probes/glitch_path.sp tt``). It repeats the settling bench's steps with olistep_core opened up,
@@ -591,6 +592,13 @@ below the stack of two at 0.25 um, with half its area. The same bench gives the 
 - Q7: the clock buffer has its own header device and capacitor, so data-dependent current on VDDAG does
   not move the CK edge through the buffer's supply.
 
+- The header's devices change what a fixed seed draws for the array in every deck that holds
+  olistep_source, although the header comes after the array there. In the clean-clone CI run of
+  fe18fd1 the linearity samples read 0.10 to 0.22 LSB of INL at tt (0.08 to 0.35 before), 0.12 to 0.27
+  at ss_cold (0.10 to 0.42) and 0.09 to 0.18 at ff_hot (0.08 to 0.28), while ``unit_sigma``, whose deck
+  holds no header, kept its figures. The samples are new draws, not a change of the array. The model
+  bench's static path holds the header in the same place, so both of its runs still draw alike.
+
 VDDAG dip bound
 ~~~~~~~~~~~~~~~
 
@@ -602,28 +610,33 @@ differential error is i / (2 I_u) LSB with I_u = 31.4 uA. For any tau, exp(-t / 
 1 / (e t), so the error at time t after the dip is at most C_cs dV / (2 I_u e t).
 
 The settling rows count 0.5 LSB at 2.0 ns from the clock edge. The drivers switch up to 0.75 ns after
-that edge at ss_cold (the driver path's share), which leaves t = 1.25 ns. The VBN error at 2.0 ns
-(0.105 to 0.113 mV, about 0.28 LSB) takes most of the band, so the dip gets 0.15 LSB:
+that edge at ss_cold (the driver path's share), which leaves t = 1.25 ns. The VBN tail has its own row
+and most of the band, so the dip gets 0.15 LSB:
 
     dV <= 0.15 x 2 I_u e t / C_cs = 0.15 x 2 x 31.4 uA x 2.718 x 1.25 ns / 3.8 pF = 8.4 mV
 
 The project row vddag_dip holds ``settling.vddag_dip_mv`` at 8.4 mV or less at every corner. It bounds
-the dip whatever the recovery time, so a slower header still passes only if its dip is small.
+the dip whatever the recovery time, so a slower header still passes only if its dip is small. Both
+tails at their bounds would not fit the band, since 0.2 mV of VBN error counts as 0.5 LSB of full
+scale. The settling rows judge them together: at ss_cold, with the largest VBN error (0.161 mV) and a
+4.67 mV dip, the rising step is inside 0.5 LSB at 1.29 ns.
 
-Figures of the gated rails (schematic cells, extracted array; ``signoff sim signoff/olistep.toml BENCH
---corner C``, one corner a run):
+Figures of the gated rails from the clean-clone CI run of 9e1a20b (schematic cells, extracted
+array):
 
 ==========================================  ========  ========  ========
 figure                                      tt        ss_cold   ff_hot
 ==========================================  ========  ========  ========
-VDDAG before the steps (V), settling        1.194     1.075     1.313
-VDDAG dip in a full-scale step (mV)         4.52      3.86      5.72
-VDDAGK dip (mV), mostly its clock ripple    6.62      5.87      7.53
-settling, rise (ns)                         0.97      1.52      0.82
-settling, fall (ns)                         0.97      1.30      0.81
-wake (ns)                                             50.7
-VDDAG within 10 mV of final (ns), wake                57.1
-peak VDDA current at release (mA), wake               66.6
+VDDAG before the steps (V), settling        1.196     1.077     1.313
+VDDAG dip in a full-scale step (mV)         5.18      4.67      5.72
+VDDAGK dip (mV), mostly its clock ripple    6.70      5.94      7.53
+CK edge shift over the steps (ps)           1.2       2.7       0.9
+settling, rise (ns)                         0.97      1.29      0.82
+settling, fall (ns)                         0.97      1.29      0.80
+VBN error at 2.0 ns (mV)                    0.132     0.161     0.134
+wake (ns)                                   41.5      50.7      42.1
+VDDAG within 10 mV of final (ns), wake      53.6      57.1      53.9
+peak VDDA current at release (mA), wake     93.9      66.6      118.3
 ==========================================  ========  ========  ========
 
 - In the first clean-clone CI run with the header, every retimer of the settling deck came out of
@@ -634,14 +647,17 @@ peak VDDA current at release (mA), wake               66.6
   again reads VDDAG at 1.313 V and a dip of 5.72 mV. The power deck runs at tt only, where its
   operating point has no latch at mid-rail (VDDAG 1.1997 V at t = 0). The same ``.ic`` there stopped
   the power run at 34 ns with a timestep too small at the bench's clock buffer, so it was left out.
-- The dip stays within about 0.7 of the bound at every corner. VDDAG has not fully settled from its
-  operating point when the first step comes, so each step is judged from its own level before it.
-- The rising step at ss_cold now settles in 1.52 ns, against 1.29 ns with the drivers on VDDA. No run
-  has isolated the cause. The likely one is the lower on-switch gate level (the header's 5 mV drop and
-  the dip), which the common-source nodes follow. It stays inside 2.0 ns.
-- Wake-up at ss_cold grew from 40.5 to 50.7 ns. VDDAG now comes up after release together with the
-  bias, and reaches 10 mV of its final level at 57 ns, after the output is already within 0.5 LSB.
-  The peak VDDA current at release, 66.6 mA, follows from the rate at which MNI2 pulls HG down.
+- The dip stays within 0.7 of the bound at every corner. Each step is judged from VDDAG's own level
+  in the nanosecond before it.
+- Before the settling deck held its retimers at code 0, the rising step at ss_cold read 1.52 ns and
+  the VBN error 0.109 mV, because the steps came while the rails still moved from the operating
+  point. From code 0 the steps settle as they did with the drivers on VDDA (1.29 ns at ss_cold), and
+  the VBN error reads 0.13 to 0.16 mV against its 0.2 mV row, up from 0.105 to 0.113 mV before the
+  header.
+- Wake-up at ss_cold grew from 40.5 to 50.7 ns (43.9 to 41.5 ns at tt, 41.7 to 42.1 ns at ff_hot).
+  VDDAG now comes up after release together with the bias, and reaches 10 mV of its final level at 54
+  to 57 ns, after the output is already within 0.5 LSB. The peak VDDA current at release, 67 to
+  118 mA, follows from the rate at which MNI2 pulls HG down.
 
 Benches and sign-off budget
 ---------------------------
@@ -1063,12 +1079,7 @@ Open items
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
 - The output glitch (Output glitch) has figures and a named path but no row and no cure yet.
-- Sign-off budget: the last clean-clone CI run took 197.9 core-minutes with the model, logic and flow
-  benches (README, time table), under the target of 200. The linearity rows went from 98 to 65.5
-  core-minutes with the one-driver cell order and the transient holds, the wake bench from 35.8 to 24.2
-  with its record ending at 170 ns, and the power-down bench from 12.6 to 7.4 with its two data
-  periods; the model bench added 25.6. The whole-DAC function transient took 14.9 to 15.2 minutes a
-  run there, before the header, and 15.2 at ss_cold passed the 15 minutes a run may take while eight
-  run at once. With the header, the start at code 0 and the aligned code edges it takes 6.4 to 7.5
-  minutes alone (Function bench run time). Its time with eight at once has not been measured since,
-  and trtol 60 stopped it at ss_cold.
+- Sign-off budget: the clean-clone CI run of 9e1a20b took 93.1 core-minutes and the one of fe18fd1
+  123.2, with the function runs at 5.5 to 6.0 and 7.1 to 7.8 minutes (README, time table). The third
+  release's run took 197.9 on a slower machine. The model bench's static path added about 50 s a run,
+  and the function deck's start at code 0 took 6 to 11 % off its runs (Function bench run time).

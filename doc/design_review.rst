@@ -145,11 +145,11 @@ P3      Each full-scale step first moves OUTP - OUTN the wrong way    minor     
                                                                                 output the wrong way, so no timing of the two edges cancels
                                                                                 it. A row and a cure come with the next release.
 Q1      A header of a few ohms was expected to leak well under 1 uA,  serious   Seven candidates measured in                                 ``header_devices`` block bench at each corner;
-        but on-resistance times leakage is about 4.5 uV, so 2 ohm               ``benches/blocks/header_devices.sp``. One PMOS at L = 0.5    ``pd_current``; ``cs_min`` at every corner (0.401 V at
+        but on-resistance times leakage is about 4.5 uV, so 2 ohm               ``benches/blocks/header_devices.sp``. One PMOS at L = 0.5    ``pd_current``; ``cs_min`` at every corner (0.403 V at
         leaks about 2.3 uA.                                                     um has the lowest product, 4.24 uV. MH gives 4.0 ohm at      ss_cold)
                                                                                 ss_cold and the header leaks 1.26 uA at ff_hot; its drop
                                                                                 lowers the on-switch gates, which cs_min shows.
-Q2      Every on-switch gate sits at VDDAG, so a dip of VDDAG moves   serious   2.0 nF on VDDAG. The project row ``vddag_dip`` bounds the    ``settling`` at every corner (dip 3.86 to 5.72 mV);
+Q2      Every on-switch gate sits at VDDAG, so a dip of VDDAG moves   serious   2.0 nF on VDDAG. The project row ``vddag_dip`` bounds the    ``settling`` at every corner (dip 4.67 to 5.72 mV);
         all 255 common-source nodes, and their recharge from the                dip at 8.4 mV, derived in the design notes (VDDAG dip        ``function`` at every corner
         outputs can reach about 1 LSB at 2.0 ns with 240 pF.                    bound) from the common-source path and a 0.15 LSB share of
                                                                                 the settling band, for any recovery time.
@@ -161,8 +161,8 @@ Q3      Gates forced by the bench put an ideal source between two     serious   
                                                                                 10 uV check fails a different draw.
 Q4      The budget table's figures were below the measured ones, so   serious   The README's time table comes from the clean-clone CI run.   the README time table from a clean-clone CI run, printed
         its total was not what CI spends.                                       The model bench takes 21 codes of each run. The function     by ``scripts/ci_times.py``
-                                                                                bench's run time was cut (design notes, Benches and
-                                                                                sign-off budget).
+                                                                                bench starts at code 0 and lost its 10 ns lead-in (design
+                                                                                notes, Function bench run time).
 Q5      A 2 nF capacitor charged slowly to bound the inrush could     minor     HG falls at a rate set by MNI2, so VDDAG comes up with the   ``wake`` at every corner (ss_cold: 50.7 ns, VDDAG at 57
         bring VDDAG up after VBN, so the wake-up row would fail.                bias. The wake bench prints VDDAG's level before release,    ns, 66.6 mA)
                                                                                 its time to 10 mV of final and the peak VDDA current.
@@ -170,7 +170,7 @@ Q6      A PD pull-up to VDDA left in a VDDAG cell would feed a VDDAG  minor     
         PMOS whose gate is low in power-down, and so VDDAG itself.              added for power-down there are the switch-gate pull-downs    current
                                                                                 (NMOS to VSS), and the header's inverters on VDDA drive
                                                                                 gates only.
-Q7      A clock buffer on the drivers' VDDAG would move its edge      minor     The clock buffer has its own header device MHK and its own   ``settling`` at every corner (CK shift 3.4 ps at ss_cold);
+Q7      A clock buffer on the drivers' VDDAG would move its edge      minor     The clock buffer has its own header device MHK and its own   ``settling`` at every corner (CK shift 2.7 ps at ss_cold);
         with recent data (about 20 ps at ss_cold by estimate), which            100 pF on VDDAGK. The settling bench prints the CK edge's    datasheet, Model
         the model leaves out.                                                   delay from CLK and its largest change over the steps.
 ======  ============================================================  ========  ===========================================================  ==========================================================

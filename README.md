@@ -8,11 +8,14 @@ All 255 units are one cascoded cell of 31.4 uA, so full scale is 8 mA. Each outp
 50 ohm rppd load to VDDA beside the 50 ohm bench termination, for 200 mV of swing per side. The DAC
 sleeps in power-down and must settle within 100 ns of wake-up.
 
-This is the third release. Every transistor row of the specification is run at tt, ss_cold and ff_hot
-with fixed-seed mismatch, and the unit-cell array is drawn in Magic (DRC and LVS clean), so every
-bench simulates its extraction. A real-number SystemVerilog model of the whole DAC takes its parameters
-from transistor runs of the same corner and seed, the decoder is placed and routed at 400 MHz by the
-kit's stock OpenROAD flow, and `doc/datasheet.rst` is written for the team that integrates the IP.
+This is the fourth release. Every transistor row of the specification is run at tt, ss_cold and
+ff_hot with fixed-seed mismatch, and the unit-cell array is drawn in Magic (DRC and LVS clean), so
+every bench simulates its extraction. The clock buffer, retimers and switch drivers run on internal
+rails that olistep_header cuts in power-down, which brings the power-down current within its limit. A
+real-number SystemVerilog model of the whole DAC takes its parameters from transistor runs of the same
+corner and seed and is held against the transistors in CI, the decoder is placed and routed at
+400 MHz by the kit's stock OpenROAD flow, and `doc/datasheet.rst` is written for the team that
+integrates the IP.
 
 ## Block diagram
 
@@ -71,71 +74,77 @@ the cell codes of the whole DAC, summed to every code as the linearity bench doe
 The array figures come from its extraction (capacitance only); the other leaf cells are schematics
 with junction areas and estimated wire loads. Figures marked model come from the real-number model,
 and the decoder's timing from its routed layout, extracted by the flow. Every figure below comes from a
-clean-clone run of `bash .ci/run` (empty HOME, 8 cores, eight runs at once) on 2026-12-25, except where
+clean-clone run of `bash .ci/run` at commit 9e1a20b (empty HOME, 8 cores, eight runs at once) on 2026-12-25, except where
 the run column names another.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| function_tt, function, code error (function) | at most 1.0 LSB | 0.222 LSB | 0.703 LSB | 0.121 LSB | CI | met |
-| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.3 mV | 402.3 mV | 399.6 mV | CI | met |
-| inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.08 to 0.35 | 0.10 to 0.42 | 0.08 to 0.28 | CI | met |
-| inl_single_ended (linearity) | at most 0.75 LSB | 0.10 to 0.38 | 0.12 to 0.45 | 0.10 to 0.31 | CI | met |
-| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
-| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.07 to 0.18 | CI | met |
+| function_tt, function, code error (function) | at most 1.0 LSB | 0.280 LSB | 0.824 LSB | 0.174 LSB | CI | met |
+| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.2 mV | 402.2 mV | 399.5 mV | CI | met |
+| inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.10 to 0.22 | 0.12 to 0.27 | 0.09 to 0.18 | CI | met |
+| inl_single_ended (linearity) | at most 0.75 LSB | 0.12 to 0.25 | 0.13 to 0.30 | 0.11 to 0.20 | CI | met |
+| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.08 to 0.20 | CI | met |
+| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.08 to 0.20 | CI | met |
 | rout_outp, rout_outn (rout) | at least 20 kohm | 55.1 kohm | 67.5 kohm | 47.7 kohm | CI | met |
 | array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | CI | met |
-| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.81 ns | CI | met |
-| vbn_error, project row (settling) | at most 0.2 mV | 0.112 mV | 0.113 mV | 0.105 mV | CI | met |
-| cs_min, project row (settling) | at least 0.30 V | 0.562 V | 0.406 V | 0.739 V | CI | met |
-| wake (wake) | at most 100 ns | 43.9 ns | 40.5 ns | 41.7 ns | CI | met |
-| pd_current (pd_current) | at most 5 uA | | | 15.47 uA (15.48 with the reference on) | CI | unmet after three attempts, pending |
-| power (power) | at most 24 mW | 13.98 mW | | | CI | met |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.80 ns | CI | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 0.132 mV | 0.161 mV | 0.134 mV | CI | met |
+| cs_min, project row (settling) | at least 0.30 V | 0.558 V | 0.403 V | 0.733 V | CI | met |
+| vddag_dip, project row (settling) | at most 8.4 mV | 5.18 mV | 4.67 mV | 5.72 mV | CI | met |
+| wake (wake) | at most 100 ns | 41.5 ns | 50.7 ns | 42.1 ns | CI | met |
+| pd_current (pd_current) | at most 5 uA | | | 4.19 uA (4.20 with the reference on, V(VDDAG) 0.26 mV) | CI | met |
+| power (power) | at most 24 mW | 13.91 mW | | | CI | met |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
-| sfdr, stretch (model, tone near fs/3) | at least 48 dBc | 67.4 dBc (62.4 to 67.4 over the 5 samples) | | | CI, model | met |
+| sfdr, stretch (model, tone near fs/3) | at least 48 dBc | 67.4 dBc (67.3 to 67.4 over the 5 samples) | | | CI, model | met |
 | model_dnl, project row (model_alone) | at most 0.5 LSB | 7.7e-7 LSB | | | CI, model | met |
-| model_agreement (model against the full sweep, 5 samples) | at most 0.15 LSB | 0.00034 to 0.00036 LSB | | | `make model-agreement`, model | met outside CI, pending in CI for its length |
+| model_agreement (model bench, 5 samples) | at most 0.15 LSB | 1.27e-5 to 1.39e-5 LSB | | | CI, model against schematic cells and extracted array | met |
 | decoder_bench, decoder_reset (logic) | 0 failures, 0 unknowns | 0, 0 (3237 output and 1574 level checks) | | | CI, model | met |
 | decoder_setup_slow / _fast (flow) | at least 0 ns | 0.124 / 0.370 ns | | | CI, routed | met |
 | decoder_hold_slow / _fast (flow) | at least 0 ns | 0.284 / 0.103 ns | | | CI, routed | met |
 | decoder_routing (flow) | 0 | 0 violations | | | CI, routed | met |
 
-The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml` ended SIGNOFF PASS), its
-VSS segment means agree within 0.061 mV (`make vss-drop`, limit 0.15 mV), and the project's own rule
-script finds no LU.b or wide-line spacing violation (`make rules`). `signoff run signoff/olistep.toml`
-ends SIGNOFF OPEN: every failing item is on `signoff/pending`. Besides the power-down current, that
-list holds the model's agreement with the full sweep, met by `make model-agreement` but too long for
-CI (about 33 minutes a sample), and the review case still open on the drawn line (the make-before-break
-crossing at the far end of a switch-gate line, judged on the driver-path block bench). The datasheet is
-`doc/datasheet.rst`; its curves and table are drawn from the CI run by `scripts/make_datasheet_plots.py`.
+The settling bench also prints figures that no row limits yet: the output glitch (the wrong-way peak of
+OUTP - OUTN at each full-scale step, 114 to 121 mV at tt, 80 to 85 mV at ss_cold and 144 to 152 mV at
+ff_hot, with 8.5 to 12.7 pV s of area) and the CK edge's shift over the steps (at most 2.7 ps). The
+datasheet lists them. The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml`
+ended SIGNOFF PASS), its VSS segment means agree within 0.061 mV (`make vss-drop`, limit 0.15 mV), and
+the project's own rule script finds no LU.b or wide-line spacing violation (`make rules`). `signoff run
+signoff/olistep.toml` ends SIGNOFF PASS. `signoff/pending` holds only the project's own open review
+case on the drawn line (the make-before-break crossing at the far end of a switch-gate line, judged on
+the driver-path block bench, and its miss at the crossings of the ranges). The datasheet is
+`doc/datasheet.rst`; its curves and tables are drawn from the CI run by
+`scripts/make_datasheet_plots.py`.
 
 ### Time of the sign-off runs
 
 From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_times.py`, printed by
-`.ci/run`); CI took 33 minutes in all, the decoder's flow (about 3 minutes) included.
+`.ci/run`); CI took 16 minutes in all, the decoder's flow included.
 
 | bench | corner | runs | minutes a run (mean, longest) | core-minutes |
 |---|---|---|---|---|
-| function | tt, ss_cold, ff_hot | 3 | 15.0, 15.2 | 45.0 |
-| linearity | tt | 10 | 2.6, 2.7 | 25.8 |
-| linearity | ss_cold | 10 | 2.2, 2.5 | 22.2 |
-| linearity | ff_hot | 10 | 1.7, 1.9 | 17.5 |
-| model (5 samples and the nominal run) | tt | 6 | 4.3, 4.6 | 25.6 |
-| wake | tt, ss_cold, ff_hot | 3 | 8.1, 8.6 | 24.2 |
-| power | tt | 1 | 10.4 | 10.4 |
-| pd_current | ff_hot | 1 | 7.4 | 7.4 |
-| settling | tt, ss_cold, ff_hot | 3 | 3.3, 3.5 | 9.9 |
-| rout | tt, ss_cold, ff_hot | 3 | 0.8, 0.9 | 2.5 |
-| unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.2, 0.2 | 1.4 |
-| model_alone, logic, flow | once | 3 | 0.1, 0.1 | 0.2 |
-| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.6, 0.8 | 1.8 |
-| planted faults (bias_replica_width on rout; the other three on short runs) | | 6 | 0.7, 2.4 | 4.0 |
-| total | | 71 | longest 15.2 | 197.9 |
+| function | tt, ss_cold, ff_hot | 3 | 5.7, 6.0 | 17.2 |
+| linearity | tt | 10 | 1.0, 1.0 | 9.6 |
+| linearity | ss_cold | 10 | 0.9, 1.0 | 9.0 |
+| linearity | ff_hot | 10 | 0.8, 0.9 | 8.3 |
+| model (5 samples and the nominal run) | tt | 6 | 3.0, 3.3 | 17.9 |
+| wake | tt, ss_cold, ff_hot | 3 | 4.3, 4.4 | 12.9 |
+| power | tt | 1 | 5.7 | 5.7 |
+| pd_current | ff_hot | 1 | 3.7 | 3.7 |
+| settling | tt, ss_cold, ff_hot | 3 | 1.6, 1.6 | 4.7 |
+| rout | tt, ss_cold, ff_hot | 3 | 0.5, 0.6 | 1.4 |
+| unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.1, 0.1 | 0.6 |
+| model_alone, logic, flow | once | 3 | 0.0, 0.0 | 0.0 |
+| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.2, 0.3 | 0.7 |
+| planted faults (bias_replica_width on rout; the other three on short runs) | | 6 | 0.2, 0.5 | 1.3 |
+| total | | 71 | longest 6.0 | 93.1 |
 
-The whole sign-off took 197.9 core-minutes, under the target of 200. One run passed the 15 minutes a
-run may take while eight run at once: the function transient at ss_cold took 15.2 minutes (14.9 at tt
-and ff_hot), against 14.2 for the same deck in the CI run before. It stays far from the 30 minutes at
-which signoff stops a run, so the verdict does not hang on it, and it is listed as an open item in the
-design notes.
+The whole sign-off took 93.1 core-minutes, and no run came near the 15 minutes that a run may take
+while eight run at once. The machine was faster than the one of the third release's table (197.9
+core-minutes there, with the function runs at 15.0 to 15.2 minutes). The clean-clone run before this
+one, of fe18fd1 on the same kind of machine, took 123.2 core-minutes with the function runs at 7.1 to
+7.8 minutes, so the same decks vary by about a third from run to run. At the ratio of the third
+release's two machines (197.9 against 124.5 core-minutes for the same run), 123.2 would be about 196
+core-minutes and 93.1 about 148, both under the target of 200.
 
 ## Set-up
 
