@@ -65,19 +65,23 @@ def crossings(t, v, level, falling):
     return found
 
 
-def window_mean(t, v, start, stop):
-    """Time average of a piecewise-linear waveform over [start, stop]."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
-    area = 0.0
+def segments(t, v, start, stop):
+    """The pieces of a piecewise-linear waveform inside [start, stop]: (left, right, value at left, value at
+    right) for each sample interval that overlaps it, clipped to it."""
     for k in range(1, len(t)):
         left, right = max(t[k - 1], start), min(t[k], stop)
         if right <= left:
             continue
         slope = (v[k] - v[k - 1]) / (t[k] - t[k - 1])
-        value_left = v[k - 1] + slope * (left - t[k - 1])
-        value_right = v[k - 1] + slope * (right - t[k - 1])
-        area += 0.5 * (value_left + value_right) * (right - left)
+        yield left, right, v[k - 1] + slope * (left - t[k - 1]), v[k - 1] + slope * (right - t[k - 1])
+
+
+def window_mean(t, v, start, stop):
+    """Time average of a piecewise-linear waveform over [start, stop]."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    area = sum(0.5 * (value_left + value_right) * (right - left)
+               for left, right, value_left, value_right in segments(t, v, start, stop))
     return area / (stop - start)
 
 
@@ -363,13 +367,7 @@ def settling_bias(path, rise_edge, fall_edge, stop):
 def positive_area(t, v, start, stop):
     """Integral of max(v, 0) over [start, stop] of a piecewise-linear waveform, each zero crossing interpolated."""
     area = 0.0
-    for k in range(1, len(t)):
-        left, right = max(t[k - 1], start), min(t[k], stop)
-        if right <= left:
-            continue
-        slope = (v[k] - v[k - 1]) / (t[k] - t[k - 1])
-        value_left = v[k - 1] + slope * (left - t[k - 1])
-        value_right = v[k - 1] + slope * (right - t[k - 1])
+    for left, right, value_left, value_right in segments(t, v, start, stop):
         if value_left >= 0 and value_right >= 0:
             area += 0.5 * (value_left + value_right) * (right - left)
         elif value_left > 0 or value_right > 0:
