@@ -144,7 +144,9 @@ core-minutes there, with the function runs at 15.0 to 15.2 minutes). The clean-c
 one, of fe18fd1 on the same kind of machine, took 123.2 core-minutes with the function runs at 7.1 to
 7.8 minutes, so the same decks vary by about a third from run to run. At the ratio of the third
 release's two machines (197.9 against 124.5 core-minutes for the same run), 123.2 would be about 196
-core-minutes and 93.1 about 148, both under the target of 200.
+core-minutes and 93.1 about 148, both under the target of 200. A clean-clone run of 77ae579, which
+changes only the documents and one measurement helper's loop, gave every figure of the results table
+again, in 98.5 core-minutes with its longest run at 6.2 minutes.
 
 ## Set-up
 
