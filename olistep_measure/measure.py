@@ -494,6 +494,11 @@ def settling_bench(folder, vdda, rise_at, fall_at, stop):
 def wake(path, vdda, stop, drift_window=50e-9, drift_limit_lsb=0.1):
     """Power-down released: time from the PD fall to the later output's last entry into 0.5 LSB of its final value."""
     t, columns = read_table(path, ["outp", "outn", "pd"])
+    return wake_release(t, columns, vdda, stop, drift_window, drift_limit_lsb)[0]
+
+
+def wake_release(t, columns, vdda, stop, drift_window=50e-9, drift_limit_lsb=0.1):
+    """The wake figures of a table already read, and the time at which PD falls."""
     releases = crossings(t, columns["pd"], vdda / 2, falling=True)
     if not releases:
         raise MeasureError("PD never falls")
@@ -510,7 +515,7 @@ def wake(path, vdda, stop, drift_window=50e-9, drift_limit_lsb=0.1):
                                f"{drift_window * 1e9:.0f} ns, so its final value is not reached")
         time, _ = settling_time(t, v, release, stop, 0.5 * SIDE_LSB_V)
         times.append(time)
-    return {"wake_ns": max(times) * 1e9, "wake_p_ns": times[0] * 1e9, "wake_n_ns": times[1] * 1e9}
+    return {"wake_ns": max(times) * 1e9, "wake_p_ns": times[0] * 1e9, "wake_n_ns": times[1] * 1e9}, release
 
 
 def wake_supply(path, release, stop, band=GATED_SUPPLY_BAND_V):
@@ -533,9 +538,8 @@ def wake_supply(path, release, stop, band=GATED_SUPPLY_BAND_V):
 
 
 def wake_bench(folder, vdda, stop):
-    figures = wake(folder / "wake.dat", vdda, stop)
     t, columns = read_table(folder / "wake.dat", ["outp", "outn", "pd"])
-    release = crossings(t, columns["pd"], vdda / 2, falling=True)[0]
+    figures, release = wake_release(t, columns, vdda, stop)
     figures.update(wake_supply(folder / "wake_supply.dat", release, stop))
     return figures
 
