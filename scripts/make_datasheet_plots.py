@@ -178,12 +178,19 @@ def read_values(spec):
     return values
 
 
+def list_table(source, header, rows):
+    """An rst list-table with a header row, marked as generated from source."""
+    lines = [f".. {STAMP} from {source}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def characteristics(values, source):
     """An rst table of every characteristic in the run: least, typical (tt, mean over its samples) and
     greatest over the corners and samples."""
-    lines = [f".. {STAMP} from {source}", "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Corners", "     - Source"]
+    rows = []
     for row, parameter, conditions, unit, kind in CHARACTERISTICS:
         figures = values.get(row)
         if not figures:
@@ -193,9 +200,9 @@ def characteristics(values, source):
         corners = sorted({where.split()[0] for where, _ in figures}, key=lambda name: (name != "tt", name))
         cells = [parameter, conditions, f"{min(numbers):.4g}", f"{np.mean(typical):.4g}" if typical else "",
                  f"{max(numbers):.4g}", unit, ", ".join(corners), SOURCES[kind]]
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines) + "\n"
+        rows.append(cells)
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Corners", "Source"]
+    return list_table(source, header, rows)
 
 
 # FIGURES WITHOUT A ROW
@@ -233,9 +240,7 @@ def read_post(path):
 
 def bench_figures(spec, source):
     """An rst table of the figures that no row limits, at every corner that its bench ran."""
-    lines = [f".. {STAMP} from {source}", "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Parameter", "     - Conditions"] + [f"     - {corner}" for corner in CORNERS] + ["     - Unit"]
-    posts = {}
+    rows, posts = [], {}
     for bench, name, parameter, conditions, unit in BENCH_FIGURES:
         ran = [corner for corner in CORNERS if (spec / bench / corner).is_dir()]
         if not ran:
@@ -251,9 +256,8 @@ def bench_figures(spec, source):
             if name not in posts[path]:
                 raise MeasureError(f"{path}: no {name}")
             cells.append(f"{posts[path][name]:.4g}")
-        lines.append(f"   * - {parameter}")
-        lines += [f"     - {cell}" for cell in [conditions] + cells + [unit]]
-    return "\n".join(lines) + "\n"
+        rows.append([parameter, conditions] + cells + [unit])
+    return list_table(source, ["Parameter", "Conditions"] + CORNERS + ["Unit"], rows)
 
 
 def main(argv=None):
