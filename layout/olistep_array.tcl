@@ -78,13 +78,22 @@ close $handle
 if {[llength $rows] != 18} { error "segment map: expected 18 rows" }
 foreach row $rows { if {[llength $row] != 18} { error "segment map: expected 18 tokens a row" } }
 
+# the switch driver whose lines a unit's gates sit on, or "" for a dummy
 proc driver_of {token} {
     global thermometer
     if {[regexp {^T(\d\d)$} $token -> k] && [scan $k %d] < $thermometer} { return [scan $k %d] }
-    if {[regexp {^[BP]([0-3])$} $token -> k]} { return [expr {$thermometer + $k}] }
-    if {$token eq "DU"} { return $thermometer }
-    if {$token eq "RD"} { return "" }
+    if {[regexp {^B([0-3])$} $token -> k]} { return [expr {$thermometer + $k}] }
+    if {[regexp {^(P[0-3]|DU|RD)$} $token]} { return "" }
     error "segment map: unknown token $token"
+}
+
+# The driver whose track a unit's row carries. An output dummy (Pn, DU) keeps its binary line's track
+# in its row with its gates on VSS, so the line keeps its wire.
+proc track_of {token} {
+    global thermometer
+    if {[regexp {^P([0-3])$} $token -> k]} { return [expr {$thermometer + $k}] }
+    if {$token eq "DU"} { return $thermometer }
+    return [driver_of $token]
 }
 
 # UNIT CELL
@@ -168,7 +177,7 @@ for {set r 0} {$r < 18} {incr r} {
     }
 }
 
-# switch-gate lines: in each row, thermometer lines first, then the binary or pad lines, with the
+# switch-gate lines: in each row, thermometer lines first, then the binary lines, with the
 # SWP tracks grouped below the SWN tracks so that no line runs beside its own complement
 set bus_x0 -3.2
 set bus_pitch 1.0
@@ -183,7 +192,7 @@ for {set r 0} {$r < 18} {incr r} {
     set tokens [lindex $rows $r]
     set drivers {}
     foreach token $tokens {
-        set driver [driver_of $token]
+        set driver [track_of $token]
         if {$driver ne "" && [lsearch $drivers $driver] < 0} { lappend drivers $driver }
     }
     set drivers [lsort -integer $drivers]
@@ -206,20 +215,22 @@ for {set r 0} {$r < 18} {incr r} {
         set driver [driver_of $token]
         set vss_y [expr {$y0 + [track_y $vss_track]}]
         set low_y [expr {$y0 + $low_vss_y}]
-        if {$driver eq ""} {
+        # ring dummy, every terminal on VSS
+        if {$token eq "RD"} {
             foreach name {swp swn vbc} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
             foreach name {vbn outp outn} { via via2 [expr {$x0 + $stub($name)}] $low_y }
             continue
         }
-        set index [dict get $slot $driver]
-        via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {$swp_track + $index}]]}]
-        via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {$swn_track + $index}]]}]
-        if {[string index $token 0] in {T B}} {
+        # output dummy, gates and bias on VSS, drains on the outputs
+        if {$driver eq ""} {
+            foreach name {swp swn vbc} { via via2 [expr {$x0 + $stub($name)}] $vss_y }
+            via via2 [expr {$x0 + $stub(vbn)}] $low_y
+        } else {
+            set index [dict get $slot $driver]
+            via via2 [expr {$x0 + $stub(swp)}] [expr {$y0 + [track_y [expr {$swp_track + $index}]]}]
+            via via2 [expr {$x0 + $stub(swn)}] [expr {$y0 + [track_y [expr {$swn_track + $index}]]}]
             via via2 [expr {$x0 + $stub(vbn)}] [expr {$y0 + $vbn_y}]
             via via2 [expr {$x0 + $stub(vbc)}] [expr {$y0 + [track_y $vbc_track]}]
-        } else {
-            via via2 [expr {$x0 + $stub(vbn)}] $low_y
-            via via2 [expr {$x0 + $stub(vbc)}] $vss_y
         }
         foreach name {outp outn} {
             set x [expr {$x0 + $stub($name)}]

@@ -14,17 +14,22 @@ def read_map(path):
     return rows
 
 
-def driver_of(token):
-    """Index of the switch driver whose lines a cell's gates sit on, or None for a tied-off dummy."""
+def pins_of(token):
+    """Nets of a unit's OUTP, OUTN, SWP, SWN, VBN and VBC pins."""
     if token.startswith("T") and token[1:].isdigit() and int(token[1:]) < THERMOMETER:
-        return int(token[1:])
-    if token[0] in "BP" and token[1:].isdigit() and int(token[1:]) < 4:
-        return THERMOMETER + int(token[1:])
-    if token == "DU":
-        return THERMOMETER
-    if token == "RD":
-        return None
-    raise SystemExit(f"unknown token {token!r} in the segment map")
+        driver = int(token[1:])
+    elif token[0] == "B" and token[1:].isdigit() and int(token[1:]) < 4:
+        driver = THERMOMETER + int(token[1:])
+    elif token == "DU" or (token[0] == "P" and token[1:].isdigit() and int(token[1:]) < 4):
+        # Output dummies keep their drains on the outputs, so both sides keep the same load. Their gates sit
+        # at VSS: on a binary line they would add feedthrough that follows the number of lines flipped, not
+        # the code.
+        return ["OUTP", "OUTN", "VSS", "VSS", "VSS", "VSS"]
+    elif token == "RD":
+        return ["VSS"] * 6
+    else:
+        raise SystemExit(f"unknown token {token!r} in the segment map")
+    return ["OUTP", "OUTN", f"SWP{driver}", f"SWN{driver}", "VBN", "VBC"]
 
 
 def netlist(rows):
@@ -35,14 +40,7 @@ def netlist(rows):
     out.append("* UNITS")
     for r, row in enumerate(rows):
         for c, token in enumerate(row):
-            driver = driver_of(token)
-            if driver is None:
-                pins = ["VSS"] * 6
-            elif token[0] in "TB":
-                pins = ["OUTP", "OUTN", f"SWP{driver}", f"SWN{driver}", "VBN", "VBC"]
-            else:
-                pins = ["OUTP", "OUTN", f"SWP{driver}", f"SWN{driver}", "VSS", "VSS"]
-            out.append(f"xu_{r}_{c} {' '.join(pins)} VSS olistep_unit")
+            out.append(f"xu_{r}_{c} {' '.join(pins_of(token))} VSS olistep_unit")
     out.append(".ends olistep_array")
     return "\n".join(out) + "\n"
 

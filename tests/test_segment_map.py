@@ -54,10 +54,50 @@ def test_every_segment_is_centred_and_balanced(grid):
     assert moments["B3"][2] == pytest.approx(reference[2] / 2)
 
 
-def test_every_driver_sees_sixteen_switch_pairs():
+def test_every_driver_loads_its_own_units_alone():
     netlist = make_array.netlist(make_array.read_map(ROOT / "array" / "segment_map.txt"))
-    loads = collections.Counter(re.findall(r"^xu_\d+_\d+ OUTP OUTN SWP(\d+) ", netlist, re.M))
-    assert {int(driver): count for driver, count in loads.items()} == {driver: 16 for driver in range(19)}
+    loads = collections.Counter(re.findall(r"^xu_\d+_\d+ OUTP OUTN SWP(\d+) SWN(\d+) VBN VBC VSS olistep_unit$", netlist, re.M))
+    expected = {(driver, driver): 16 for driver in range(15)}
+    expected.update({(15 + bit, 15 + bit): 1 << bit for bit in range(4)})
+    assert {(int(p), int(n)): count for (p, n), count in loads.items()} == expected
+    assert len(re.findall(r"^xu_.*\bSW[PN]\d+\b", netlist, re.M)) == 255
+
+
+def test_output_dummies_hold_their_gates_at_vss():
+    rows = make_array.read_map(ROOT / "array" / "segment_map.txt")
+    units = re.findall(r"^xu_(\d+)_(\d+) (.+) VSS olistep_unit$", make_array.netlist(rows), re.M)
+    assert len(units) == 18 * 18
+    pins = collections.defaultdict(collections.Counter)
+    for row, column, nets in units:
+        token = rows[int(row)][int(column)]
+        kind = "output dummy" if token == "DU" or token[0] == "P" else token if token == "RD" else "live"
+        pins[kind][nets] += 1
+    assert pins["output dummy"] == {"OUTP OUTN VSS VSS VSS VSS": 49}
+    assert pins["RD"] == {"VSS VSS VSS VSS VSS VSS": 324 - 255 - 49}
+    assert sum(pins["live"].values()) == 255
+    # both outputs keep a drain of every live unit and every output dummy
+    drains = sum(count for kind in pins.values() for nets, count in kind.items() if nets.startswith("OUTP OUTN "))
+    assert drains == 304
+
+
+@pytest.mark.parametrize("token, nets", [
+    ("T00", ["OUTP", "OUTN", "SWP0", "SWN0", "VBN", "VBC"]),
+    ("T14", ["OUTP", "OUTN", "SWP14", "SWN14", "VBN", "VBC"]),
+    ("B0", ["OUTP", "OUTN", "SWP15", "SWN15", "VBN", "VBC"]),
+    ("B3", ["OUTP", "OUTN", "SWP18", "SWN18", "VBN", "VBC"]),
+    ("P0", ["OUTP", "OUTN", "VSS", "VSS", "VSS", "VSS"]),
+    ("P3", ["OUTP", "OUTN", "VSS", "VSS", "VSS", "VSS"]),
+    ("DU", ["OUTP", "OUTN", "VSS", "VSS", "VSS", "VSS"]),
+    ("RD", ["VSS"] * 6),
+])
+def test_pins_of_each_token(token, nets):
+    assert make_array.pins_of(token) == nets
+
+
+@pytest.mark.parametrize("token", ["T15", "B4", "P4", "P", "D", "XX"])
+def test_pins_of_an_unknown_token_fail(token):
+    with pytest.raises(SystemExit):
+        make_array.pins_of(token)
 
 
 def test_active_units_carry_the_bias():
