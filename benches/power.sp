@@ -36,8 +36,9 @@ xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 .options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
-save i(vdda)
+save i(vdda) outp outn
 tran 200p 101n
 wrdata power.dat i(vdda)
+wrdata power_output.dat v(outp) v(outn)
 .endc
 .end

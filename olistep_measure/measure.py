@@ -21,6 +21,7 @@ CODE_EDGE_S = 50e-12
 PIPELINE_S = 2 * CLOCK_PERIOD_S  # D to the switches: two decoder stages, then the retimer half a cycle on
 GATED_SUPPLY_BAND_V = 0.010  # VDDAG counts as up within 10 mV of its final level
 BIAS_ERROR_AFTER_S = 2.0e-9  # VBN error judged from this long after a step's capture edge
+START_WINDOW_S = 5e-9  # the power deck's first nanoseconds, whose current shows a latch left at mid-rail
 
 
 class MeasureError(Exception):
@@ -561,6 +562,17 @@ def supply_current(path, start, stop):
     return drawn
 
 
+def power(folder, vdd, start, stop):
+    """Analog supply power over [start, stop], the current drawn before the sine starts, and the spectrum
+    figures of OUTP - OUTN over the same window."""
+    from olistep_measure import spectrum
+
+    figures = {"pa_mw": supply_current(folder / "power.dat", start, stop) * vdd * 1e3,
+               "start_ma": supply_current(folder / "power.dat", 0.0, START_WINDOW_S) * 1e3}
+    figures.update(spectrum.output_table(folder / "power_output.dat", start, stop))
+    return figures
+
+
 # FUNCTION
 
 def function_pattern():
@@ -692,8 +704,7 @@ def main(argv):
         figures.update(gated_levels(folder / "pd_gated.dat", start, stop))
         return figures
     if command == "power":
-        start, stop = map(float, args)
-        return {"pa_mw": supply_current(folder / "power.dat", start, stop) * vdd * 1e3}
+        return power(folder, vdd, *map(float, args))
     if command == "function":
         return code_error(folder / "function.dat", FUNCTION_START_S)
     if command == "full_scale_dc":
@@ -702,9 +713,13 @@ def main(argv):
 
 
 if __name__ == "__main__":
+    # Run the imported module, not this __main__ copy, so that spectrum.py raises the same MeasureError
+    # that is caught here.
+    from olistep_measure import measure
+
     try:
-        figures = main(sys.argv[1:])
-    except (MeasureError, ValueError) as error:
+        figures = measure.main(sys.argv[1:])
+    except (measure.MeasureError, ValueError) as error:
         print(f"measure error: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

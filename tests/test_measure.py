@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -746,6 +749,61 @@ def test_reversed_supply_current_fails(tmp_path):
     table = write_table(tmp_path / "r.dat", t, [[3e-6] * 101])
     with pytest.raises(MeasureError, match="takes in"):
         measure.supply_current(table, 10e-9, 90e-9)
+
+
+# POWER
+
+def power_tables(folder, start_current=10e-3, running_current=13e-3):
+    """The power deck's two tables: VDDA current, and the outputs of an ideal DAC playing the sine with a
+    first-order response of 80 ps, 0.4 ns after each code's falling clock edge."""
+    t = [k * 5e-12 for k in range(round(101e-9 / 5e-12) + 1)]
+    current = [-(start_current if k <= 1000 else running_current) for k in range(len(t))]
+    write_table(folder / "power.dat", t, [current])
+    codes = measure.sine_pattern()
+    outp, outn = [], []
+    for time in t:
+        level = float(codes[0])
+        for n in range(1, len(codes)):
+            age = time - (15e-9 + n * 2.5e-9 + 0.4e-9)
+            if age > 0:
+                level += (codes[n] - codes[n - 1]) * (1 - math.exp(-age / 80e-12))
+        outp.append(1.0 - 0.2 * level / 255)
+        outn.append(0.8 + 0.2 * level / 255)
+    write_table(folder / "power_output.dat", t, [outp, outn])
+
+
+def test_power_command_gives_power_start_current_and_spectrum(monkeypatch, tmp_path):
+    power_tables(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    figures = measure.main(["power", "20e-9", "100e-9"])
+    assert figures["pa_mw"] == pytest.approx(15.6, rel=1e-6)
+    assert figures["start_ma"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["sfdr_dbc"] == pytest.approx(53.5, abs=0.1)
+    assert figures["held_sfdr_dbc"] == pytest.approx(54.1, abs=0.05)
+    assert figures["spur_bin"] == 9
+    assert figures["error_dbc"] < -70
+    assert figures["fit_delay_ps"] == pytest.approx(400, abs=5)
+
+
+def test_power_command_without_the_output_table_fails(tmp_path):
+    power_tables(tmp_path)
+    (tmp_path / "power_output.dat").unlink()
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    run = subprocess.run([sys.executable, "-m", "olistep_measure.measure", "power", "20e-9", "100e-9"],
+                         cwd=Path(__file__).resolve().parents[1], env=environment, capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "measure error:" in run.stderr and "no such table" in run.stderr
+    assert "Traceback" not in run.stderr
+
+
+def test_power_command_reports_the_start_current_alone(monkeypatch, tmp_path):
+    power_tables(tmp_path, start_current=14e-3, running_current=13e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    figures = measure.main(["power", "20e-9", "100e-9"])
+    assert figures["start_ma"] == pytest.approx(14.0, rel=1e-6)
+    assert figures["pa_mw"] == pytest.approx(15.6, rel=1e-6)
 
 
 # FUNCTION
