@@ -1083,3 +1083,89 @@ Open items
   123.2, with the function runs at 5.5 to 6.0 and 7.1 to 7.8 minutes (README, time table). The third
   release's run took 197.9 on a slower machine. The model bench's static path added about 50 s a run,
   and the function deck's start at code 0 took 6 to 11 % off its runs (Function bench run time).
+
+Dynamic linearity
+-----------------
+
+The power deck's sine is judged on the continuous OUTP - OUTN, over one whole period of its 32-sample
+record (20 to 100 ns, tone at bin 11, first zone bins 1 to 16, DC excluded).
+``olistep_measure/spectrum.py`` integrates each bin exactly over the piecewise-linear waveform that
+ngspice writes, and the power bench's post prints these figures beside ``pa_mw``:
+
+=================  ===========================================================================
+figure             meaning
+=================  ===========================================================================
+``sfdr_dbc``       SFDR of the continuous output
+``spur_bin``       bin of its largest spur, of 32
+``held_sfdr_dbc``  SFDR of the 32 held levels, each the mean over the last 0.5 ns before the
+                   falling clock edge that ends it
+``error_dbc``      largest first-zone bin of the error record against the fundamental, bin 11 left
+                   out
+``error_bin``      bin of that largest error, of 32
+``fit_delay_ps``   fitted delay of the output from each code's falling clock edge
+``fit_tau_ps``     fitted time constant of the output
+``start_ma``       mean VDDA current over the first 5 ns, before the sine starts
+=================  ===========================================================================
+
+The error record is the output less the ideal first-order-settled waveform of the same codes: each
+sine code reaches the switches on the falling edge 5 ns after it is presented at D, and the ideal
+moves a delay later towards it with one time constant. Gain and offset follow by least squares for
+each delay and time constant, and those two are found by a grid (41 delays from 0 to 2 ns, 13 time
+constants from 1 ps to 0.5 ns) and four rounds of golden-section search on each, a fixed count. The
+ideal is exponential, so the record is taken on a 2.5 ps grid, the output interpolated linearly onto
+it. A fit that ends on a bound fails the measurement, and so does a window that is not a whole period,
+a held record that does not start on a falling edge, a table that steps more than 250 ps, or a table
+that is short, garbled or not finite.
+
+The record's own ceiling follows from the codes (``tests/test_spectrum.py`` derives it): the held
+levels give 54.1 dBc and the continuous output of an ideal DAC with first-order settling 53.5 dBc,
+both with the largest spur at 9/32. An ideal output of 60 ps read through the measurement gives both
+within 0.02 dB and an error record below -100 dBc. On the tt run below, the exact integration and a
+uniform resampling at 16 points a sample agree within 0.02 dB (0.07 dB at ss_cold).
+
+The power deck saves OUTP and OUTN beside the VDDA current and keeps its time-step settings (KLU,
+gear, reltol 1e-3, trtol 40, ``tran 200p 101n``). Its steps inside the window are 41 ps at the median
+and 188 ps at most.
+
+The row ``error_record`` (at most -50 dBc) names no corners, so the power bench now runs at tt,
+ss_cold and ff_hot. signoff's help says that a figure which meets a lone maximum only by being
+negative fails unless the bench lists it in ``as_printed``, so the power bench lists ``error_dbc``
+there. The ff_hot run judged the row on its printed value (-38.86 dBc, missed).
+
+Baseline
+~~~~~~~~
+
+The drawn array as it stands, with every binary dummy's gate on its line, so that every line carries
+16 switch pairs. ``signoff sim signoff/olistep.toml power --corner C -j 1`` on the extracted array, the
+other cells as schematics, two runs at once beside other simulations:
+
+=====================  ========  ========  ========
+figure                 tt        ss_cold   ff_hot
+=====================  ========  ========  ========
+sfdr_dbc               39.10     38.80     38.84
+spur_bin               13        13        13
+held_sfdr_dbc          54.25     53.99     54.05
+error_dbc              -39.10    -38.79    -38.86
+error_bin              13        13        13
+fit_delay_ps           579       881       449
+fit_tau_ps             122       173       102
+pa_mw                  13.91     11.71     17.24
+start_ma               9.44      8.91      10.64
+run (minutes)          7.0       7.1       6.6
+=====================  ========  ========  ========
+
+The held levels sit at the record's ceiling, and the continuous output loses 15 dB to a spur at 13/32
+that the error record reads at the same level. The figures agree within 0.5 dB with the earlier
+80-sample runs of the same pattern (39.2, 39.3 and 38.9 dBc).
+
+The power deck's free operating point leaves no retimer latch at mid-rail at any corner. A latch there
+draws about 14 mA from VDDAG, which would put ``start_ma`` above 20 mA. The runs draw 8.9 to 10.6 mA in
+the first 5 ns, against 10.8 to 13.1 mA over the window (``pa_mw`` over VDDA), so the sine raises the
+current and nothing lowers it after the start.
+
+Design failures met:
+
+- ``error_record`` misses at every corner, -38.8 to -39.1 dBc against -50 dBc. The switch gates'
+  feedthrough is a fixed charge per line flip, and every binary line flips all 16 switch pairs, its
+  dummies included, so the error follows the number of lines that flip rather than the code (review
+  case S1). The cure puts the 49 binary dummy gates at VSS.
