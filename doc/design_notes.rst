@@ -78,6 +78,11 @@ Floorplan:
   Metal5. On each side the VBC bar lies 0.4 um from the array edge, a VSS bar 1.1 um and the VBN bar
   1.8 um, so no two bias bars face each other. VSS is a Metal2 strap in every column, a Metal1 and
   Metal2 ring and the rails.
+- The ring holds 68 dummy units and the grid one more (DU, beside B0 and B1). The 48 ring dummies
+  marked P0 to P3 and DU keep their drains on OUTP and OUTN, so that both outputs carry 304 switch
+  drains, and hold their gates, VBN and VBC at VSS. Each keeps the track of the binary line that its
+  token names in its row, so every binary line keeps its drawn wire while its driver sees only the
+  line's own units (Binary dummies). The other 20 ring dummies (RD) tie every terminal to VSS.
 - The farthest N+ area is 8.0 um from its row's substrate tie.
 - Every unit's common-source node carries a label (``xu_R_C_cs``), so that benches can probe it on
   the extraction. These labels are not ports.

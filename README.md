@@ -39,7 +39,9 @@ Leaf cells are xschem schematics in `xschem/`, drawn by hand and netlisted at bu
 reason for its device sizes beside the devices, the bias and driver cells also note their operating
 point at tt, and MOS junction areas follow the kit's formula in `scripts/junctions.py`. olistep_array
 is typed out by `scripts/make_array.py` from `array/segment_map.txt`, which `scripts/make_segment_map.py`
-types out.
+types out. The map rings the 255 units with dummies. The 49 output dummies keep their drains on OUTP and
+OUTN with their gates, VBN and VBC at VSS, so that both outputs keep the same load while each binary line
+drives only its own units, and the other 20 tie every terminal to VSS.
 `layout/olistep_array.tcl` draws the same array from the same map in Magic (`make layout`); a picture of
 it is `doc/plots/olistep_array_layout.png`. `signoff/olistep_array.toml` checks its DRC, LVS and output
 impedance alone, and `signoff/olistep.toml` simulates its extraction in every bench of the DAC.
