@@ -25,9 +25,29 @@ module olistep_model #(
     real tau_s, wake_s;
     real cell_p_a [CELLS];
     real cell_n_a [CELLS];
+    real delay_on_s [CELLS];       // driver input to the start of the step, line steered to OUTP
+    real delay_off_s [CELLS];      // the same, line steered back to OUTN
+    real charge_p_on_vs [CELLS];   // net charge of a line's edge, as its area on each output
+    real charge_n_on_vs [CELLS];
+    real charge_p_off_vs [CELLS];
+    real charge_n_off_vs [CELLS];
 
     localparam int SCALARS = 9;
-    localparam int NAMES = SCALARS + 2 * CELLS;
+    localparam int TABLES = 8;
+    localparam int NAMES = SCALARS + TABLES * CELLS;
+
+    function automatic string table_name(input int table_index);
+        case (table_index)
+            0: return "cell_p_a";
+            1: return "cell_n_a";
+            2: return "delay_on_s";
+            3: return "delay_off_s";
+            4: return "charge_p_on_vs";
+            5: return "charge_n_on_vs";
+            6: return "charge_p_off_vs";
+            default: return "charge_n_off_vs";
+        endcase
+    endfunction
 
     function automatic string parameter_name(input int index);
         case (index)
@@ -40,11 +60,7 @@ module olistep_model #(
             6: return "izero_n_a";
             7: return "tau_s";
             8: return "wake_s";
-            default:
-                if (index < SCALARS + CELLS)
-                    return $sformatf("cell_p_a[%0d]", index - SCALARS);
-                else
-                    return $sformatf("cell_n_a[%0d]", index - SCALARS - CELLS);
+            default: return $sformatf("%s[%0d]", table_name((index - SCALARS) / CELLS), (index - SCALARS) % CELLS);
         endcase
     endfunction
 
@@ -56,6 +72,8 @@ module olistep_model #(
     endfunction
 
     task automatic assign_parameter(input int index, input real value);
+        int cell_index;
+        cell_index = (index - SCALARS) % CELLS;
         case (index)
             0: vdda_v = value;
             1: rload_p_ohm = value;
@@ -67,10 +85,16 @@ module olistep_model #(
             7: tau_s = value;
             8: wake_s = value;
             default:
-                if (index < SCALARS + CELLS)
-                    cell_p_a[index - SCALARS] = value;
-                else
-                    cell_n_a[index - SCALARS - CELLS] = value;
+                case ((index - SCALARS) / CELLS)
+                    0: cell_p_a[cell_index] = value;
+                    1: cell_n_a[cell_index] = value;
+                    2: delay_on_s[cell_index] = value;
+                    3: delay_off_s[cell_index] = value;
+                    4: charge_p_on_vs[cell_index] = value;
+                    5: charge_n_on_vs[cell_index] = value;
+                    6: charge_p_off_vs[cell_index] = value;
+                    default: charge_n_off_vs[cell_index] = value;
+                endcase
         endcase
     endtask
 
@@ -122,17 +146,24 @@ module olistep_model #(
             $fatal(1, "olistep_model: %s: vdda_v, rload_p_ohm, rload_n_ohm and tau_s must be positive", path);
         if (gunit_p_s < 0.0 || gunit_n_s < 0.0 || wake_s < 0.0)
             $fatal(1, "olistep_model: %s: gunit_p_s, gunit_n_s and wake_s must not be negative", path);
+        for (int k = 0; k < CELLS; k++)
+            if (delay_on_s[k] < 0.0 || delay_off_s[k] < 0.0)
+                $fatal(1, "olistep_model: %s: the delays of cell %0d must not be negative", path, k);
     endtask
 
-    real start_p, start_n, target_p, target_n;
-    bit  loaded = 1'b0;
+    bit loaded = 1'b0;
+    real level_p, level_n;      // v0 of OUTPUT below
+    real kick_p, kick_n;        // kick0
+    real target_p, target_n;
 
     initial begin
         read_parameters();
-        start_p = vdda_v;
-        start_n = vdda_v;
+        level_p = vdda_v;
+        level_n = vdda_v;
         target_p = vdda_v;
         target_n = vdda_v;
+        kick_p = 0.0;
+        kick_n = 0.0;
         loaded = 1'b1;
     end
 
@@ -191,6 +222,19 @@ module olistep_model #(
     always_ff @(negedge clk)
         steered <= {bin, therm};
 
+    // LINE DELAYS
+    // Each line reaches the array its own delay after its retimer, one delay for each direction. The
+    // delayed assignments queue, so a line may flip again before an earlier flip has landed.
+    logic [CELLS-1:0] queued;
+    logic [CELLS-1:0] switched;
+
+    always @(steered)
+        for (int k = 0; k < CELLS; k++)
+            if (steered[k] !== queued[k]) begin
+                queued[k] = steered[k];
+                switched[k] <= #((steered[k] === 1'b1 ? delay_on_s[k] : delay_off_s[k]) * 1.0e9) steered[k];
+            end
+
     // POWER-DOWN AND WAKE-UP
     // Each release schedules its own wake-up, and only the latest one may raise awake, so a PD pulse
     // shorter than wake_s restarts the wait.
@@ -207,23 +251,51 @@ module olistep_model #(
     always @(pd or woken)
         awake = !pd && woken == releases && releases > 0;
 
-    // SETTLING
-    // Each new level starts an exponential from wherever the output is, so the waveform stays continuous.
-    realtime start_time = 0.0;
+    // OUTPUT
+    // Each side follows its target through the output pole. A line that lands also kicks both sides by
+    // its charge over tau; the kick decays through the same pole, so it reaches the side as a continuous
+    // pulse whose area is the charge. From the last event at t0, with x = (t - t0) / tau_s:
+    //     v(t) = target + (v0 - target + kick0 x) exp(-x),  kick(t) = kick0 exp(-x)
+    realtime event_time = 0.0;
+    logic [CELLS-1:0] landed;
 
-    function automatic real settled(input real start, input real target, input realtime now);
-        return target + (start - target) * $exp(-(now - start_time) * 1.0e-9 / tau_s);
+    function automatic real elapsed(input realtime now);
+        return (now - event_time) * 1.0e-9 / tau_s;
     endfunction
 
-    always @(steered or awake or loaded) begin
+    function automatic real follow(input real level, input real kick, input real target, input realtime now);
+        return target + (level - target + kick * elapsed(now)) * $exp(-elapsed(now));
+    endfunction
+
+    function automatic real side_at(input bit to_p, input realtime now);
+        return to_p ? follow(level_p, kick_p, target_p, now) : follow(level_n, kick_n, target_n, now);
+    endfunction
+
+    // OUTP - OUTN at any time since the last event, for the oversampled record
+    function automatic real differential_at(input realtime now);
+        return side_at(1'b1, now) - side_at(1'b0, now);
+    endfunction
+
+    always @(switched or awake or loaded) begin
         if (loaded) begin
-            start_p = settled(start_p, target_p, $realtime);
-            start_n = settled(start_n, target_n, $realtime);
-            start_time = $realtime;
-            target_p = awake ? side_level(steered, 1'b1) : vdda_v;
-            target_n = awake ? side_level(steered, 1'b0) : vdda_v;
-            outp = start_p;
-            outn = start_n;
+            level_p = side_at(1'b1, $realtime);
+            level_n = side_at(1'b0, $realtime);
+            kick_p = kick_p * $exp(-elapsed($realtime));
+            kick_n = kick_n * $exp(-elapsed($realtime));
+            event_time = $realtime;
+
+            // the drivers run on the gated supply, so no line moves charge in power-down
+            for (int k = 0; k < CELLS; k++)
+                if (awake && !$isunknown(landed[k]) && !$isunknown(switched[k]) && switched[k] != landed[k]) begin
+                    kick_p += (switched[k] ? charge_p_on_vs[k] : charge_p_off_vs[k]) / tau_s;
+                    kick_n += (switched[k] ? charge_n_on_vs[k] : charge_n_off_vs[k]) / tau_s;
+                end
+            landed = switched;
+
+            target_p = awake ? side_level(switched, 1'b1) : vdda_v;
+            target_n = awake ? side_level(switched, 1'b0) : vdda_v;
+            outp = level_p;
+            outn = level_n;
         end
     end
 
@@ -231,8 +303,8 @@ module olistep_model #(
         wait (loaded);
         forever begin
             #(STEP_NS);
-            outp = settled(start_p, target_p, $realtime);
-            outn = settled(start_n, target_n, $realtime);
+            outp = side_at(1'b1, $realtime);
+            outn = side_at(1'b0, $realtime);
         end
     end
 

@@ -26,6 +26,24 @@ module olistep_model_tb;
     int  out_file;
     real samples_p [$];
     real samples_n [$];
+    bit  wave_done = 1'b1;
+
+    // CONTINUOUS RECORD
+    // OUTP - OUTN every model step from the edge that presents code index first to the end of the list.
+    // The list must hold whole sine periods from there, so the record is whole periods too.
+    task automatic record_wave(input string path, input int first);
+        int file, points;
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "olistep_model_tb: cannot write %s", path);
+        points = $rtoi((codes.size() - first) * hold * PERIOD / dut.STEP_NS + 0.5);
+        for (int point = 0; point <= points; point++) begin
+            $fdisplay(file, "%.3f %.12e", $realtime, dut.differential_at($realtime));
+            if (point < points)
+                #(dut.STEP_NS);
+        end
+        $fclose(file);
+    endtask
 
     task automatic fail(input string what);
         errors++;
@@ -58,9 +76,9 @@ module olistep_model_tb;
     endtask
 
     initial begin
-        string out_path;
+        string out_path, wave_path;
         realtime release_time;
-        int index;
+        int index, wave_from;
 
         read_codes();
         void'($value$plusargs("hold=%d", hold));
@@ -69,6 +87,13 @@ module olistep_model_tb;
             $fatal(1, "olistep_model_tb: hold must be at least one period");
         if (!$value$plusargs("out=%s", out_path))
             $fatal(1, "olistep_model_tb: no +out=FILE");
+        if ($value$plusargs("wave=%s", wave_path)) begin
+            wave_done = 1'b0;
+            if (!$value$plusargs("wave_from=%d", wave_from))
+                wave_from = 0;
+            if (wave_from < 0 || wave_from >= codes.size())
+                $fatal(1, "olistep_model_tb: wave_from %0d lies outside the %0d codes", wave_from, codes.size());
+        end
 
         // POWER-DOWN
         wait (dut.loaded);
@@ -99,7 +124,15 @@ module olistep_model_tb;
             samples_n.push_back(outn);
             if (edge_count % hold == 0 && edge_count / hold < codes.size())
                 d = 8'(codes[edge_count / hold]);
+            if (!wave_done && edge_count == wave_from * hold)
+                fork
+                    begin
+                        record_wave(wave_path, wave_from);
+                        wave_done = 1'b1;
+                    end
+                join_none
         end
+        wait (wave_done);
 
         out_file = $fopen(out_path, "w");
         if (out_file == 0)
