@@ -440,6 +440,7 @@ EDGE_STEP_TOLERANCE = 0.25  # of a line's nominal step, to catch a swapped line 
 UNIT_STEP_V = 2 * measure.FULL_SCALE_A / LSB_UNITS * measure.SIDE_LOAD_OHM  # OUTP - OUTN of one unit
 DELAY_STEP_S = 1e-12
 DELAY_LIMIT_S = 1e-9
+DELAY_MARGIN_S = 20e-12  # a best delay this close to an end of the search is no delay of the edge's own
 TAU_STEP_S = 2e-12
 TAU_RANGE_S = (40e-12, 400e-12)
 
@@ -504,13 +505,20 @@ def edge_residuals(t, v, edge, end, tau):
     return delays, numpy.trapezoid(error ** 2, times, axis=1)
 
 
+def inside_search(delays, residuals):
+    """Index of the best delay, or None when it lies at an end of the search."""
+    best = int(residuals.argmin())
+    return best if DELAY_MARGIN_S <= delays[best] <= DELAY_LIMIT_S - DELAY_MARGIN_S else None
+
+
 def edge_fit(t, v, edge, end, tau):
     """Delay at which the model's edge comes closest to v (least squares), and that squared error."""
     delays, residuals = edge_residuals(t, v, edge, end, tau)
-    best = int(residuals.argmin())
-    if best in (0, len(delays) - 1):
-        raise MeasureError(f"the edge at {edge * 1e9:.3f} ns fits best at a delay of {delays[best] * 1e12:.0f} ps, "
-                           f"the end of the search, so it is not a line's edge")
+    best = inside_search(delays, residuals)
+    if best is None:
+        raise MeasureError(f"the edge at {edge * 1e9:.3f} ns fits best at a delay of "
+                           f"{delays[residuals.argmin()] * 1e12:.0f} ps, at the end of the search, so it is not a "
+                           f"line's edge")
     return float(delays[best]), float(residuals[best])
 
 
@@ -550,16 +558,28 @@ def edge_parameters(path, tau):
 
 
 def edge_tau(path):
-    """The output pole with which the model's edges come closest to all the measured edges together."""
+    """The output pole with which the model's edges come closest to all the measured edges together.
+    A pole at which any edge fits best at an end of the delay search is passed over, since that edge
+    then has no delay of its own."""
     t, _, _, vdiff = edge_record(path)
-    taus = [TAU_RANGE_S[0] + step * TAU_STEP_S
-            for step in range(round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S) + 1)]
-    residuals = [sum(float(edge_residuals(t, vdiff, edge, end, tau)[1].min()) for _, _, edge, end in edge_schedule())
-                 for tau in taus]
-    best = residuals.index(min(residuals))
-    if best in (0, len(taus) - 1):
-        raise MeasureError(f"the edges fit best with a pole of {taus[best] * 1e12:.0f} ps, the end of the search")
-    return taus[best]
+    best = None
+    for step in range(round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S) + 1):
+        tau = TAU_RANGE_S[0] + step * TAU_STEP_S
+        total = 0.0
+        for _, _, edge, end in edge_schedule():
+            delays, residuals = edge_residuals(t, vdiff, edge, end, tau)
+            if inside_search(delays, residuals) is None:
+                break
+            total += float(residuals.min())
+        else:
+            if best is None or total < best[0]:
+                best = (total, step, tau)
+    if best is None:
+        raise MeasureError(f"{path}: no pole from {TAU_RANGE_S[0] * 1e12:.0f} to {TAU_RANGE_S[1] * 1e12:.0f} ps "
+                           f"gives every edge a delay inside the search")
+    if best[1] in (0, round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S)):
+        raise MeasureError(f"the edges fit best with a pole of {best[2] * 1e12:.0f} ps, the end of the search")
+    return best[2]
 
 
 def prepare_run(folder, pdk_root):

@@ -627,7 +627,7 @@ def test_edge_charge_keeps_the_area_of_any_edge_shape():
 
 def test_edge_tau_finds_the_pole_of_the_record(tmp_path):
     delays, charges = known_edges()
-    path = edge_record(tmp_path / "edges.dat", delays, charges, tau=0.12e-9)
+    path = edge_record(tmp_path / "edges.dat", delays, charges, tau=0.12e-9, step=10e-12)
     assert model.edge_tau(path) == pytest.approx(0.12e-9, abs=model.TAU_STEP_S)
 
 
@@ -696,3 +696,18 @@ def test_transistor_sfdr_takes_one_period_of_the_power_deck(tmp_path):
     assert model.transistor_sfdr(path) == pytest.approx(60.0, abs=0.01)
     with pytest.raises(MeasureError):
         model.transistor_sfdr(tmp_path / "none.dat")
+
+
+def test_edge_tau_passes_over_a_pole_that_leaves_an_edge_without_a_delay(tmp_path, monkeypatch):
+    delays, charges = known_edges()
+    delays[model.EDGE_LINES[1], "off"] = 0.0  # lands on the bench edge itself
+    path = edge_record(tmp_path / "edges.dat", delays, charges, step=10e-12)
+    # above about 110 ps that edge fits best at the start of the search, so the true 140 ps is passed over
+    tau = model.edge_tau(path)
+    assert tau < 0.12e-9
+    model.edge_parameters(path, tau)
+    with pytest.raises(MeasureError):
+        model.edge_parameters(path, TAU)
+    monkeypatch.setattr(model, "TAU_RANGE_S", (150e-12, 200e-12))
+    with pytest.raises(MeasureError, match="no pole"):
+        model.edge_tau(path)
