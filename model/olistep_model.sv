@@ -31,9 +31,11 @@ module olistep_model #(
     real charge_n_on_vs [CELLS];
     real charge_p_off_vs [CELLS];
     real charge_n_off_vs [CELLS];
+    real shift_on_s [CELLS];       // added to the delay of a line that flips with K others, towards OUTP
+    real shift_off_s [CELLS];
 
     localparam int SCALARS = 9;
-    localparam int TABLES = 8;
+    localparam int TABLES = 10;
     localparam int NAMES = SCALARS + TABLES * CELLS;
 
     function automatic string table_name(input int table_index);
@@ -45,7 +47,9 @@ module olistep_model #(
             4: return "charge_p_on_vs";
             5: return "charge_n_on_vs";
             6: return "charge_p_off_vs";
-            default: return "charge_n_off_vs";
+            7: return "charge_n_off_vs";
+            8: return "shift_on_s";
+            default: return "shift_off_s";
         endcase
     endfunction
 
@@ -93,7 +97,9 @@ module olistep_model #(
                     4: charge_p_on_vs[cell_index] = value;
                     5: charge_n_on_vs[cell_index] = value;
                     6: charge_p_off_vs[cell_index] = value;
-                    default: charge_n_off_vs[cell_index] = value;
+                    7: charge_n_off_vs[cell_index] = value;
+                    8: shift_on_s[cell_index] = value;
+                    default: shift_off_s[cell_index] = value;
                 endcase
         endcase
     endtask
@@ -223,17 +229,30 @@ module olistep_model #(
         steered <= {bin, therm};
 
     // LINE DELAYS
-    // Each line reaches the array its own delay after its retimer, one delay for each direction. The
-    // delayed assignments queue, so a line may flip again before an earlier flip has landed.
+    // Each line reaches the array its own delay after its retimer, one delay for each direction, shifted
+    // by the number of other lines that flip on the same edge. A line never lands before its retimer
+    // edge. The delayed assignments queue, so a line may flip again before an earlier flip has landed.
     logic [CELLS-1:0] queued;
     logic [CELLS-1:0] switched;
 
-    always @(steered)
+    always @(steered) begin
+        int flips;
+        real delay_s;
+
+        flips = 0;
+        for (int k = 0; k < CELLS; k++)
+            if (steered[k] !== queued[k])
+                flips++;
         for (int k = 0; k < CELLS; k++)
             if (steered[k] !== queued[k]) begin
                 queued[k] = steered[k];
-                switched[k] <= #((steered[k] === 1'b1 ? delay_on_s[k] : delay_off_s[k]) * 1.0e9) steered[k];
+                if (steered[k] === 1'b1)
+                    delay_s = delay_on_s[k] + shift_on_s[flips - 1];
+                else
+                    delay_s = delay_off_s[k] + shift_off_s[flips - 1];
+                switched[k] <= #((delay_s > 0.0 ? delay_s : 0.0) * 1.0e9) steered[k];
             end
+    end
 
     // POWER-DOWN AND WAKE-UP
     // Each release schedules its own wake-up, and only the latest one may raise awake, so a PD pulse
