@@ -909,11 +909,15 @@ current, and gives::
     outp = vdda - rload_p I_p / (1 + rload_p gunit_p n_p)
 
 with n_p the units steered to OUTP (255 - n_p on OUTN), the same sums as ``cell_levels`` in
-``olistep_measure/measure.py``. Every new level is approached exponentially with the time constant
-``tau_s`` from wherever the output is. PD high turns every current off, and after PD falls the
-outputs stay at VDDA for ``wake_s`` before they follow the code. ``transfer_p`` and ``transfer_n``
-give the static level of a code from its arithmetic alone, so a bench can hold the decoder-driven
-output against them.
+``olistep_measure/measure.py``. Each line lands its own delay after the retimer edge (``delay_on_s``
+towards OUTP, ``delay_off_s`` back), shifted by ``shift_on_s[K]`` or ``shift_off_s[K]`` when K other
+lines flip on the same edge, and every new level is approached exponentially with the time constant
+``tau_s`` from wherever the output is. A line that lands also moves its net edge charge
+onto each side: the side is kicked by the charge over ``tau_s``, and the kick decays through the same
+pole, so the side sees a continuous pulse whose area is the charge (Model dynamic error below). PD
+high turns every current off and moves no charge, and after PD falls the outputs stay at VDDA for
+``wake_s`` before they follow the code. ``transfer_p`` and ``transfer_n`` give the static level of a
+code from its arithmetic alone, so a bench can hold the decoder-driven output against them.
 
 The parameter file is named by ``+olistep_params=FILE``. A missing, repeated, unknown or garbled
 name stops the run with ``$fatal``.
@@ -930,25 +934,39 @@ cell_p_a[K]         free-drop step of cell K on OUTP over rload, K = 0..18      
 cell_n_a[K]         the same on OUTN, sign turned                                    A
 tau_s               later full-scale settling time to 0.5 LSB over ln 510            s
 wake_s              wake time less the model's own settling from VDDA, later side    s
+delay_on_s[K]       edge deck, line K to OUTP: delay of the closest model edge       s
+delay_off_s[K]      the same, line K back to OUTN                                    s
+charge_p_on_vs[K]   edge deck: area of OUTP beyond the ideal step of that delay      V s
+charge_n_on_vs[K]   the same on OUTN                                                 V s
+charge_p_off_vs[K]  the same for the edge back to OUTN, on OUTP                      V s
+charge_n_off_vs[K]  the same on OUTN                                                 V s
+shift_on_s[K]       edge deck, lines flipping together: added delay with K others    s
+shift_off_s[K]      the same for lines going back to OUTN                            s
 ==================  ===============================================================  ==========
+
+The thermometer lines take the values measured on THERM8. ``model_alone`` and the logic bench give
+every line zero delay, charge and shift, because their nominal ``tau_s`` already spends the whole
+2 ns settling bound from the retimer edge.
 
 Benches
 ~~~~~~~
 
-- ``model`` in CI (``python3 -m olistep_measure.model bench``) runs four decks for each of five
+- ``model`` in CI (``python3 -m olistep_measure.model bench``) runs five decks for each of five
   samples at tt and for the nominal run. The cell codes of the whole olistep_steer are taken with the
   linearity bench's transient holds and its AC points at codes 0 and 255 (``benches/model/cells.sp``,
   the instances of ``benches/linearity.sp`` in the same order, so sample k draws the mismatch of the
   linearity bench's sample k). The same codes are then taken on the static path alone
   (``benches/model/static.sp``, Static path below). A pair of full-scale steps of olistep_steer with
   every driver input through a kit buffer (``benches/model/tau.sp``) and a release from power-down at
-  mid-scale (``benches/model/wake.sp``) follow. The model's cell parameters come from the static
-  path, and its time constant and wake delay from the step and wake decks. The model then plays all
-  256 codes (eight periods each) and a coherent sine of 4096 samples with 1365 cycles. The bench
-  prints ``inl_error_lsb`` (row ``model_agreement``), the largest difference over all 256 codes
-  between the model's endpoint INL and that of the whole DAC's cell codes summed to every code by
-  ``cell_levels``, which is the figure of the linearity rows. It also prints the model's INL, DNL and
-  ``sfdr_dbc``, and writes the spectrum.
+  mid-scale (``benches/model/wake.sp``) follow, and then the edge deck (``benches/model/edges.sp``,
+  Model dynamic error below). The model's cell parameters come from the static path, its time
+  constant and wake delay from the step and wake decks, and its delays and charges from the edge
+  deck. The model then plays all 256 codes (eight periods each) and a coherent sine of 4096 samples
+  with 1365 cycles. The bench prints ``inl_error_lsb`` (row ``model_agreement``), the largest
+  difference over all 256 codes between the model's endpoint INL and that of the whole DAC's cell
+  codes summed to every code by ``cell_levels``, which is the figure of the linearity rows. It also
+  prints the model's INL, DNL, ``sfdr_dbc`` of the continuous output and ``held_sfdr_dbc`` of the held
+  levels, and writes the continuous spectrum.
 - ``make model-agreement`` (``benches/model.toml``, ``python3 -m olistep_measure.model agreement``)
   runs the same bench with the full 256-code DC sweep of each sample in place of both cell-code decks
   (``benches/model/sweep.sp``, Gray order, one driver a step). The parameters come from the sweep's own
@@ -1169,3 +1187,201 @@ Design failures met:
   feedthrough is a fixed charge per line flip, and every binary line flips all 16 switch pairs, its
   dummies included, so the error follows the number of lines that flip rather than the code (review
   case S1). The cure puts the 49 binary dummy gates at VSS.
+
+Model dynamic error
+-------------------
+
+The model carries the error of the switch-gate edges, so that its continuous output can be held
+against the transistors. Three tables join its static parameters (Model above), all taken from one
+block run of olistep_steer on its own drivers in the same sample and corner:
+
+- a delay for each switched line and edge direction, from the edge of the driver input to the start
+  of the line's first-order step;
+- the net charge of that edge on each output, given as the area in V s of the output beyond the ideal
+  first-order step of the line's own weight;
+- a shift added to the delay of every line that flips together with K other lines, one table for each
+  direction.
+
+We keep the charge per side because the feedthrough of a line's rising gate reaches one output and
+that of its falling gate the other. The delay is one for both sides, fitted on OUTP - OUTN.
+
+Each side of the model follows its target through the output pole ``tau_s``. A line that lands kicks
+the side by its charge over ``tau_s``, and the kick decays through the same pole::
+
+    v(t) = target + (v0 - target + kick0 x) exp(-x),  kick(t) = kick0 exp(-x),  x = (t - t0) / tau_s
+
+so the charge reaches the side as a pulse (area / tau_s) x exp(-x) that rises from zero, peaks at
+``tau_s`` and has exactly the charge as its area, and the waveform stays continuous.
+``differential_at`` evaluates OUTP - OUTN at any time from these equations.
+
+Edge deck
+~~~~~~~~~
+
+``benches/model/edges.sp`` holds every line at code 128 (thermometer segments 0 to 7 on) and flips
+THERM8, BIN0, BIN1, BIN2 and BIN3 to OUTP and back one at a time, then THERM8 to THERM11 (4 lines),
+THERM8 to THERM14 (7) and THERM8 to THERM14 with BIN0 to BIN3 (11) together. Each edge has 2 ns to
+itself, 16 edges in 33 ns. Every driver input comes from its own kit buffer, and the instances are
+those of the other model decks in the same order, so a seed draws the same mismatch. The deck saves
+OUTP and OUTN alone. The thermometer lines are drawn alike, so THERM8 stands for all 15.
+
+The time step was chosen on the first form of the deck (single lines only, 21 ns), on the extracted
+array before the binary dummy gates moved to VSS, one run alone at tt:
+
+========================================  ==========  =====================================================
+settings                                  run (s)     against the reference
+========================================  ==========  =====================================================
+reltol 1e-4, trtol 20, 20 ps, 3 ns apart  114         reference (31 ns)
+reltol 1e-3, trtol 40, 200 ps             34          levels between edges 0.1 mV off, BIN0's step 6 % off
+reltol 1e-3, trtol 40, 40 ps              52          charges within 0.15 pV s
+reltol 1e-3, trtol 40, 20 ps (kept)       76          charges within 0.1 pV s
+========================================  ==========  =====================================================
+
+With the three groups the deck took 122 s in the model bench and 135 s in the dynamic bench at tt
+(two runs at once beside other simulations), against 81 to 98 s for the single lines alone.
+
+Extraction
+~~~~~~~~~~
+
+For every single-line edge, ``edge_fit`` in ``olistep_measure/model.py`` searches the delay from
+0 to 1 ns in 1 ps steps. For each delay the charge pulse takes the area that the delay leaves, so the
+model's edge always keeps the area of OUTP - OUTN over the edge's window, and the delay whose edge
+comes closest to the record in the least-squares sense is kept. A best delay within 20 ps of either
+end of the search fails the run. Each side's charge is then its own area beyond the ideal step of
+that delay (``edge_charge``). The levels are the means over the 0.2 ns before the edge and the last
+0.3 ns of its window, and an edge whose step is more than 25 % from its lines' weight, or goes the
+wrong way, fails the run.
+
+The split between delay and charge follows the shape of the record, but the area behind the final
+level, which sets the low-frequency content, is kept exactly whatever the split. For a group, the
+shift is the one delay that, added to every line of the group, gives the model's edge the group's
+measured area (``group_shift``). Shifts at 3, 6 and 10 other lines are interpolated, with zero for a
+lone line, and held beyond 10 others.
+
+The model bench takes ``tau_s`` from its step deck, as before. The dynamic bench has no step deck, so
+``edge_tau`` fits the pole on the single-line edges together (40 to 400 ps in 2 ps steps), passing over
+a pole at which any edge finds no delay inside the search. The SFDR of the 32-sample record barely
+depends on it: on the edge record of the dynamic run with the dummies at VSS, poles of 64, 120 and
+157 ps give 53.46, 53.48 and 53.49 dBc.
+
+Continuous record
+~~~~~~~~~~~~~~~~~
+
+``olistep_model_tb.sv`` writes OUTP - OUTN every model step (``STEP_NS``, 10 ps) to the file named by
+``+wave=FILE``, from the edge that presents code index ``+wave_from=K`` to the end of the code list.
+The benches play a sine's last 8 codes ahead of one whole period, so the record is one period in the
+periodic state. Its bins are the exact integral of the piecewise-linear record that
+``spectrum.fourier_bins`` gives. On the 4096-sample record (1024001 points) ``uniform_bins`` takes
+them by FFT with the same segment weights, since ``fourier_bins`` costs a pass over the record for
+every bin. The tests hold the two within 1e-12. ``model.sfdr_dbc`` is now the SFDR of that
+continuous record over the first Nyquist zone, DC excluded. ``held_sfdr_dbc`` keeps the figure of
+the held samples. The Icarus run of the 4096-sample record takes about 20 s.
+
+Dynamic bench
+~~~~~~~~~~~~~
+
+The command bench ``dynamic`` (``python3 -m olistep_measure.model dynamic``, row ``model_dynamic``,
+at most 3 dB at tt) runs two ngspice decks one after the other, then the model:
+
+- ``benches/model/sine.sp``, the whole olistep_dac on the power deck's 32-sample sine, with the
+  stimulus that both decks include from ``benches/include/sine.inc`` and the power deck's options;
+- the edge deck;
+- the model on the same 32 codes with nominal static levels (as ``model_alone``) and the delays,
+  charges, shifts and pole of the edge deck.
+
+It prints the SFDR of the transistors' continuous OUTP - OUTN from 20 to 100 ns and that of the
+model's record over one period (bins 1 to 16, tone 11), ``sfdr_difference_db`` (their difference in
+size, the row) and ``sfdr_model_less_transistor_db`` (model less transistors), the fitted pole and the
+minutes of each deck. Nominal static levels keep the run short: with no edge error the model gives
+53.5 dBc on this record, the ceiling of an ideal 8-bit output.
+
+Results
+~~~~~~~
+
+All at tt on the extracted array with the other cells as schematics, ``signoff sim -j 1`` beside other
+simulations.
+
+===================================================  ================  ==============  =================
+figure                                               dummies switched  dummies at VSS  dummies at VSS
+                                                     (0b1d783)         (d733541)       (373657d, shifts)
+===================================================  ================  ==============  =================
+dynamic: transistor_sfdr_dbc                         39.10 (spur 13)   50.30 (spur 9)  50.30 (spur 9)
+dynamic: model_sfdr_dbc                              40.02 (spur 13)   53.46 (spur 9)  51.86 (spur 9)
+dynamic: sfdr_difference_db (at most 3)              0.92              3.16, missed    1.56
+dynamic: edge_tau_ns                                 0.164             0.064           0.064
+dynamic: sine deck, edge deck (minutes)              6.4, 1.5          7.4, 1.3        7.0, 2.2
+dynamic: whole run alone (minutes)                   8.3               9.1             9.7
+model, nominal: sfdr_dbc (continuous, 4096 samples)  48.73             65.81           56.51
+model, nominal: held_sfdr_dbc                        67.40             67.40           67.40
+model, nominal: inl_error_lsb                        1.29e-5           1.10e-5         1.10e-5
+model, nominal: whole run (minutes)                  5.2               7.0             6.1
+===================================================  ================  ==============  =================
+
+The first column's transistor record used the power deck's own 200 ps bound on the time step, the
+other two 100 ps (failures below). The model bench's 5 samples were not run with the edge deck.
+
+Edge parameters of the nominal model run (``tau_s`` from the step deck, 141 ps switched and 157 ps at
+VSS; delay in ps and charge on OUTP and OUTN in pV s):
+
+==========  ==========================  ==========================  ==========================  ==========================
+line        switched, on                switched, off               at VSS, on                  at VSS, off
+==========  ==========================  ==========================  ==========================  ==========================
+THERM8      463, -0.61, +0.66           465, +0.62, -0.69           461, -0.79, +0.85           462, +0.78, -0.86
+BIN0        182, +1.92, -1.87           224, -1.90, +1.81           55, +0.27, -0.21            534, +0.10, -0.17
+BIN1        182, +1.96, -1.94           201, -1.96, +1.90           365, -0.00, +0.04           467, +0.16, -0.20
+BIN2        184, +2.08, -2.06           201, -2.06, +1.99           389, -0.09, +0.12           442, +0.24, -0.29
+BIN3        192, +2.36, -2.36           204, -2.36, +2.31           431, -0.31, +0.32           447, +0.34, -0.38
+==========  ==========================  ==========================  ==========================  ==========================
+
+With the dummies switched, every binary line moves about 1.9 to 2.4 pV s a side whatever its weight,
+which is the feedthrough of its 16 switch pairs (3.8 to 4.7 pV s differential, about 150 to 190 fC at
+25 ohm). With the dummies at VSS the binary charges shrink to a few tenths of a pV s. BIN0's step is
+1.6 mV among wiggles of the same size, so its fitted delay is loose (55 and 534 ps), while its area
+stays exact. The shifts at VSS are -32, -42 and -49 ps at 3, 6 and 10 other lines towards OUTP and
+-37, -49 and -57 ps back.
+
+Three further runs of changed copies of the edge deck (not in the project) on the array with the
+dummies at VSS:
+
+- All 15 thermometer lines one at a time: the differential area behind the final level is 13.76 to
+  14.22 pV s for the edges to OUTP and 13.82 to 14.05 pV s back, THERM8's 13.90 and 13.93 among them,
+  so one thermometer line stands for all.
+- The single lines from code 0 and from code 240: THERM8's area is 13.61, 13.89 and 13.96 pV s from
+  codes 0, 128 and 240. The model with parameters interpolated between the three codes gives 54.88 dBc
+  on the 32-sample record (a superposition of its own edge equations in Python, which gives the
+  model's 53.49 dBc with the code-128 parameters), so the code dependence of a lone line does not
+  explain the transistors' 50.3 dBc.
+- Groups of 1, 4, 7 and 11 lines flipped together from code 128: the area behind the final level over
+  the step, an effective delay, is 552, 519, 507 and 497 ps. The same superposition with these delays
+  moved by the number of lines flipping gives 51.04 dBc, which led to the shift tables.
+
+Design failures met:
+
+- With every binary dummy switched with its line, the transistors give 39.10 dBc on the continuous
+  output and the model, carrying each line's edge charge, 40.02 dBc, both with their largest spur at
+  13/32. The model's 4096-sample record drops from 67.4 dBc (held samples) to 48.73 dBc. The cause is
+  the fixed feedthrough of the binary lines (Dynamic linearity). The cure, the binary dummy gates at
+  VSS, raises the transistors to 50.30 dBc and the model's 4096-sample record to 56.51 dBc.
+- With the dummies at VSS, the power deck's settings (200 ps bound) stop with a timestep too small at
+  34.3 ns at tt, in the power bench (``signoff sim ... power --corner tt``) as in the dynamic bench's
+  copy. A bound of 100 ps passes in 8.0 minutes alone (50.30 dBc, spur 9) and trtol 20 in 9.9 minutes
+  (49.74 dBc, spur 1). The dynamic bench's sine deck keeps 100 ps. The power deck itself is left as
+  it is here.
+- With the dummies at VSS, the model built from single-line edges gives 53.46 dBc against the
+  transistors' 50.30 dBc, 3.16 dB apart, and misses ``model_dynamic``. Its edge charges are nearly in
+  proportion to weight, so it sits at the record's ceiling. The transistors' error is not a start-up
+  effect: the same deck run for two periods (181 ns) gives 50.04 dBc over the second, which is
+  periodic (its first nanosecond repeats 80 ns later within 1 uV). Lines that flip together land earlier than alone (552 ps of
+  effective delay for THERM8 alone, 497 ps in a group of 11), so the sum of single-line edges misses
+  an error that follows the number of lines that flip. The shift tables carry it, and the model gives
+  51.86 dBc, 1.56 dB from the transistors.
+- On the deck of single lines alone, a pole of 62 ps made the fit of BIN1's edge run to the end of the
+  delay search. ``edge_tau`` now passes over such a pole.
+
+Open points:
+
+- The shift is held beyond 10 other lines, while the sine's largest code changes flip 16 lines.
+- The model bench's ``tau_s`` comes from the full-scale settling time, which counts from the driver
+  input's edge, so a full-scale step of the model, which starts a line delay after that edge, now
+  settles about 0.4 ns later than the transistors' step.
+- The dynamic bench took 9.7 minutes alone. A clean-clone CI run with eight runs at once will give its
+  share of the 15 minutes; the edge deck's spacing of 2 ns is where to cut first.

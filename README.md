@@ -49,11 +49,16 @@ places and routes the same RTL with the stock flow in `$FLOW_HOME` at 400 MHz, w
 corners, a 5 % derate and every output within 0.6 ns of the CLK pin's rising edge at the slow corner.
 
 The real-number model `model/olistep_model.sv` runs the decoder RTL and nineteen segment currents in
-Icarus or Verilator. The command bench `model` writes its parameter file from the transistor decks of
-each sample (the cell codes of the static path with every switch gate set by the bench, a full-scale
-step and a release from power-down) and prints the model's figures. It holds the model's INL against
-the cell codes of the whole DAC, summed to every code as the linearity bench does, from the same seed.
-`make model-agreement` holds it against the full 256-code DC sweep of each sample instead.
+Icarus or Verilator. Each switched line lands its own delay after its retimer and moves its own edge
+charge onto each output, so the model's continuous output carries the dynamic error of the switch
+gates. The command bench `model` writes its parameter file from the transistor decks of each sample
+(the cell codes of the static path with every switch gate set by the bench, a full-scale step, a
+release from power-down, and single-line edges of olistep_steer on its own drivers) and prints the
+model's figures. It holds the model's INL against the cell codes of the whole DAC, summed to every code
+as the linearity bench does, from the same seed, and takes the stretch SFDR from the model's continuous
+output. `make model-agreement` holds the INL against the full 256-code DC sweep of each sample instead.
+The command bench `dynamic` holds the model's SFDR on the power deck's 32-sample sine against that of
+the whole DAC at tt.
 
 ## Ports of olistep_dac
 
@@ -95,7 +100,8 @@ the run column names another.
 | pd_current (pd_current) | at most 5 uA | | | 4.19 uA (4.20 with the reference on, V(VDDAG) 0.26 mV) | CI | met |
 | power (power) | at most 24 mW | 13.91 mW | | | CI | met |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
-| sfdr, stretch (model, tone near fs/3) | at least 48 dBc | 67.4 dBc (67.3 to 67.4 over the 5 samples) | | | CI, model | met |
+| sfdr, stretch (model, tone near fs/3, continuous output) | at least 48 dBc | 56.5 dBc (nominal run; 67.4 from the held samples) | | | `signoff sim` at 373657d, model | met |
+| model_dynamic, project row (dynamic) | at most 3 dB | 1.56 dB (model 51.86, transistors 50.30 dBc) | | | `signoff sim` at 373657d, model against schematic cells and extracted array | met |
 | model_dnl, project row (model_alone) | at most 0.5 LSB | 7.7e-7 LSB | | | CI, model | met |
 | model_agreement (model bench, 5 samples) | at most 0.15 LSB | 1.27e-5 to 1.39e-5 LSB | | | CI, model against schematic cells and extracted array | met |
 | decoder_bench, decoder_reset (logic) | 0 failures, 0 unknowns | 0, 0 (3237 output and 1574 level checks) | | | CI, model | met |
@@ -139,7 +145,9 @@ From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_tim
 | total | | 71 | longest 6.0 | 93.1 |
 
 The whole sign-off took 93.1 core-minutes, and no run came near the 15 minutes that a run may take
-while eight run at once. The machine was faster than the one of the third release's table (197.9
+while eight run at once. Since that run the model bench also runs the edge deck (about 2 minutes a
+run), and the dynamic bench took 9.7 minutes alone at tt (`signoff sim`, design notes, Model dynamic
+error). The machine was faster than the one of the third release's table (197.9
 core-minutes there, with the function runs at 15.0 to 15.2 minutes). The clean-clone run before this
 one, of fe18fd1 on the same kind of machine, took 123.2 core-minutes with the function runs at 7.1 to
 7.8 minutes, so the same decks vary by about a third from run to run. At the ratio of the third
