@@ -16,13 +16,12 @@ vddd vddd 0 {vddd}
 
 xdut outp outn d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n pd iref vdda vddd 0 olistep_dac
 
-* The power deck's options, with steps of 100 ps at most: with the binary dummy gates at VSS, the power
-* deck's own 200 ps bound stops with a timestep too small at 34.3 ns at tt.
+* The power deck's options and its bound of 50 ps on the step (see benches/power.sp).
 .options klu method=gear reltol=1e-3 trtol=40
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 200p 101n 0 100p
+tran 200p 101n 0 50p
 wrdata sine.dat v(outp) v(outn)
 .endc
 .end
