@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from olistep_measure.measure import CODES, MeasureError, read_levels, read_table  # noqa: E402
+from olistep_measure.measure import CLOCK_PERIOD_S, CODES, MeasureError, read_levels, read_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -132,6 +132,50 @@ def plot_spectrum(spec, out, source):
     save(figure, out / "model_spectrum.png", source + ", model")
 
 
+def dynamic_levels(folder):
+    """First-zone bins in dBc of the transistors' continuous OUTP - OUTN (sine.dat) and of the model's
+    record (sine_model_wave.txt), both over one period of the dynamic bench's 32-sample sine, bin 0
+    (DC) left out, and the tone's bin."""
+    from olistep_measure import model, spectrum
+
+    t, columns = read_table(folder / "sine.dat", ["outp", "outn"])
+    vdiff = [p - n for p, n in zip(columns["outp"], columns["outn"])]
+    start, stop = model.POWER_WINDOW_S
+    zone = model.POWER_SINE_SAMPLES // 2
+    transistors = spectrum.fourier_bins(t, vdiff, start, stop - start, zone)
+    wt, wave = model.read_wave(folder / "sine_model_wave.txt", model.POWER_SINE_SAMPLES * CLOCK_PERIOD_S)
+    modelled = spectrum.fourier_bins(wt, wave, wt[0], wt[-1] - wt[0], zone)
+    tone = model.POWER_SINE_CYCLES
+    levels = []
+    for bins in (transistors, modelled):
+        magnitude = np.abs(np.asarray(bins[1:]))
+        if not np.all(np.isfinite(magnitude)) or magnitude[tone - 1] == 0:
+            raise MeasureError(f"{folder}: no tone in the record")
+        levels.append(20 * np.log10(np.maximum(magnitude, 1e-30) / magnitude[tone - 1]))
+    return levels[0], levels[1], tone
+
+
+def plot_dynamic(spec, out, source):
+    """The transistors' spectrum beside the model's, from the dynamic bench at tt."""
+    plt = pyplot()
+    transistors, modelled, tone = dynamic_levels(spec / "dynamic" / "tt")
+    bins = np.arange(1, len(transistors) + 1)
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for offset, levels, colour, name in ((-0.15, transistors, "tab:blue", "transistors"),
+                                         (0.15, modelled, "tab:orange", "model")):
+        spurs = np.delete(levels, tone - 1)
+        axis.vlines(bins + offset, -100, levels, color=colour, lw=2,
+                    label=f"{name}, SFDR {-np.max(spurs):.1f} dBc")
+    axis.set_xticks(bins)
+    axis.set_xlabel("bin of 32 (12.5 MHz each at 400 MS/s); tone at 11")
+    axis.set_ylabel("level (dBc)")
+    axis.set_ylim(-100, 5)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Continuous OUTP - OUTN, 32-sample sine, one period, tt", fontsize=9)
+    save(figure, out / "dynamic_spectrum.png", source + ", transistors with the extracted array, and model")
+
+
 # CHARACTERISTICS
 # row of values.csv, parameter, conditions, unit, source
 CHARACTERISTICS = [
@@ -153,6 +197,10 @@ CHARACTERISTICS = [
     ("unit_sigma", "Unit current mismatch, sigma", "300 units of each draw", "%", "circuit"),
     ("model_dnl", "DNL of the model alone", "nominal units as wired", "LSB", "model"),
     ("sfdr", "SFDR", "tone near fs/3, 4096 samples, no mismatch", "dBc", "model"),
+    ("error_record", "Dynamic error, largest first-zone bin", "32-sample sine near fs/3, one period", "dBc",
+     "circuit"),
+    ("model_dynamic", "Model SFDR against the transistors'", "32-sample sine near fs/3, one period", "dB",
+     "model"),
 ]
 SOURCES = {"circuit": "schematic, extracted array", "model": "model"}
 
@@ -217,6 +265,10 @@ BENCH_FIGURES = [
     ("wake", "ipeak_ma", "Peak VDDA current at wake-up", "from PD falling", "mA"),
     ("pd_current", "ipd_ref_on_ua", "Power-down current, VDDA, reference on", "clock running", "uA"),
     ("pd_current", "vddag_v", "VDDAG in power-down", "clock running", "V"),
+    ("power", "pa_mw", "Analog supply power", "32-sample sine near fs/3", "mW"),
+    ("power", "sfdr_dbc", "SFDR, continuous OUTP - OUTN", "32-sample sine near fs/3, one period", "dBc"),
+    ("power", "held_sfdr_dbc", "SFDR of the held levels", "32-sample sine near fs/3, one period", "dBc"),
+    ("power", "error_dbc", "Dynamic error, largest first-zone bin", "32-sample sine near fs/3, one period", "dBc"),
 ]
 
 
@@ -280,6 +332,7 @@ def main(argv=None):
         plot_settling(args.spec, args.out, args.source)
         plot_wake(args.spec, args.out, args.source)
         plot_spectrum(args.spec, args.out, args.source)
+        plot_dynamic(args.spec, args.out, args.source)
     except MeasureError as error:
         print(f"make_datasheet_plots: {error}", file=sys.stderr)
         return 1
