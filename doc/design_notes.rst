@@ -399,7 +399,10 @@ which has no wiring capacitance on the outputs and gate lines, so its glitch is 
   after the crossing back, where it slows the step rather than adding to the peak.
 
 The glitch is therefore the rising switch gate's charge through the gate-drain overlap of its own
-switch onto that switch's output, while the switch is still off. Nothing has been changed for it yet.
+switch onto that switch's output, while the switch is still off. The binary dummy gates at VSS took
+about a fifth off its peak and about 28 % off its area (Binary dummies). No row limits it: most of a
+full-scale step's glitch is the part that follows the code change, which makes no spur (review case
+S1), and the spectrum rows judge the rest.
 
 Decoder
 -------
@@ -1101,7 +1104,11 @@ Open items
 
 - The make-before-break crossing at the far end of the drawn line (Driver path), at every corner and
   crossing, after three recorded attempts and the trials since.
-- The output glitch (Output glitch) has figures and a named path but no row and no cure yet.
+- The error record at ss_cold, -47.5 dBc against -50, from the coupling between neighbouring gate
+  lines of the drawn array, after three recorded attempts (Gate-line coupling).
+- Review cases R3, R4, R5 (the load schematic), S3, M2 and M3, which concern the load and the header
+  and come with their drawing (``signoff/pending``).
+- The output glitch stays a printed figure with no row (review case S1).
 - Sign-off budget: the clean-clone CI run of 9e1a20b took 93.1 core-minutes and the one of fe18fd1
   123.2, with the function runs at 5.5 to 6.0 and 7.1 to 7.8 minutes (README, time table). The third
   release's run took 197.9 on a slower machine. The model bench's static path added about 50 s a run,
@@ -1146,9 +1153,10 @@ both with the largest spur at 9/32. An ideal output of 60 ps read through the me
 within 0.02 dB and an error record below -100 dBc. On the tt run below, the exact integration and a
 uniform resampling at 16 points a sample agree within 0.02 dB (0.07 dB at ss_cold).
 
-The power deck saves OUTP and OUTN beside the VDDA current and keeps its time-step settings (KLU,
-gear, reltol 1e-3, trtol 40, ``tran 200p 101n``). Its steps inside the window are 41 ps at the median
-and 188 ps at most.
+The power deck saves OUTP and OUTN beside the VDDA current. It kept its time-step settings (KLU,
+gear, reltol 1e-3, trtol 40, ``tran 200p 101n``) for the baseline below, whose steps inside the window
+were 41 ps at the median and 188 ps at most; it now bounds the step at 50 ps (Time step of the power
+deck).
 
 The row ``error_record`` (at most -50 dBc) names no corners, so the power bench now runs at tt,
 ss_cold and ff_hot. signoff's help says that a figure which meets a lone maximum only by being
@@ -1191,7 +1199,279 @@ Design failures met:
 - ``error_record`` misses at every corner, -38.8 to -39.1 dBc against -50 dBc. The switch gates'
   feedthrough is a fixed charge per line flip, and every binary line flips all 16 switch pairs, its
   dummies included, so the error follows the number of lines that flip rather than the code (review
-  case S1). The cure puts the 49 binary dummy gates at VSS.
+  case S1). The cure puts the 49 binary dummy gates at VSS (Binary dummies).
+
+Binary dummies
+~~~~~~~~~~~~~~
+
+The cure (79ee35c) keeps the 49 binary dummies (the 48 ring dummies marked P0 to P3 and the grid's DU)
+as output dummies: their drains stay on OUTP and OUTN, so both outputs still carry 304 switch drains,
+while SWP, SWN, VBN and VBC of each sit at VSS. Each binary line now drives only its own 1, 2, 4 or 8
+switch pairs, against 16 before, so its gate feedthrough follows its weight. The gates sit at VSS and
+not at VDDA: a dummy switch held on at VDDA would put a second path on its output, and in power-down
+a VDDA gate beside switches whose gates fall to VSS is a leakage path that the row's budget does not
+hold. ``scripts/make_segment_map.py``, ``scripts/make_array.py`` and ``layout/olistep_array.tcl``
+follow it, and each row keeps its binary track, so the drawn wire of every line is unchanged. On the
+cured array ``make rules`` finds no violation, ``make vss-drop`` gives segment means within 0.061 mV
+(limit 0.15) and unit sources within 0.73 mV (limit 5), and ``signoff run signoff/olistep_array.toml``
+passes DRC and LVS.
+
+Full-scale steps before and after the cure (``signoff sim signoff/olistep.toml settling --corner C -j 1``
+after the cure, eight runs at once; before it, the clean-clone CI run of 9e1a20b; extracted array,
+other cells schematic):
+
+==============================  ==================  ==================  ==================
+figure                          tt                  ss_cold             ff_hot
+                                before, after       before, after       before, after
+==============================  ==================  ==================  ==================
+settling rise (ns)              0.97, 1.039         1.29, 1.389         0.82, 0.905
+settling fall (ns)              0.97, 1.031         1.29, 1.387         0.80, 0.895
+wrong-way peak, rise (mV)       114.4, 89.0         79.9, 61.4          144.1, 113.3
+wrong-way peak, fall (mV)       120.5, 96.1         85.2, 65.3          151.8, 121.6
+glitch area, rise (pV s)        10.46, 7.39         8.54, 5.82          12.15, 8.75
+glitch area, fall (pV s)        10.94, 7.88         8.98, 6.26          12.67, 9.28
+vbn_error (mV, at most 0.2)     0.132, 0.104        0.161, 0.131        0.134, 0.099
+cs_min (V, at least 0.30)       0.558, 0.553        0.403, 0.397        0.733, 0.728
+vddag_dip (mV, at most 8.4)     5.18, 4.91          4.67, 4.42          5.72, 5.42
+CK shift (ps)                   (not kept), 1.20    2.7, 2.04           (not kept), 0.86
+==============================  ==================  ==================  ==================
+
+The wrong-way peak fell by about 20 % and its area by about 28 %: a full-scale step now switches 255
+pairs of 304, and the 49 dummies' share of the rising gates' overlap charge is gone (Output glitch).
+The VDDAG dip fell by 0.25 to 0.30 mV with 49 fewer gate pairs to charge, and the VBN error by 0.03 to
+0.035 mV. The full-scale step settles 0.07 to 0.10 ns later; the cause was not traced, and every corner
+keeps more than 0.6 ns of the 2.0 ns.
+
+Skew and load of the lighter lines. ``benches/probes/settling_crossings.sp`` repeats the settling deck's
+full-scale steps and gives, for THERM0 and BIN0 to BIN3, the time at which SWP and SWN cross from the
+CLK pin's edge, and the lowest point of the line's higher gate against V_CS + Vgs(I/2) of bench copies
+of the switch (``signoff sim benches/probes/probes.toml settling_crossings --corner C -j 1``, before the
+cure on a worktree of 81ce6a1, after it on 46b1cff, eight runs at once). Skew is each binary line's
+crossing less THERM0's, for the rise and the fall step; the margin is the worse of the two steps:
+
+============  ============================  ============================  ============================
+line          tt                            ss_cold                       ff_hot
+              skew before, after (ps)       skew before, after (ps)       skew before, after (ps)
+              margin before, after (mV)     margin before, after (mV)     margin before, after (mV)
+============  ============================  ============================  ============================
+THERM0        crosses at 505, 504           769, 767                      376, 375
+              -53.0, -68.2                  -28.4, -40.3                  -74.0, -89.7
+BIN0          -35 and -24, -147 and -154    -46 and -35, -251 and -257    -28 and -21, -95 and -103
+              -15.5, +16.6                  -3.0, +16.9                   -24.6, +17.6
+BIN1          -39 and -25, -156 and -148    -51 and -35, -261 and -253    -31 and -21, -105 and -98
+              -18.5, +10.3                  -5.6, +13.5                   -27.2, +9.1
+BIN2          -33 and -18, -71 and -61      -44 and -24, -89 and -80      -27 and -14, -60 and -49
+              -25.5, -0.2                   -9.9, +6.4                    -36.6, -4.4
+BIN3          -13 and +11, -42 and -25      -18 and +10, -63 and -42      -9 and +9, -32 and -17
+              -57.0, -40.4                  -30.9, -21.1                  -78.2, -56.4
+============  ============================  ============================  ============================
+
+The lighter lines now cross 17 to 261 ps before the thermometer lines, BIN0 and BIN1 most, against
+at most 51 ps before the cure. Their drivers are unchanged and now drive 1 to 8 switch pairs and the
+drawn line (285 to 381 fF) instead of 16 pairs, so every binary line crosses higher than before: the
+margins rose by 10 to 42 mV, and no binary line sits lower than THERM0's worse step at any corner.
+THERM0's own margin on the fall step fell by 12 to 16 mV, and on the rise step it moved by less than
+1 mV. The skew is a delay
+that the model carries for each line (Model dynamic error), and the error record below includes it.
+The driver's make-before-break margins themselves are the far-end case (Driver path), which this
+change does not move: the low level of the gates is unchanged, so the sense inverter (review case M1)
+was not judged again.
+
+Function row on the extracted array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the cure the function row read 0.280, 0.824 and 0.174 LSB at tt, ss_cold and ff_hot (CI run of
+9e1a20b) against 1.0, while the same deck on the schematic array gave 0.215 LSB at ss_cold (design
+review, R6), so the extraction cost about 0.6 LSB.
+``benches/probes/function_path.sp`` is the function deck with VBN, VBC and VDDAG saved beside the
+output (``signoff sim benches/probes/probes.toml function_path --corner ss_cold -j 1``). On the array
+before the cure (worktree of 81ce6a1) it reproduces 0.8244 LSB. The error alternates at every
+segment boundary: the codes 16k - 1, reached from 16(k - 1) by turning the four binary lines on, read
+0.36 to 0.47 LSB low, and the codes 16k, reached by turning them off and one thermometer line on, read
+0.36 to 0.82 LSB high, growing with k. 1.5 ns after the code reaches the switches the step from 8 to
+15 is still 3.76 LSB short and the step from 15 to 16 3.30 LSB over, so the binary lines' own steps
+settle late into the last nanosecond, which the row averages.
+
+The other candidates were read from the same run, as the mean of each over the row's window at each
+code against its mean over all codes:
+
+- VBN moves by at most 188 uV over the pattern, and by 40 to 64 uV between the neighbouring codes
+  16k - 1 and 16k. At the source's gm/I of 12.5 per volt at ss_cold (Error budget) that is 0.08 LSB at
+  code 128 and 0.19 LSB at code 240, against swings of 0.91 and 1.21 LSB between those codes and their
+  neighbours below.
+- VBC moves by about 1 mV between them, and the cascode passes a VBC change to the unit current only
+  through the source's output conductance.
+- VDDAG moves by less than 0.3 mV between those codes (its larger changes, up to 7.3 mV, follow the
+  full-scale steps at codes 0, 255 and 1).
+
+VBN, VBC and VDDAG therefore do not carry the error from code to code. A copy of the probe that also
+saves the common-source node of the ring dummy in the top left corner (P0, on BIN0's lines) and of a
+THERM0 unit (same run conditions, not in the project) names the path. The dummy carries no current, so
+its common-source node rests at 0.87 V, where its on switch leaves it, and every flip of BIN0 lifts it
+to 1.086 V through its switches' gate overlap. It returns only through its switches into the
+outputs, and is still 2 to 4 mV above its rest in the row's window. The THERM0 unit's node, held by
+its current, moves by at most 53 mV, its own flip included. Each
+binary line flipped 15, 14, 12 or 8 such dummies with its own units, so the charge that returned into
+the outputs grew with the line's dummies and reached the outputs during the row's window.
+
+Moving the 49 dummy gates to VSS (Binary dummies) leaves these nodes still. After it, the same probe
+at ss_cold gives 0.1256 LSB, the step from 8 to 15 is 0.51 LSB short at 1.5 ns and the step from 15
+to 16 0.08 LSB, and the function figures of the clean-clone CI run are in the README's results table.
+
+Attempts recorded on the way (ss_cold, function deck or probe, one run a change):
+
+- The driver's final pull-downs MNCP and MNCN widened from 5 um in 2 fingers to 10 and 16 um, on
+  copies of the array before the cure: the step from 8 to 15 was still 2.1 and 1.6 LSB short at 1.5
+  ns. Not kept.
+- MNCP and MNCN at 12 um in 6 fingers on the cured array gave 0.301 LSB, worse than the 0.126 LSB of
+  the unchanged driver; the cause was not traced. Not kept.
+
+Time step of the power deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the binary dummy gates at VSS the error record's largest bin moved to bin 1, and its level moved
+with the time-step settings by several dB. A reference run of the same deck with reltol 1e-4 and steps
+of 20 ps at most (a copy of the deck, not in the project) decided between them. ``signoff sim
+signoff/olistep.toml power --corner C -j 1`` or copies of its deck, on the array with the dummies at
+VSS and the gate tracks as they were before the reorder below, seven or eight runs at once; error
+record in dBc, largest at bin 1 in every run:
+
+======================================  =============  ========  ========  =========================
+settings (KLU, gear)                    tt             ss_cold   ff_hot    minutes a run
+======================================  =============  ========  ========  =========================
+reltol 1e-4, 20 ps at most (reference)  -50.56         -47.46    -53.43    25 to 28
+reltol 1e-3, trtol 40, 200 ps           stops at 34.3  -51.90    -53.06
+                                        ns, timestep
+                                        too small
+reltol 1e-3, trtol 30, 200 ps           -49.55         -47.17    -53.07
+reltol 1e-3, trtol 40, 100 ps           -52.13         -49.33    -52.82    7.2 to 7.4
+reltol 1e-3, trtol 20, 100 ps                          -46.44              8.3
+reltol 1e-4, trtol 40, 100 ps                          -47.70              14.2
+reltol 1e-3, trtol 40, 50 ps (kept)     -50.27         -47.54    -52.89    6.5 to 7.2
+======================================  =============  ========  ========  =========================
+
+The 200 ps rows come from earlier runs of the same array. The bound of 50 ps reads within 0.6 dB of
+the reference at every corner and costs no more time than 100 ps, which read 1.6 and 1.9 dB better
+than the reference at tt and ss_cold. The power deck and the dynamic bench's sine deck now bound the
+step at 50 ps. ``pa_mw`` moved by at most 0.1 mW between these settings.
+
+Gate-line coupling
+~~~~~~~~~~~~~~~~~~
+
+The reference run shows that the error record still missed after the dummies moved to VSS: -47.46 dBc
+at ss_cold against -50, -50.56 at tt and -53.43 at ff_hot, the largest bin at 1/32 at every corner.
+Bin 1 of this record is where the third harmonic of the tone at 11/32 folds (33 = 32 + 1), so the
+error is of odd order.
+
+A least-squares fit over the 32 sample periods of the ss_cold reference run (a few lines of NumPy over
+the error record, outside the project) set the error's area in each period against candidate terms,
+the bins 0 and 11 taken out of both. The code step times the number of lines that flip in it explains
+73 % of bin 1 and the most of the other bins; the step times its own size explains 72 %, and the step
+times the level squared (an output pole that moves with the output voltage) 74 % of bin 1 but less of
+the rest; the step times the number of binary lines that flip explains little. Read as a delay, the
+first term is a line that lands about 2.2 ps earlier for each other line that flips with it at ss_cold
+(1.6 ps at tt), the group shift that the edge deck also finds (Model dynamic error).
+
+``benches/probes/power_path.sp`` is the power deck with VBN, VBC, VDDAG and VDDAGK saved beside the
+output (``signoff sim benches/probes/probes.toml power_path --corner C -j 1``, 100 ps steps). At ss_cold
+VBN carries 12.4 and 8.0 uV in bins 10 and 12, which the tone at bin 11 mixes into bin 1 through the
+source's gm/I of 12.5 per volt: at most 21 uV there, against 279 uV in the error record's bin 1. VBC
+moves ten times more but reaches the current only through the source's output conductance.
+
+Copies of the power deck at ss_cold with 50 ps steps, each with one change made for diagnosis only (not
+in the project):
+
+================================================================  ==============  ===========
+change                                                            error record    SFDR (dBc)
+================================================================  ==============  ===========
+none                                                              -47.54 (bin 1)  47.46
+an NMOS load of 16 - n switch gates on each binary rail, so that  -47.58 (bin 1)  47.48
+the binary lines cross within 55 ps of THERM0
+1 uF on VDDAG and on VDDAGK                                       -47.68 (bin 1)  47.73
+1 uF on VBN and on VBC                                            -46.87 (bin 1)  46.59
+every extracted capacitor between two gate lines moved to VSS at  -60.11 (bin 1)  56.89
+both ends (703 capacitors)
+================================================================  ==============  ===========
+
+The skew of the lighter binary lines, the supplies of the drivers and the clock, and the bias lines
+are not the path. The coupling between the gate lines is: in the drawn array each gate line had 135 to
+269 fF of its 256 to 366 fF to other gate lines (SWP8, for one: 104 fF to SWP9, 68 fF to SWP5 and 35
+fF to SWP7 on the next bus). All SWP tracks of a row lay side by side, as did all SWN tracks and the
+buses in driver order, so a line's neighbours were lines of the same polarity and mostly of the
+neighbouring thermometer segments, which flip with it. A line that flips alone charges that
+capacitance; one that flips with its neighbours does not. The crossings probe with THERM0 stepping
+alone (a copy, ss_cold) shows it: THERM0 crossed 45 ps (rise) and 27 ps (fall) later than in the
+full-scale step, its rising gate 23 ps and its falling gate 101 ps later.
+
+Attempts, each drawn in a copy of ``layout/olistep_array.tcl`` and simulated on its extraction
+(``signoff sim`` of the power, settling and function benches, up to eight runs at once):
+
+1. A 0.2 um VSS line midway between each two gate tracks of every row (0.28 um from each) and between
+   each two buses (0.25 um). DRC, LVS and ``make rules`` passed. The coupling to other gate lines fell
+   to 12 to 29 fF a line, but each line's capacitance rose from a mean of 316 fF to 738 fF. At
+   ss_cold the full-scale step then settled in 2.17 ns (limit 2.0), ``vddag_dip`` read 9.70 mV (limit
+   8.4; 10.75 and 11.82 at tt and ff_hot), ``vbn_error`` 0.215 mV (limit 0.2), and the error record
+   -46.01 dBc at bin 10 (-50.80 at tt, -53.84 at ff_hot), with ``pa_mw`` up by 2.5 to 3.8 mW at every
+   corner. The wrong-way peak fell to 18 to 43 mV. Not kept.
+2. The rails reordered, with no metal added: in each row the i-th line put one rail on the i-th of the
+   lower ten tracks and the other on the i-th of the upper ten, the rail that goes low alternating by
+   pairs of lines (P P N N ... below, N N P P ... above), and the buses took the same alternation.
+   Each interior track then has one neighbour of its own polarity and one of the other, so that when
+   the lines beside it flip with it one coupling stops loading it and the other loads it twice. The
+   line totals stayed at 257 to 366 fF (mean 315 fF), with 113 to 135 fF to rails of the same polarity
+   and 113 to 123 fF to the other for the lines read away from the ends (THERM3, THERM7, THERM8,
+   THERM12, BIN0); SWP0 (111 and 12 fF), SWN0 (148 and 68) and SWP18 (68 and 138), at the ends of the
+   alternation, kept an uneven split. DRC and LVS passed, with the layout fault moved to the new
+   track. Figures:
+
+   =================================  =======  =======  =======
+   figure                             tt       ss_cold  ff_hot
+   =================================  =======  =======  =======
+   error record (dBc, at most -50)    -54.17   -51.31   -55.93
+   error bin                          10       1        1
+   SFDR, continuous (dBc)             53.36    50.68    55.15
+   pa_mw                              14.28    12.02    17.73
+   settling rise, fall (ns)           1.243    1.634    1.063
+                                      1.245    1.644    1.075
+   function code error (LSB)          0.136    1.450    0.101
+   cs_min (V)                         0.545    0.392    0.723
+   vddag_dip (mV)                     5.94     5.30     6.58
+   vbn_error (mV)                     0.082    0.108    0.077
+   model_dynamic (dB), tt             0.28
+   =================================  =======  =======  =======
+
+   The error record passed at every corner, but the function row failed at ss_cold. In a full-scale
+   step every line flips, so each track's neighbour of the other polarity now moves against it: the
+   step lands about 0.15 ns later and its overshoot (7 LSB at its deepest) falls into the row's window
+   in the last nanosecond of the period. The step from 254 to 0 was still 6.6 LSB over at 1.5 ns and
+   3.4 LSB at 1.75 ns after the code reached the switches, and code 0 read 1.55 LSB apart on its two
+   visits. The binary lines crossed within 50 ps of THERM0 again, at margins of -34 to -93 mV against
+   THERM0's worse step at -19 to -49 mV. Not kept.
+3. Half of the same reorder, each half alone, at ss_cold: with the rows alternated and the buses in
+   driver order, the error record read -49.22 dBc at bin 1 and the function row 0.930 LSB; with the
+   buses alternated and the rows grouped, -49.31 dBc and 0.506 LSB. Neither met the row. Not kept.
+
+The drawn array keeps its grouped tracks, and ``error_record`` stays in ``signoff/pending`` with its
+best figure, -47.5 dBc at ss_cold (met at tt and ff_hot).
+
+What the analysis leaves for the next release. The bench is not the limit: the reference run with
+20 ps steps gives the same -47.5 dBc, and moving the couplings to VSS gives -60 dBc on the same deck,
+so the error is in the drawn array. The coupling can be removed only by distance, shielding or a
+second layer, and each costs something that the attempts measured or that is larger:
+
+- Shields at the present track pitch double each line's load (attempt 1). Shields that keep the
+  present 0.76 um gaps need 19 more tracks a row, about 19 um on the 32 um row, so the array would
+  grow by about 60 %, its output and bias lines with it.
+- The alternation cancels the dependence on the flips (attempt 2) but loads every line in a
+  full-scale step; it would pass with drivers fast enough to land that step 0.15 ns sooner at
+  ss_cold. The driver path is already the open far-end crossing case, so a stronger final stage is
+  judged there first, on the driver-path block, with the drawn line.
+- One rail of each line on Metal4 over the gate tracks (the unit has no Metal4 there), so that tracks of the same
+  layer sit 2 um apart, cuts the lateral coupling without a shield; it needs a Metal3 landing under
+  each Metal4 track and was not drawn.
+
+The model carries the group shift from its edge deck, so the dynamic bench still holds the model
+against the transistors on the array as drawn.
 
 Model dynamic error
 -------------------

@@ -174,3 +174,64 @@ Q7      A clock buffer on the drivers' VDDAG would move its edge      minor     
         with recent data (about 20 ps at ss_cold by estimate), which            100 pF on VDDAGK. The settling bench prints the CK edge's    datasheet, Model
         the model leaves out.                                                   delay from CLK and its largest change over the steps.
 ======  ============================================================  ========  ===========================================================  ==========================================================
+
+Review of the fourth release
+----------------------------
+
+The fourth release was read as a whole, with a clean-clone CI run and runs of changed copies of the
+benches; a second reading took the new Dynamic linearity and Drawn core sections of the plan with the
+requirements, the netlists, the benches and the design notes. Cases R1 to R6 come from the first
+reading and S1 to S3 and M1 to M3 from the second. R3, R4, S3, M2 and M3 concern the header, the
+decoupling and the power-down entry, which the next release draws and extracts; they stay open here
+for that reason. The figures in the last column come from the runs named in the design notes.
+
+======  ============================================================  ========  ===========================================================  ==========================================================
+id      failing case                                                  severity  fix                                                          test or run that covers it
+======  ============================================================  ========  ===========================================================  ==========================================================
+R1      The continuous OUTP - OUTN of the power deck's 32-sample      serious   The power deck saves OUTP and OUTN and runs at every         ``power`` at every corner, row ``error_record``
+        sine gave 38.9 to 39.3 dBc of SFDR on the extracted array,              corner; ``olistep_measure/spectrum.py`` integrates its bins  (TT_ERR, SS_ERR and FF_ERR dBc; missed at ss_cold and
+        the largest spur at 13/32, while the held levels gave 54.1              exactly and prints the continuous and held SFDR and the      listed in ``signoff/pending``); ``tests/test_spectrum.py``;
+        dBc, and no row saw the continuous output.                              error record. The 49 binary dummy gates moved to VSS, so     ``dynamic`` at tt, row ``model_dynamic`` (DYN_DB dB)
+                                                                                each binary line carries only its own switch pairs, and the
+                                                                                13/32 spur went. The coupling between neighbouring gate
+                                                                                lines then leaves a third-order error at ss_cold; three
+                                                                                attempts on the drawn tracks are recorded. The model
+                                                                                carries a delay and a charge for each line and edge, and a
+                                                                                shift for lines that flip together, from a block run on the
+                                                                                real drivers.
+R2      The full-scale step's wrong-way peak (114 to 152 mV) and      serious   No row (S1). The settling bench prints both at every         ``settling`` at every corner (peak 61 to 122 mV, area 5.8
+        area had no row.                                                        corner; the cure of R1 cut the peak by about 20 % and the    to 9.3 pV s); design notes, Binary dummies
+                                                                                area by about 28 %.
+R3      Entering power-down from a running state takes VDDAG down     minor     Open: the next release draws the header and times the        none yet; ``R3_power_down_entry`` in ``signoff/pending``
+        through MDG alone, far slower than 150 ns, and no figure                entry on a block bench of the header and its loads.
+        states the entry time.
+R4      The 2.0 nF thin-oxide decoupling leaks 765 uA at ff_hot by    minor     Partly met: the power deck runs at every corner and prints   ``power`` at every corner (pa_mw); the decoupling's trade
+        the kit's model, and the datasheet gave no area and no                  the supply power there (datasheet). Open: the decoupling's   ``R4_decoupling`` pending
+        supply current away from tt.                                            choice and each block's area come with the drawn header.
+R5      The unit and load schematics were labelled symbols with no    minor     The unit schematic is drawn wired, as the other leaf cells   LVS of the array against the unit's netlist, which ``make
+        wires.                                                                  are. Open: the load schematic, with the drawn load.          netlists`` writes from the wired schematic;
+R6      The function row read 0.824 LSB at ss_cold on the extracted   serious   The probe ``benches/probes/function_path.sp`` named the      ``function`` at every corner (TT_FN, SS_FN and FF_FN LSB);
+        array against 0.215 on the schematic, and no figure named               path: the binary lines' steps settled late (3.76 LSB short   the probe at ss_cold, 0.8244 LSB before and 0.1256 after
+        the path.                                                               1.5 ns after the step), because each flip lifted the
+                                                                                common-source nodes of the line's dummies, which carry no
+                                                                                current, by 0.2 V, and their charge returned into the
+                                                                                outputs; VBN, VBC and VDDAG moved too little. The binary
+                                                                                dummy gates at VSS leave those nodes still.
+S1      Glitch rows on the full-scale step would measure the          serious   No row on the glitch, which stays printed. Power-deck runs   ``power`` at every corner; design notes, Baseline and
+        harmless part: every line carried 16 switch pairs, so the               on the drawn array with the dummies switched and at VSS      Binary dummies; ``dynamic`` (model 40.02 dBc at 13/32 with
+        feedthrough followed the number of lines that flip, which               confirmed the mechanism: error record -38.8 to -39.1 dBc at  the dummies switched)
+        gives the 13/32 spur.                                                   13/32 before, and the 13/32 spur gone after.
+S2      A 48 dBc row on the 32-sample record cannot tell dynamic      serious   The error record (output less the fitted first-order         ``tests/test_spectrum.py`` (ceiling within 0.3 dB, planted
+        error from quantization, and a coarse grid aliases the                  settled waveform of the same codes) is judged at every       -45 dBc spur read in both, window, garbled and short
+        glitches into the band.                                                 corner, bins integrated exactly, DC excluded; the model's    tables fail); ``power`` at every corner, ``start_ma``
+                                                                                SFDR is held within 3 dB of the transistors'; the power      8.9 to 10.6 mA at ff_hot and below
+                                                                                deck's free operating point is checked at ff_hot.
+S3      Drawn, the header's fingers would make every bench that       serious   Open: the next release times one settling run with the       none yet; ``S3_header_run_time`` pending
+        holds olistep_source two to three times longer.                         extracted header before its layout key goes in.
+M1      A raised low level of the switch gates would move the         minor     The cure keeps the gates' low level at VSS, so the sense     ``benches/probes/settling_crossings.sp`` at every corner
+        make-before-break sense earlier and lower the crossing.                 is unchanged; the crossings probe gives the binary lines'    (design notes, Binary dummies)
+                                                                                skew and margins after the cure.
+M2      Power-down entry through MDG takes 2 to 4 us by estimate.     minor     Open: a block bench of the header, with the drawn header.    none yet; ``M2_entry_time`` pending
+M3      The decoupling alternatives are not plain area trades.        minor     Open: weighed with the drawn header, against vddag_dip and   none yet; ``M3_decoupling_choice`` pending
+                                                                                settling at ss_cold.
+======  ============================================================  ========  ===========================================================  ==========================================================
