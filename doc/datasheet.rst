@@ -16,7 +16,9 @@ Features
 - differential full-scale swing of 400 mV (200 mV on each side) into 50 ohm on chip beside 50 ohm
   termination
 - INL below 0.28 LSB and DNL below 0.27 LSB (differential) over corners and mismatch samples
-- settling to 0.5 LSB within 1.3 ns of the retiming edge at every corner
+- settling to 0.5 LSB within 1.4 ns of the retiming edge at every corner
+- SFDR of the continuous output 47.5 to 53.0 dBc for a tone near one third of the sample rate, with
+  the held levels at the 54.1 dBc ceiling of the 32-sample record (transistors, extracted array)
 - power-down with the reference on or off, 4.2 uA at 105 C; wake-up within 51 ns
 - a real-number SystemVerilog model for chip simulation, with parameters taken from the transistor benches
 
@@ -81,7 +83,7 @@ Corner crossings).
 Electrical characteristics
 --------------------------
 
-Every figure in the tables comes from one clean-clone CI run (``bash .ci/run`` at commit 9e1a20b, which
+Every figure in the tables comes from one clean-clone CI run (``bash .ci/run`` at commit a17202e, which
 runs ``signoff run signoff/olistep.toml`` whole) on 2026-12-25. Min and max are taken over the corners and the fixed-seed
 mismatch samples that each row runs, and typ is the tt figure (the mean of its samples where there are
 several). A source of "schematic, extracted array" means that the
@@ -90,25 +92,43 @@ with junction areas and estimated wire loads; "model" marks a figure of the real
 
 .. include:: characteristics.rst
 
-The figures below have no limit yet. Each full-scale step first moves OUTP - OUTN against the step
-for about 0.1 ns (the output glitch). Its peak is the largest excursion beyond the level before the
-step, and its area the integral of that excursion from the retiming edge until the output crosses
-back. The glitch comes from the rising switch gates' charge through the switches' gate-drain
-overlap (design notes, Output glitch). The internal rail VDDAG is also listed, at wake-up and in
-power-down.
+The figures below have no limit of their own. Each full-scale step first moves OUTP - OUTN against
+the step for about 0.1 ns (the output glitch). Its peak is the largest excursion beyond the level
+before the step, and its area the integral of that excursion from the retiming edge until the output
+crosses back. The glitch comes from the rising switch gates' charge through the switches' gate-drain
+overlap (design notes, Output glitch); most of it follows the code change and makes no spur. The
+internal rail VDDAG is also listed, at wake-up and in power-down, and the power bench's supply power,
+spectrum and error record at every corner (its power row judges tt).
 
 .. include:: bench_figures.rst
 
-The model's INL agrees with the transistors' within 1.4e-5 LSB at worst over five tt samples of the
+Dynamic linearity. The power bench plays a 32-sample sine with 11 cycles (137.5 MHz at 400 MS/s) and
+judges the continuous OUTP - OUTN over one period, its first-zone bins integrated exactly. Its SFDR is
+50.1 dBc at tt, 47.5 dBc at ss_cold and 53.0 dBc at ff_hot, and that of the held levels 54.1 to 54.2
+dBc, the record's own ceiling. The dynamic error, the largest first-zone bin of the output less the
+fitted first-order-settled waveform of the same codes, is -50.3, -47.5 and -52.9 dBc; the project's
+bound of -50 dBc is missed at ss_cold, at the folded third harmonic, which the coupling between
+neighbouring switch-gate lines of the drawn array sets (design notes, Gate-line coupling). On the same
+record the model gives 51.9 dBc against the transistors' 50.1 dBc at tt (1.74 dB apart, 3 dB
+allowed). The plot below sets the two spectra side by side (CI run of a17202e, transistors with the
+extracted array, and model).
+
+.. image:: plots/dynamic_spectrum.png
+   :width: 80%
+
+The model's INL agrees with the transistors' within 1.2e-5 LSB at worst over five tt samples of the
 CI run, against 0.15 LSB allowed. The model takes its cell currents from a block run of the bias,
 the extracted array and the loads with the switch gates set by the bench, and the transistor side
 is the whole olistep_steer with its drivers and header at the same seed. Against the full 256-code
 DC sweep of each sample the third release agreed within 0.00036 LSB (``make model-agreement``, run
-outside CI because each sample takes about 33 minutes). Its SFDR for a tone near one third of the
-sample rate is 67.4 dBc without mismatch and 67.3 to 67.4 dBc over the five tt samples of the CI run
-(model). The model holds no clock timing that moves with the data. The clock buffer has its own
-gated rail and decoupling for this reason, and the settling bench sees the CK edge move by at most
-2.7 ps over a full-scale step (schematic, ss_cold). The spectrum below is the sample with the lowest SFDR.
+outside CI because each sample takes about 33 minutes). Each switched line lands with its own delay
+and moves its own edge charge onto each output, with a shift for lines that flip together, all taken
+from an edge deck of olistep_steer on its own drivers in the same run. On the 4096-sample record near
+one third of the sample rate the model's continuous output gives 56.5 dBc without mismatch and 53.9 to
+57.2 dBc over the five tt samples of the CI run, and its held samples 67.4 dBc (model). The model
+holds no clock timing that moves with the data. The clock buffer has its own gated rail and
+decoupling for this reason, and the settling bench sees the CK edge move by at most 2.0 ps over a
+full-scale step (schematic, ss_cold). The spectrum below is the sample with the lowest SFDR.
 
 .. image:: plots/inl_dnl.png
    :width: 80%
@@ -182,5 +202,6 @@ Model. ``model/olistep_model.sv`` is a real-number model of the whole DAC for ch
 Icarus or Verilator, with the same ports as the IP less the supplies and IREF, and OUTP and OUTN as
 real voltages. It runs the decoder RTL itself and reads a parameter file (``+olistep_params=FILE``)
 that the model bench writes at a corner and sample: each switched cell's current on either side, each
-side's load and unit output conductance, the settling time constant and the wake-up delay. The
-equations and the parameters are listed in the design notes (Model).
+side's load and unit output conductance, the settling time constant, the wake-up delay, and each
+line's delay and edge charge with the shift of lines that flip together. The equations and the
+parameters are listed in the design notes (Model, Model dynamic error).

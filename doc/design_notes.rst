@@ -1109,10 +1109,10 @@ Open items
 - Review cases R3, R4, R5 (the load schematic), S3, M2 and M3, which concern the load and the header
   and come with their drawing (``signoff/pending``).
 - The output glitch stays a printed figure with no row (review case S1).
-- Sign-off budget: the clean-clone CI run of 9e1a20b took 93.1 core-minutes and the one of fe18fd1
-  123.2, with the function runs at 5.5 to 6.0 and 7.1 to 7.8 minutes (README, time table). The third
-  release's run took 197.9 on a slower machine. The model bench's static path added about 50 s a run,
-  and the function deck's start at code 0 took 6 to 11 % off its runs (Function bench run time).
+- Sign-off budget: the clean-clone CI run of a17202e took 148.6 core-minutes, its longest run (the
+  dynamic bench) 8.8 minutes (README, time table). The run of 9e1a20b took 93.1 and the one of fe18fd1
+  123.2 for less work; the third release's run took 197.9 on a slower machine, at whose ratio this
+  run would come to about 236, inside the ceiling of 240 but over the target of 200.
 
 Dynamic linearity
 -----------------
@@ -1208,9 +1208,8 @@ The cure (79ee35c) keeps the 49 binary dummies (the 48 ring dummies marked P0 to
 as output dummies: their drains stay on OUTP and OUTN, so both outputs still carry 304 switch drains,
 while SWP, SWN, VBN and VBC of each sit at VSS. Each binary line now drives only its own 1, 2, 4 or 8
 switch pairs, against 16 before, so its gate feedthrough follows its weight. The gates sit at VSS and
-not at VDDA: a dummy switch held on at VDDA would put a second path on its output, and in power-down
-a VDDA gate beside switches whose gates fall to VSS is a leakage path that the row's budget does not
-hold. ``scripts/make_segment_map.py``, ``scripts/make_array.py`` and ``layout/olistep_array.tcl``
+not at VDDA, which would add a path for power-down leakage (architecture, Dynamic linearity).
+``scripts/make_segment_map.py``, ``scripts/make_array.py`` and ``layout/olistep_array.tcl``
 follow it, and each row keeps its binary track, so the drawn wire of every line is unchanged. On the
 cured array ``make rules`` finds no violation, ``make vss-drop`` gives segment means within 0.061 mV
 (limit 0.15) and unit sources within 0.73 mV (limit 5), and ``signoff run signoff/olistep_array.toml``
@@ -1236,11 +1235,11 @@ vddag_dip (mV, at most 8.4)     5.18, 4.91          4.67, 4.42          5.72, 5.
 CK shift (ps)                   (not kept), 1.20    2.7, 2.04           (not kept), 0.86
 ==============================  ==================  ==================  ==================
 
-The wrong-way peak fell by about 20 % and its area by about 28 %: a full-scale step now switches 255
-pairs of 304, and the 49 dummies' share of the rising gates' overlap charge is gone (Output glitch).
-The VDDAG dip fell by 0.25 to 0.30 mV with 49 fewer gate pairs to charge, and the VBN error by 0.03 to
-0.035 mV. The full-scale step settles 0.07 to 0.10 ns later; the cause was not traced, and every corner
-keeps more than 0.6 ns of the 2.0 ns.
+The clean-clone CI run of a17202e gave the same figures after the cure. The wrong-way peak fell by about
+20 % and its area by about 28 %: a full-scale step now switches 255 pairs of 304, and the 49 dummies'
+share of the rising gates' overlap charge is gone (Output glitch). The VDDAG dip fell by 0.25 to 0.30 mV
+with 49 fewer gate pairs to charge, and the VBN error by 0.028 to 0.035 mV. The full-scale step settles
+0.07 to 0.10 ns later; the cause was not traced, and every corner keeps more than 0.6 ns of the 2.0 ns.
 
 Skew and load of the lighter lines. ``benches/probes/settling_crossings.sp`` repeats the settling deck's
 full-scale steps and gives, for THERM0 and BIN0 to BIN3, the time at which SWP and SWN cross from the
@@ -1266,16 +1265,15 @@ BIN3          -13 and +11, -42 and -25      -18 and +10, -63 and -42      -9 and
               -57.0, -40.4                  -30.9, -21.1                  -78.2, -56.4
 ============  ============================  ============================  ============================
 
-The lighter lines now cross 17 to 261 ps before the thermometer lines, BIN0 and BIN1 most, against
-at most 51 ps before the cure. Their drivers are unchanged and now drive 1 to 8 switch pairs and the
-drawn line (285 to 381 fF) instead of 16 pairs, so every binary line crosses higher than before: the
-margins rose by 10 to 42 mV, and no binary line sits lower than THERM0's worse step at any corner.
-THERM0's own margin on the fall step fell by 12 to 16 mV, and on the rise step it moved by less than
-1 mV. The skew is a delay
-that the model carries for each line (Model dynamic error), and the error record below includes it.
-The driver's make-before-break margins themselves are the far-end case (Driver path), which this
-change does not move: the low level of the gates is unchanged, so the sense inverter (review case M1)
-was not judged again.
+The lighter lines now cross 17 to 261 ps before the thermometer lines, BIN0 and BIN1 most, against at
+most 51 ps before the cure. Their drivers are unchanged and now drive 1 to 8 switch pairs and the drawn
+line (285 to 381 fF) instead of 16 pairs, so every binary line crosses higher than before: the margins
+rose by 10 to 42 mV, and no binary line sits lower than THERM0's worse step at any corner. THERM0's own
+margin on the fall step fell by 12 to 16 mV, and on the rise step it moved by less than 1 mV. The skew
+is a delay that the model carries for each line (Model dynamic error), and the error record below
+includes it. The driver's make-before-break margins themselves are the far-end case (Driver path), which
+this change does not move: the low level of the gates is unchanged, so the sense inverter (review case
+M1) was not judged again.
 
 Function row on the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1308,11 +1306,11 @@ VBN, VBC and VDDAG therefore do not carry the error from code to code. A copy of
 saves the common-source node of the ring dummy in the top left corner (P0, on BIN0's lines) and of a
 THERM0 unit (same run conditions, not in the project) names the path. The dummy carries no current, so
 its common-source node rests at 0.87 V, where its on switch leaves it, and every flip of BIN0 lifts it
-to 1.086 V through its switches' gate overlap. It returns only through its switches into the
-outputs, and is still 2 to 4 mV above its rest in the row's window. The THERM0 unit's node, held by
-its current, moves by at most 53 mV, its own flip included. Each
-binary line flipped 15, 14, 12 or 8 such dummies with its own units, so the charge that returned into
-the outputs grew with the line's dummies and reached the outputs during the row's window.
+to 1.086 V through its switches' gate overlap. It returns only through its switches into the outputs,
+and is still 2 to 4 mV above its rest in the row's window. The THERM0 unit's node, held by its current,
+moves by at most 53 mV, its own flip included. Each binary line flipped 15, 14, 12 or 8 such dummies
+with its own units, so the charge that returned into the outputs grew with the line's dummies and
+reached the outputs during the row's window.
 
 Moving the 49 dummy gates to VSS (Binary dummies) leaves these nodes still. After it, the same probe
 at ss_cold gives 0.1256 LSB, the step from 8 to 15 is 0.51 LSB short at 1.5 ns and the step from 15
@@ -1333,7 +1331,7 @@ With the binary dummy gates at VSS the error record's largest bin moved to bin 1
 with the time-step settings by several dB. A reference run of the same deck with reltol 1e-4 and steps
 of 20 ps at most (a copy of the deck, not in the project) decided between them. ``signoff sim
 signoff/olistep.toml power --corner C -j 1`` or copies of its deck, on the array with the dummies at
-VSS and the gate tracks as they were before the reorder below, seven or eight runs at once; error
+VSS and the gate tracks grouped as drawn, seven or eight runs at once; error
 record in dBc, largest at bin 1 in every run:
 
 ======================================  =============  ========  ========  =========================
@@ -1452,12 +1450,15 @@ Attempts, each drawn in a copy of ``layout/olistep_array.tcl`` and simulated on 
    buses alternated and the rows grouped, -49.31 dBc and 0.506 LSB. Neither met the row. Not kept.
 
 The drawn array keeps its grouped tracks, and ``error_record`` stays in ``signoff/pending`` with its
-best figure, -47.5 dBc at ss_cold (met at tt and ff_hot).
+best figure, -47.5 dBc at ss_cold (met at tt and ff_hot). The clean-clone CI run of a17202e gives
+-50.27, -47.54 and -52.89 dBc at tt, ss_cold and ff_hot, all at bin 1, with continuous SFDR of 50.12,
+47.46 and 52.98 dBc and held SFDR of 54.14, 54.19 and 54.13 dBc.
 
 What the analysis leaves for the next release. The bench is not the limit: the reference run with
 20 ps steps gives the same -47.5 dBc, and moving the couplings to VSS gives -60 dBc on the same deck,
-so the error is in the drawn array. The coupling can be removed only by distance, shielding or a
-second layer, and each costs something that the attempts measured or that is larger:
+so the error is in the drawn array. The coupling can be cut by distance, shielding or a second
+layer, or cancelled as in attempt 2, and each costs something that the attempts measured or that is
+larger:
 
 - Shields at the present track pitch double each line's load (attempt 1). Shields that keep the
   present 0.76 um gaps need 19 more tracks a row, about 19 um on the 32 um row, so the array would
@@ -1466,9 +1467,9 @@ second layer, and each costs something that the attempts measured or that is lar
   full-scale step; it would pass with drivers fast enough to land that step 0.15 ns sooner at
   ss_cold. The driver path is already the open far-end crossing case, so a stronger final stage is
   judged there first, on the driver-path block, with the drawn line.
-- One rail of each line on Metal4 over the gate tracks (the unit has no Metal4 there), so that tracks of the same
-  layer sit 2 um apart, cuts the lateral coupling without a shield; it needs a Metal3 landing under
-  each Metal4 track and was not drawn.
+- One rail of each line on Metal4 over the gate tracks (the unit has no Metal4 there), so that
+  tracks of the same layer sit 2 um apart, cuts the lateral coupling without a shield; it needs a
+  Metal3 landing under each Metal4 track and was not drawn.
 
 The model carries the group shift from its edge deck, so the dynamic bench still holds the model
 against the transistors on the array as drawn.
@@ -1602,7 +1603,10 @@ model, nominal: whole run (minutes)                  5.2               7.0      
 ===================================================  ================  ==============  =================
 
 The first column's transistor record used the power deck's own 200 ps bound on the time step, the
-other two 100 ps (failures below). The model bench's 5 samples were not run with the edge deck.
+other two 100 ps (failures below). The model bench's 5 samples were not run with the edge deck. In
+the clean-clone CI run of a17202e, with 50 ps steps, the dynamic bench gave 50.12 dBc for the
+transistors and 51.86 dBc for the model (1.74 dB apart), and the model bench 56.51 dBc on the nominal
+4096-sample record and 53.86 to 57.18 dBc over its five samples, each with its own edge deck.
 
 Edge parameters of the nominal model run (``tau_s`` from the step deck, 141 ps switched and 157 ps at
 VSS; delay in ps and charge on OUTP and OUTN in pV s):
@@ -1649,8 +1653,8 @@ Design failures met:
 - With the dummies at VSS, the power deck's settings (200 ps bound) stop with a timestep too small at
   34.3 ns at tt, in the power bench (``signoff sim ... power --corner tt``) as in the dynamic bench's
   copy. A bound of 100 ps passes in 8.0 minutes alone (50.30 dBc, spur 9) and trtol 20 in 9.9 minutes
-  (49.74 dBc, spur 1). The dynamic bench's sine deck keeps 100 ps. The power deck itself is left as
-  it is here.
+  (49.74 dBc, spur 1). The dynamic bench's sine deck took 100 ps; both decks now bound the step at
+  50 ps (Time step of the power deck).
 - With the dummies at VSS, the model built from single-line edges gives 53.46 dBc against the
   transistors' 50.30 dBc, 3.16 dB apart, and misses ``model_dynamic``. Its edge charges are nearly in
   proportion to weight, so it sits at the record's ceiling. The transistors' error is not a start-up
@@ -1668,5 +1672,6 @@ Open points:
 - The model bench's ``tau_s`` comes from the full-scale settling time, which counts from the driver
   input's edge, so a full-scale step of the model, which starts a line delay after that edge, now
   settles about 0.4 ns later than the transistors' step.
-- The dynamic bench took 9.7 minutes alone. A clean-clone CI run with eight runs at once will give its
-  share of the 15 minutes; the edge deck's spacing of 2 ns is where to cut first.
+- The dynamic bench took 9.7 minutes alone, and 8.8 minutes in the clean-clone CI run of a17202e with
+  eight runs at once (sine deck 6.7, edge deck 1.9), of the 15 allowed; the edge deck's spacing of
+  2 ns is where to cut first if it grows.

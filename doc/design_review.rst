@@ -189,9 +189,9 @@ for that reason. The figures in the last column come from the runs named in the 
 id      failing case                                                  severity  fix                                                          test or run that covers it
 ======  ============================================================  ========  ===========================================================  ==========================================================
 R1      The continuous OUTP - OUTN of the power deck's 32-sample      serious   The power deck saves OUTP and OUTN and runs at every         ``power`` at every corner, row ``error_record``
-        sine gave 38.9 to 39.3 dBc of SFDR on the extracted array,              corner; ``olistep_measure/spectrum.py`` integrates its bins  (TT_ERR, SS_ERR and FF_ERR dBc; missed at ss_cold and
+        sine gave 38.9 to 39.3 dBc of SFDR on the extracted array,              corner; ``olistep_measure/spectrum.py`` integrates its bins  (-50.27, -47.54 and -52.89 dBc; missed at ss_cold and
         the largest spur at 13/32, while the held levels gave 54.1              exactly and prints the continuous and held SFDR and the      listed in ``signoff/pending``); ``tests/test_spectrum.py``;
-        dBc, and no row saw the continuous output.                              error record. The 49 binary dummy gates moved to VSS, so     ``dynamic`` at tt, row ``model_dynamic`` (DYN_DB dB)
+        dBc, and no row saw the continuous output.                              error record. The 49 binary dummy gates moved to VSS, so     ``dynamic`` at tt, row ``model_dynamic`` (1.74 dB)  
                                                                                 each binary line carries only its own switch pairs, and the
                                                                                 13/32 spur went. The coupling between neighbouring gate
                                                                                 lines then leaves a third-order error at ss_cold; three
@@ -210,7 +210,7 @@ R4      The 2.0 nF thin-oxide decoupling leaks 765 uA at ff_hot by    minor     
         supply current away from tt.                                            choice and each block's area come with the drawn header.
 R5      The unit and load schematics were labelled symbols with no    minor     The unit schematic is drawn wired, as the other leaf cells   LVS of the array against the unit's netlist, which ``make
         wires.                                                                  are. Open: the load schematic, with the drawn load.          netlists`` writes from the wired schematic;
-R6      The function row read 0.824 LSB at ss_cold on the extracted   serious   The probe ``benches/probes/function_path.sp`` named the      ``function`` at every corner (TT_FN, SS_FN and FF_FN LSB);
+R6      The function row read 0.824 LSB at ss_cold on the extracted   serious   The probe ``benches/probes/function_path.sp`` named the      ``function`` at every corner (0.143, 0.126 and 0.104 LSB);
         array against 0.215 on the schematic, and no figure named               path: the binary lines' steps settled late (3.76 LSB short   the probe at ss_cold, 0.8244 LSB before and 0.1256 after
         the path.                                                               1.5 ns after the step), because each flip lifted the
                                                                                 common-source nodes of the line's dummies, which carry no
@@ -224,7 +224,7 @@ S1      Glitch rows on the full-scale step would measure the          serious   
 S2      A 48 dBc row on the 32-sample record cannot tell dynamic      serious   The error record (output less the fitted first-order         ``tests/test_spectrum.py`` (ceiling within 0.3 dB, planted
         error from quantization, and a coarse grid aliases the                  settled waveform of the same codes) is judged at every       -45 dBc spur read in both, window, garbled and short
         glitches into the band.                                                 corner, bins integrated exactly, DC excluded; the model's    tables fail); ``power`` at every corner, ``start_ma``
-                                                                                SFDR is held within 3 dB of the transistors'; the power      8.9 to 10.6 mA at ff_hot and below
+                                                                                SFDR is held within 3 dB of the transistors'; the power      8.9 to 10.6 mA at the three corners
                                                                                 deck's free operating point is checked at ff_hot.
 S3      Drawn, the header's fingers would make every bench that       serious   Open: the next release times one settling run with the       none yet; ``S3_header_run_time`` pending
         holds olistep_source two to three times longer.                         extracted header before its layout key goes in.

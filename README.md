@@ -81,82 +81,91 @@ the whole DAC at tt.
 The array figures come from its extraction (capacitance only); the other leaf cells are schematics
 with junction areas and estimated wire loads. Figures marked model come from the real-number model,
 and the decoder's timing from its routed layout, extracted by the flow. Every figure below comes from a
-clean-clone run of `bash .ci/run` at commit 9e1a20b (empty HOME, 8 cores, eight runs at once) on 2026-12-25, except where
-the run column names another.
+clean-clone run of `bash .ci/run` at commit a17202e (empty HOME, 8 cores, eight runs at once) on
+2026-12-25.
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| function_tt, function, code error (function) | at most 1.0 LSB | 0.280 LSB | 0.824 LSB | 0.174 LSB | CI | met |
-| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.2 mV | 402.2 mV | 399.5 mV | CI | met |
-| inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.10 to 0.22 | 0.12 to 0.27 | 0.09 to 0.18 | CI | met |
+| function_tt, function, code error (function) | at most 1.0 LSB | 0.143 LSB | 0.126 LSB | 0.104 LSB | CI | met |
+| full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.4 mV | 402.8 mV | 399.6 mV | CI | met |
+| inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.10 to 0.23 | 0.12 to 0.27 | 0.08 to 0.18 | CI | met |
 | inl_single_ended (linearity) | at most 0.75 LSB | 0.12 to 0.25 | 0.13 to 0.30 | 0.11 to 0.20 | CI | met |
-| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.08 to 0.20 | CI | met |
-| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.08 to 0.20 | CI | met |
-| rout_outp, rout_outn (rout) | at least 20 kohm | 55.1 kohm | 67.5 kohm | 47.7 kohm | CI | met |
-| array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 48.6 kohm | CI | met |
-| settling_rise / settling_fall (settling) | at most 2.0 ns | 0.97 / 0.97 ns | 1.29 / 1.29 ns | 0.82 / 0.80 ns | CI | met |
-| vbn_error, project row (settling) | at most 0.2 mV | 0.132 mV | 0.161 mV | 0.134 mV | CI | met |
-| cs_min, project row (settling) | at least 0.30 V | 0.558 V | 0.403 V | 0.733 V | CI | met |
-| vddag_dip, project row (settling) | at most 8.4 mV | 5.18 mV | 4.67 mV | 5.72 mV | CI | met |
-| wake (wake) | at most 100 ns | 41.5 ns | 50.7 ns | 42.1 ns | CI | met |
+| dnl (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.06 to 0.17 | CI | met |
+| dnl_single_ended (linearity) | at most 0.5 LSB | 0.08 to 0.21 | 0.10 to 0.26 | 0.06 to 0.17 | CI | met |
+| rout_outp, rout_outn (rout) | at least 20 kohm | 55.2 kohm | 67.5 kohm | 48.2 kohm | CI | met |
+| array_rout (array alone, signoff/olistep_array.toml) | at least 20 kohm | 55.8 kohm | 66.4 kohm | 49.1 kohm | CI | met |
+| settling_rise / settling_fall (settling) | at most 2.0 ns | 1.04 / 1.03 ns | 1.39 / 1.39 ns | 0.90 / 0.90 ns | CI | met |
+| vbn_error, project row (settling) | at most 0.2 mV | 0.104 mV | 0.131 mV | 0.099 mV | CI | met |
+| cs_min, project row (settling) | at least 0.30 V | 0.553 V | 0.397 V | 0.728 V | CI | met |
+| vddag_dip, project row (settling) | at most 8.4 mV | 4.91 mV | 4.42 mV | 5.42 mV | CI | met |
+| wake (wake) | at most 100 ns | 40.7 ns | 50.0 ns | 41.2 ns | CI | met |
 | pd_current (pd_current) | at most 5 uA | | | 4.19 uA (4.20 with the reference on, V(VDDAG) 0.26 mV) | CI | met |
-| power (power) | at most 24 mW | 13.91 mW | | | CI | met |
+| power (power; the row judges tt) | at most 24 mW | 13.80 mW | 11.66 mW, printed | 17.13 mW, printed | CI | met |
+| error_record, project row (power) | at most -50 dBc | -50.27 dBc (bin 1) | -47.54 dBc (bin 1) | -52.89 dBc (bin 1) | CI | missed at ss_cold, in `signoff/pending` |
+| transistor SFDR, continuous and held (power), no row | | 50.12, 54.14 dBc | 47.46, 54.19 dBc | 52.98, 54.13 dBc | CI | printed |
 | unit_sigma, project row (unit_mismatch, 3 draws of 300 units) | at most 1.9 % | 1.31 to 1.53 % | 1.57 to 1.83 % | 1.05 to 1.23 % | CI | met |
-| sfdr, stretch (model, tone near fs/3, continuous output) | at least 48 dBc | 56.5 dBc (nominal run; 67.4 from the held samples) | | | `signoff sim` at 373657d, model | met |
-| model_dynamic, project row (dynamic) | at most 3 dB | 1.56 dB (model 51.86, transistors 50.30 dBc) | | | `signoff sim` at 373657d, model against schematic cells and extracted array | met |
+| sfdr, stretch (model, tone near fs/3, 4096 samples, continuous output) | at least 48 dBc | 56.5 dBc (nominal run; 67.4 from the held samples; 53.9 to 57.2 over the five samples) | | | CI, model | met |
+| model_dynamic, project row (dynamic) | at most 3 dB | 1.74 dB (model 51.86, transistors 50.12 dBc) | | | CI, model against schematic cells and extracted array | met |
 | model_dnl, project row (model_alone) | at most 0.5 LSB | 7.7e-7 LSB | | | CI, model | met |
-| model_agreement (model bench, 5 samples) | at most 0.15 LSB | 1.27e-5 to 1.39e-5 LSB | | | CI, model against schematic cells and extracted array | met |
-| decoder_bench, decoder_reset (logic) | 0 failures, 0 unknowns | 0, 0 (3237 output and 1574 level checks) | | | CI, model | met |
+| model_agreement (model bench, 5 samples) | at most 0.15 LSB | 1.04e-5 to 1.18e-5 LSB | | | CI, model against schematic cells and extracted array | met |
+| decoder_bench, decoder_reset (logic) | 0 failures, 0 unknowns | 0, 0 | | | CI, model | met |
 | decoder_setup_slow / _fast (flow) | at least 0 ns | 0.124 / 0.370 ns | | | CI, routed | met |
 | decoder_hold_slow / _fast (flow) | at least 0 ns | 0.284 / 0.103 ns | | | CI, routed | met |
 | decoder_routing (flow) | 0 | 0 violations | | | CI, routed | met |
 
-The settling bench also prints figures that no row limits yet: the output glitch (the wrong-way peak of
-OUTP - OUTN at each full-scale step, 114 to 121 mV at tt, 80 to 85 mV at ss_cold and 144 to 152 mV at
-ff_hot, with 8.5 to 12.7 pV s of area) and the CK edge's shift over the steps (at most 2.7 ps). The
-datasheet lists them. The drawn array passes DRC and LVS (`signoff run signoff/olistep_array.toml`
-ended SIGNOFF PASS), its VSS segment means agree within 0.061 mV (`make vss-drop`, limit 0.15 mV), and
-the project's own rule script finds no LU.b or wide-line spacing violation (`make rules`). `signoff run
-signoff/olistep.toml` ends SIGNOFF PASS. `signoff/pending` holds only the project's own open review
-case on the drawn line (the make-before-break crossing at the far end of a switch-gate line, judged on
-the driver-path block bench, and its miss at the crossings of the ranges). The datasheet is
+The power deck's sine (32 samples, 11 cycles, near fs/3) is judged on the continuous OUTP - OUTN over
+one whole period. The held levels sit at the record's ceiling of 54.1 dBc at every corner. The error
+record (the output less the fitted first-order-settled waveform of the same codes) misses -50 dBc at
+ss_cold by 2.5 dB at the folded third harmonic, which comes from the coupling between neighbouring
+switch-gate lines of the drawn array; a reference run with finer time steps gives the same figure,
+and three recorded layout attempts each broke another row or missed it (design notes, Gate-line
+coupling). The settling bench also prints figures that no row limits: the output glitch (the
+wrong-way peak of OUTP - OUTN at each full-scale step, 89 to 96 mV at tt, 61 to 65 mV at ss_cold and
+113 to 122 mV at ff_hot, with 5.8 to 9.3 pV s of area) and the CK edge's shift over the steps (at
+most 2.0 ps). The datasheet lists them. The drawn array passes DRC and LVS (`signoff run
+signoff/olistep_array.toml` ended SIGNOFF PASS), its VSS segment means agree within 0.061 mV (`make
+vss-drop`, limit 0.15 mV), and the project's own rule script finds no LU.b or wide-line spacing
+violation (`make rules`). `signoff run signoff/olistep.toml` ends SIGNOFF OPEN: all that failed is
+on the pending list, so the DAC is not signed off. `signoff/pending` holds the error record at
+ss_cold, the project's own open review case on the drawn line (the make-before-break crossing at the
+far end of a switch-gate line, judged on the driver-path block bench, and its miss at the crossings
+of the ranges), and the review cases that come with the drawn load and header. The datasheet is
 `doc/datasheet.rst`; its curves and tables are drawn from the CI run by
 `scripts/make_datasheet_plots.py`.
 
 ### Time of the sign-off runs
 
 From the same clean-clone CI run, eight runs at once on 8 cores (`scripts/ci_times.py`, printed by
-`.ci/run`); CI took 16 minutes in all, the decoder's flow included.
+`.ci/run`); CI took 27 minutes in all, the decoder's flow included.
 
 | bench | corner | runs | minutes a run (mean, longest) | core-minutes |
 |---|---|---|---|---|
-| function | tt, ss_cold, ff_hot | 3 | 5.7, 6.0 | 17.2 |
-| linearity | tt | 10 | 1.0, 1.0 | 9.6 |
-| linearity | ss_cold | 10 | 0.9, 1.0 | 9.0 |
-| linearity | ff_hot | 10 | 0.8, 0.9 | 8.3 |
-| model (5 samples and the nominal run) | tt | 6 | 3.0, 3.3 | 17.9 |
-| wake | tt, ss_cold, ff_hot | 3 | 4.3, 4.4 | 12.9 |
-| power | tt | 1 | 5.7 | 5.7 |
-| pd_current | ff_hot | 1 | 3.7 | 3.7 |
-| settling | tt, ss_cold, ff_hot | 3 | 1.6, 1.6 | 4.7 |
-| rout | tt, ss_cold, ff_hot | 3 | 0.5, 0.6 | 1.4 |
+| model (5 samples and the nominal run, each with its edge deck) | tt | 6 | 6.0, 6.2 | 35.9 |
+| linearity | tt | 10 | 1.1, 1.2 | 11.3 |
+| linearity | ss_cold | 10 | 1.0, 1.1 | 10.5 |
+| linearity | ff_hot | 10 | 1.0, 1.1 | 10.4 |
+| function | tt, ss_cold, ff_hot | 3 | 6.9, 7.2 | 20.8 |
+| power | tt, ss_cold, ff_hot | 3 | 6.9, 7.0 | 20.7 |
+| wake | tt, ss_cold, ff_hot | 3 | 5.0, 5.1 | 15.0 |
+| dynamic (sine deck, edge deck and model) | tt | 1 | 8.8 | 8.8 |
+| settling | tt, ss_cold, ff_hot | 3 | 1.9, 2.0 | 5.8 |
+| pd_current | ff_hot | 1 | 4.3 | 4.3 |
+| rout | tt, ss_cold, ff_hot | 3 | 0.5, 0.7 | 1.6 |
 | unit_mismatch | tt, ss_cold, ff_hot | 9 | 0.1, 0.1 | 0.6 |
-| model_alone, logic, flow | once | 3 | 0.0, 0.0 | 0.0 |
-| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.2, 0.3 | 0.7 |
-| planted faults (bias_replica_width on rout; the other three on short runs) | | 6 | 0.2, 0.5 | 1.3 |
-| total | | 71 | longest 6.0 | 93.1 |
+| model_alone, logic, flow | once | 3 | 0.1, 0.1 | 0.2 |
+| array_rout (olistep_array) | tt, ss_cold, ff_hot | 3 | 0.4, 0.4 | 1.1 |
+| planted faults (bias_replica_width on rout; the other three on short runs) | | 6 | 0.3, 0.6 | 1.7 |
+| total | | 74 | longest 8.8 | 148.6 |
 
-The whole sign-off took 93.1 core-minutes, and no run came near the 15 minutes that a run may take
-while eight run at once. Since that run the model bench also runs the edge deck (about 2 minutes a
-run), and the dynamic bench took 9.7 minutes alone at tt (`signoff sim`, design notes, Model dynamic
-error). The machine was faster than the one of the third release's table (197.9
-core-minutes there, with the function runs at 15.0 to 15.2 minutes). The clean-clone run before this
-one, of fe18fd1 on the same kind of machine, took 123.2 core-minutes with the function runs at 7.1 to
-7.8 minutes, so the same decks vary by about a third from run to run. At the ratio of the third
-release's two machines (197.9 against 124.5 core-minutes for the same run), 123.2 would be about 196
-core-minutes and 93.1 about 148, both under the target of 200. A clean-clone run of 77ae579, which
-changes only the documents and one measurement helper's loop, gave every figure of the results table
-again, in 98.5 core-minutes with its longest run at 6.2 minutes.
+The whole sign-off took 148.6 core-minutes, under the target of 200, and its longest run, the dynamic
+bench, took 8.8 of the 15 minutes that a run may take while eight run at once (its sine deck 6.7
+minutes and its edge deck 1.9). Against the clean-clone run of 9e1a20b (93.1 core-minutes), this
+release adds the dynamic bench, the power bench at ss_cold and ff_hot, and the edge deck in every
+model run. The same decks have varied by about a third from run to run on this kind of machine (the
+clean-clone run of fe18fd1 took 123.2 core-minutes for what 9e1a20b did in 93.1), and the third
+release's run took 197.9 core-minutes on a slower machine; at that machine's ratio (197.9 against
+124.5 for the same run) this run would come to about 236 core-minutes, inside the ceiling of 240 but
+over the target.
 
 ## Set-up
 
