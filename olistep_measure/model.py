@@ -611,7 +611,8 @@ def edge_tau(path):
     then has no delay of its own."""
     t, _, _, vdiff = edge_record(path)
     best = None
-    for step in range(round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S) + 1):
+    last = round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S)
+    for step in range(last + 1):
         tau = TAU_RANGE_S[0] + step * TAU_STEP_S
         total = 0.0
         for _, _, edge, end in edge_schedule():
@@ -625,7 +626,7 @@ def edge_tau(path):
     if best is None:
         raise MeasureError(f"{path}: no pole from {TAU_RANGE_S[0] * 1e12:.0f} to {TAU_RANGE_S[1] * 1e12:.0f} ps "
                            f"gives every edge a delay inside the search")
-    if best[1] in (0, round((TAU_RANGE_S[1] - TAU_RANGE_S[0]) / TAU_STEP_S)):
+    if best[1] in (0, last):
         raise MeasureError(f"the edges fit best with a pole of {best[2] * 1e12:.0f} ps, the end of the search")
     return best[2]
 
@@ -749,13 +750,23 @@ def sfdr_difference(model_dbc, transistor_dbc):
     return signed, abs(signed)
 
 
-def transistor_sfdr(path):
-    """SFDR of the continuous OUTP - OUTN of the whole DAC over one period of the power deck's sine."""
+def transistor_bins(path):
+    """First-zone bins of the continuous OUTP - OUTN of the whole DAC over one period of the power deck's
+    sine."""
     t, columns = measure.read_table(path, ["outp", "outn"])
     vdiff = [p - n for p, n in zip(columns["outp"], columns["outn"])]
     start, stop = POWER_WINDOW_S
-    bins = spectrum.fourier_bins(t, vdiff, start, stop - start, POWER_SINE_SAMPLES // 2)
-    return spectrum.sfdr_db(bins, POWER_SINE_CYCLES)
+    return spectrum.fourier_bins(t, vdiff, start, stop - start, POWER_SINE_SAMPLES // 2)
+
+
+def wave_bins(t, wave):
+    """First-zone bins of the model's continuous record of one period of the power deck's sine."""
+    return spectrum.fourier_bins(t, wave, t[0], t[-1] - t[0], POWER_SINE_SAMPLES // 2)
+
+
+def transistor_sfdr(path):
+    """SFDR of the continuous OUTP - OUTN of the whole DAC over one period of the power deck's sine."""
+    return spectrum.sfdr_db(transistor_bins(path), POWER_SINE_CYCLES)
 
 
 def dynamic_bench(folder, root, vdda, pdk_root):
@@ -783,8 +794,7 @@ def dynamic_bench(folder, root, vdda, pdk_root):
     binary = compile_model(folder, root)
     period = measure.sine_pattern(POWER_SINE_SAMPLES, POWER_SINE_CYCLES, POWER_SINE_SAMPLES)
     t, wave, _ = sine_wave(binary, parameters, period, folder, "sine_model")
-    bins = spectrum.fourier_bins(t, wave, t[0], t[-1] - t[0], POWER_SINE_SAMPLES // 2)
-    model_sfdr = spectrum.sfdr_db(bins, POWER_SINE_CYCLES)
+    model_sfdr = spectrum.sfdr_db(wave_bins(t, wave), POWER_SINE_CYCLES)
     times["model"] = time.monotonic() - start
     signed, size = sfdr_difference(model_sfdr, transistors)
     (folder / "times.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in times.items()))

@@ -136,15 +136,11 @@ def dynamic_levels(folder):
     """First-zone bins in dBc of the transistors' continuous OUTP - OUTN (sine.dat) and of the model's
     record (sine_model_wave.txt), both over one period of the dynamic bench's 32-sample sine, bin 0
     (DC) left out, and the tone's bin."""
-    from olistep_measure import model, spectrum
+    from olistep_measure import model
 
-    t, columns = read_table(folder / "sine.dat", ["outp", "outn"])
-    vdiff = [p - n for p, n in zip(columns["outp"], columns["outn"])]
-    start, stop = model.POWER_WINDOW_S
-    zone = model.POWER_SINE_SAMPLES // 2
-    transistors = spectrum.fourier_bins(t, vdiff, start, stop - start, zone)
-    wt, wave = model.read_wave(folder / "sine_model_wave.txt", model.POWER_SINE_SAMPLES * CLOCK_PERIOD_S)
-    modelled = spectrum.fourier_bins(wt, wave, wt[0], wt[-1] - wt[0], zone)
+    transistors = model.transistor_bins(folder / "sine.dat")
+    modelled = model.wave_bins(*model.read_wave(folder / "sine_model_wave.txt",
+                                                model.POWER_SINE_SAMPLES * CLOCK_PERIOD_S))
     tone = model.POWER_SINE_CYCLES
     levels = []
     for bins in (transistors, modelled):
