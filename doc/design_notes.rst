@@ -1672,6 +1672,6 @@ Open points:
 - The model bench's ``tau_s`` comes from the full-scale settling time, which counts from the driver
   input's edge, so a full-scale step of the model, which starts a line delay after that edge, now
   settles about 0.4 ns later than the transistors' step.
-- The dynamic bench took 9.7 minutes alone, and 8.8 minutes in the clean-clone CI run of a17202e with
-  eight runs at once (sine deck 6.7, edge deck 1.9), of the 15 allowed; the edge deck's spacing of
-  2 ns is where to cut first if it grows.
+- The dynamic bench took 9.7 minutes alone, and 8.8 and 10.0 minutes in the clean-clone CI runs of
+  a17202e and b1ee4b8 with eight runs at once (sine deck 6.7 and 7.3, edge deck 1.9 and 2.4), of the
+  15 allowed; the edge deck's spacing of 2 ns is where to cut first if it grows.

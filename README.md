@@ -165,7 +165,9 @@ model run. The same decks have varied by about a third from run to run on this k
 clean-clone run of fe18fd1 took 123.2 core-minutes for what 9e1a20b did in 93.1), and the third
 release's run took 197.9 core-minutes on a slower machine; at that machine's ratio (197.9 against
 124.5 for the same run) this run would come to about 236 core-minutes, inside the ceiling of 240 but
-over the target.
+over the target. A clean-clone run of b1ee4b8, which changes only how the dynamic bench and the plot
+script read the sine records, gave every figure of the results table again (the same values.csv), in
+154.3 core-minutes with its longest run, the dynamic bench, at 10.0 minutes; CI took 30 minutes.
 
 ## Set-up
 
