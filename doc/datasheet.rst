@@ -15,7 +15,8 @@ Features
   unit, 255 cascoded units of 31.4 uA in a common-centroid array with a ring of dummies
 - differential full-scale swing of 400 mV (200 mV on each side) into 50 ohm on chip beside 50 ohm
   termination
-- INL below 0.28 LSB and DNL below 0.27 LSB (differential) over corners and mismatch samples
+- INL and DNL (differential) at most 0.275 and 0.260 LSB over the ten fixed-seed mismatch samples of
+  each corner, against limits of 0.75 and 0.5 LSB (error budget: 99.7 % yield)
 - settling to 0.5 LSB within 1.4 ns of the retiming edge at every corner
 - SFDR of the continuous output 47.5 to 53.0 dBc for a tone near one third of the sample rate, with
   the held levels at the 54.1 dBc ceiling of the 32-sample record (transistors, extracted array)
@@ -56,7 +57,7 @@ CLK      input      400 MHz sample clock; the decoder samples on the rising edge
                     the falling edge
 RST_N    input      decoder reset, low active, asserted asynchronously
 D[7:0]   input      offset-binary code; code 0 steers all current into OUTN
-PD       input      power-down, high active
+PD       input      power-down, high active, VDDA level
 IREF     input      100 uA reference current sunk into the IP
 OUTP     output     positive current output, 50 ohm on chip to VDDA
 OUTN     output     negative current output, 50 ohm on chip to VDDA
@@ -159,6 +160,10 @@ decoder hold slack, slow and fast corner   0.284, 0.103 ns   routed decoder, 5 %
 latency, D sampled to output moving        1.5 CLK periods
 =========================================  ================  ==================================
 
+The 0 ns bound holds for the routed decoder. The synthesised netlist in the SPICE view has none of its
+hold delay cells, so a transistor simulation of that view must change D well after CLK rising (the
+benches change it on the falling edge).
+
 The decoder figures come from the routed decoder of the ``flow`` bench, timed at the kit's slow (125 C)
 and fast Liberty corners. The synthesised decoder simulated as transistors at ss_cold (-40 C) is
 slower, 0.50 ns from CLK to its outputs, which still leaves the retimers 0.75 ns before the falling
@@ -176,7 +181,9 @@ copy opens, VBN and VBC are pulled to VSS, every switch gate is pulled low, and 
 the internal rails of the clock buffer, retimers and drivers (VDDAG and VDDAGK) and holds them at
 VSS, so both outputs rest at VDDA. What remains is the leakage of the array, the bias and the header.
 The decoder on VDDD keeps running and is not part of the power-down figure. IREF may stay on or be
-switched off during power-down. It must be present before PD falls.
+switched off during power-down. It must be present before PD falls. PD must swing to VDDA. A lower
+high level leaves the PD-gated PMOS of the header and bias partly on and raises the power-down
+current.
 
 After PD falls the header charges the rails' 2.1 nF of decoupling, with the peak VDDA current given
 in the table above, while the bias recharges VBN and VBC from VSS. The output reaches 0.5 LSB of its

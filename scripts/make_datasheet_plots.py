@@ -186,7 +186,10 @@ CHARACTERISTICS = [
     ("settling_rise", "Settling to 0.5 LSB, rising step", "full scale, from the falling CLK edge", "ns", "circuit"),
     ("settling_fall", "Settling to 0.5 LSB, falling step", "full scale, from the falling CLK edge", "ns",
      "circuit"),
-    ("function", "Code error in transient", "decoder included, every segment visited", "LSB", "circuit"),
+    ("function", "Code error in transient",
+     "decoder included, function pattern (0, 255, each binary weight, both sides of each segment boundary), "
+     "each code held one clock period; larger after other large steps",
+     "LSB", "circuit"),
     ("wake", "Wake-up time", "PD falling to 0.5 LSB, code 128", "ns", "circuit"),
     ("power", "Analog supply power", "400 MS/s sine, output current included", "mW", "circuit"),
     ("pd_current", "Power-down current, VDDA", "reference off, clock running", "uA", "circuit"),

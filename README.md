@@ -72,7 +72,7 @@ the whole DAC at tt.
 | CLK | input | 400 MHz sample clock; decoder on the rising edge, retimers on the falling edge |
 | RST_N | input | decoder reset, low active, asynchronous |
 | D[7:0] | input | offset-binary code; 0 puts all current into OUTN |
-| PD | input | power-down, high active |
+| PD | input | power-down, high active, VDDA level |
 | IREF | input | 100 uA reference sunk into the IP |
 | OUTP, OUTN | output | current outputs, each with its on-chip 50 ohm load to VDDA |
 
@@ -86,7 +86,7 @@ clean-clone run of `bash .ci/run` at commit a17202e (empty HOME, 8 cores, eight 
 
 | row (bench) | limit | tt | ss_cold | ff_hot | run | state |
 |---|---|---|---|---|---|---|
-| function_tt, function, code error (function) | at most 1.0 LSB | 0.143 LSB | 0.126 LSB | 0.104 LSB | CI | met |
+| function_tt, function, code error (function; function pattern of 0, 255, each binary weight and both sides of each segment boundary, each code held one clock period; larger after other large steps) | at most 1.0 LSB | 0.143 LSB | 0.126 LSB | 0.104 LSB | CI | met |
 | full_scale_tt, full_scale (function) | 384 to 416, 360 to 440 mV | 400.4 mV | 402.8 mV | 399.6 mV | CI | met |
 | inl (linearity, 10 samples a corner) | at most 0.75 LSB | 0.10 to 0.23 | 0.12 to 0.27 | 0.08 to 0.18 | CI | met |
 | inl_single_ended (linearity) | at most 0.75 LSB | 0.12 to 0.25 | 0.13 to 0.30 | 0.11 to 0.20 | CI | met |
