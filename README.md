@@ -168,6 +168,9 @@ release's run took 197.9 core-minutes on a slower machine; at that machine's rat
 over the target. A clean-clone run of b1ee4b8, which changes only how the dynamic bench and the plot
 script read the sine records, gave every figure of the results table again (the same values.csv), in
 154.3 core-minutes with its longest run, the dynamic bench, at 10.0 minutes; CI took 30 minutes.
+A clean-clone run of 26f363e, which changes documents alone, gave the same function, INL, DNL,
+settling, error-record, power, power-down and model_dynamic figures in 176.2 core-minutes, every
+bench about a fifth slower, with the dynamic bench at 11.5 minutes; CI took 33 minutes.
 
 ## Set-up
 
